@@ -1,0 +1,36 @@
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+COSIM_DIR := $(ROOT)/build/cosim
+COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
+
+.PHONY: all cosim stimuli test channel clean
+
+all: cosim
+
+cosim: $(COSIM_DIR)/empac_cal_cosim.so
+
+# TESTS
+test: all
+	python3 -m pytest -q tests
+
+# CHANNEL AT TT
+channel: all
+	signoff sim signoff/empac.toml classify --corner tt
+
+# STIMULI
+# The PWL sources of the channel benches are generated and committed.
+stimuli:
+	python3 -m empac.stimulus benches
+
+# vlnggen exits with status 0 even when Verilator or the compiler fails, so the
+# library is checked for afterwards. The build starts from an empty folder
+# because vlnggen refuses to run beside a stale inputs.h.
+# --x-initial-edge lets a reset that is already low at time zero act at once,
+# where the two-state model would otherwise wait for the first falling clock edge.
+$(COSIM_DIR)/empac_cal_cosim.so: $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -- vlnggen --x-initial-edge --top-module empac_cal_cosim $(COSIM_RTL) </dev/null >vlnggen.log 2>&1
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
+clean:
+	rm -rf $(COSIM_DIR)

@@ -1,0 +1,25 @@
+* SUPPLY AND REFERENCES
+Vdd vdd 0 pwl(0 0 5u {vdd})
+Vcm vcm_src 0 pwl(0 0 5u 0.9)
+Rcm vcm_src vcm 100
+Vrefn vrefn_src 0 pwl(0 0 5u 0.836)
+Rrefn vrefn_src vrefn 100
+Ibias vdd ibias pwl(0 0 5u 2u)
+
+* CLOCK AND RESET
+Vclk clk_src 0 pulse(0 {vdd} 6.5u 1n 1n 499n 1u)
+Rclk clk_src clk 50
+Vrst rst_n_a 0 pwl(0 0 10.25u 0 10.251u {vdd})
+
+* SIGNAL AND CODE PINS
+Rsig sig_src sig 2k
+Rcode0 code0_src code0 1k
+Rcode1 code1_src code1 1k
+Rcode2 code2_src code2 1k
+Rcode3 code3_src code3 1k
+
+* LOADS AND LOGIC
+Cspike spike 0 5f
+Cspike_b spike_b 0 5f
+.include ../spice/empac.spice
+.include cosim.inc

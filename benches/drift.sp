@@ -1,0 +1,51 @@
+Empac drift: calibration at 37 C, then the trip point at code 8 at 37, 0 and 70 C with the code held
+.include channel.inc
+.include drift_stimulus.inc
+.param hold=0 f0=0 f1=0 f2=0 f3=0 f4=0 f5=0
+Xdut vdd 0 vcm vrefn sig ibias clk code0 code1 code2 code3 cal_m trim0_m trim1_m trim2_m trim3_m trim4_m trim5_m spike spike_b empac
+
+* CODE HOLD
+* With hold set, the bench drives the code found at 37 C in place of the logic.
+Bcal cal_m 0 V=(1-{hold})*v(cal_d)
+Btrim0 trim0_m 0 V={hold}*{f0}*{vdd}+(1-{hold})*v(trim0_d)
+Btrim1 trim1_m 0 V={hold}*{f1}*{vdd}+(1-{hold})*v(trim1_d)
+Btrim2 trim2_m 0 V={hold}*{f2}*{vdd}+(1-{hold})*v(trim2_d)
+Btrim3 trim3_m 0 V={hold}*{f3}*{vdd}+(1-{hold})*v(trim3_d)
+Btrim4 trim4_m 0 V={hold}*{f4}*{vdd}+(1-{hold})*v(trim4_d)
+Btrim5 trim5_m 0 V={hold}*{f5}*{vdd}+(1-{hold})*v(trim5_d)
+
+.save v(vdd) v(spike) v(xdut.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+.tran 5n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option temp=37
+run
+wrdata drift37.dat v(spike) v(xdut.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+
+* HELD CODE
+let level = v(vdd)[length(v(vdd)) - 1] / 2
+let f0 = v(trim0_m)[length(v(trim0_m)) - 1] gt level
+let f1 = v(trim1_m)[length(v(trim1_m)) - 1] gt level
+let f2 = v(trim2_m)[length(v(trim2_m)) - 1] gt level
+let f3 = v(trim3_m)[length(v(trim3_m)) - 1] gt level
+let f4 = v(trim4_m)[length(v(trim4_m)) - 1] gt level
+let f5 = v(trim5_m)[length(v(trim5_m)) - 1] gt level
+alterparam hold=1
+alterparam f0=$&f0
+alterparam f1=$&f1
+alterparam f2=$&f2
+alterparam f3=$&f3
+alterparam f4=$&f4
+alterparam f5=$&f5
+reset
+option temp=0
+run
+wrdata drift0.dat v(spike) v(xdut.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+reset
+option temp=70
+run
+wrdata drift70.dat v(spike) v(xdut.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+.endc
+.end

@@ -1,0 +1,39 @@
+Empac noise: input-referred noise of the preamplifier from .noise, an estimate
+* The gates are driven through 100 Ohm, so the figure is the amplifier's own noise.
+* The latch is held in reset and loads the outputs; the trim DAC sits at code 32.
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 2u
+Vcm cm 0 0.9
+Vdiff inp_s cm dc 0 ac 1
+Rinp inp_s inp 100
+Rinm cm inm 100
+
+* TRIM AT MID CODE
+Vlow low_s 0 0
+Vhigh high_s 0 {vdd}
+Xbcal low_s 0 0 vdd vdd cal_b sky130_fd_sc_hd__buf_2
+Xblow low_s 0 0 vdd vdd trim_low sky130_fd_sc_hd__buf_2
+Xbhigh high_s 0 0 vdd vdd trim_high sky130_fd_sc_hd__buf_2
+
+* CORE
+Xpreamp vdd 0 ibias inp inm outp outm nbias preamp
+Xdac vdd 0 nbias cal_b trim_low trim_low trim_low trim_low trim_low trim_high outp outm trim_dac
+Vclk clk 0 0
+Xlatch vdd 0 clk outp outm spike spike_b latch
+Cwoutp outp 0 5f
+Cwoutm outm 0 5f
+Cwnbias nbias 0 10f
+.include ../spice/preamp.spice
+.include ../spice/trim_dac.spice
+.include ../spice/latch.spice
+
+.noise v(outp,outm) Vdiff dec 20 1k 1G
+
+.control
+run
+setplot noise2
+let noise_estimate_uvrms = inoise_total * 1e6
+let output_noise_uvrms = onoise_total * 1e6
+print noise_estimate_uvrms output_noise_uvrms
+.endc
+.end

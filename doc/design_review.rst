@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below has a failing case worked by hand, the fix that the plan now contains, and the test or run that covers it. "Now" means the run exists in this tree; "later" means it waits for a part that is not built yet, and the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A model trim term ``- t(c)`` with ``t(0) = 0`` sends a +5 mV offset to code 63, 45 mV from the tap; with the sign flipped and the origin kept, every positive draw ends at code 0.
+     - high
+     - The model sums ``s_j (b_j - 1/2)`` with measured steps ``s_j > 0`` towards a spike, centred like the steering DAC.
+     - Later: logic_bench cases at +-10 mV, a model test at +-10 and +-30 mV, trip_error_model. Now on transistors: the trim bench shows trip(0) above zero and trip(63) below it.
+   * - DR2
+     - One trim code (0.72 to 0.91 mV) is more than the 0.5 mV agreement limit, so an offset 0.1 mV off or noise on the last vote puts the model one code away in 25 to 50% of corners.
+     - high
+     - The agreement case runs noise-free, with the transistor channel's own offset before calibration and bit steps bisected to 0.02 mV; both final codes are printed.
+     - Later: model_agreement at every corner and a model test 0.1 mV either side of a code boundary.
+   * - DR3
+     - With the ideal tap in the model all 16 codes give one number, and noise on the staircase gives early crossings beyond 2 mV.
+     - high
+     - The model trip point is the noise-free 50% point, with a per-code tap term and the common-mode shift from calibration to code k.
+     - Later: trip_error_model and a model test with one planted tap error. Now: the trip bench prints the measured tap and the trip point at codes 0, 8 and 15.
+   * - DR4
+     - The search leaves the comparator 0 to 1 LSB away from a spike, always the same sign, up to 0.91 mV at ff_hot.
+     - medium
+     - A half-unit source in trim_dac, steered by cal, centres the residual within +-LSB/2. Errors are printed as magnitudes.
+     - Now: offset_after_cal and trip_error over 8 mismatch samples at every corner (trip bench).
+   * - DR5
+     - The string current through the 100 Ohm reference sources moves codes 0 and 15 by about 0.2 mV; minimum-width segments add 0.19 mV of tap sigma.
+     - low
+     - Segments of about 5 kOhm at w = 1.41 um (0.8 uA, drop under 0.1 mV).
+     - Now: trip bench at codes 0 and 15 (tap_code0_mv, tap_code15_mv). Later: the drop in the model's tap term.
+   * - DR6
+     - Kind models runs no DRC, LVS or extraction, so a broken latch layout would pass CI.
+     - high
+     - Each drawn block gets a configuration of kind analog and its layout key in ``signoff/empac.toml``.
+     - Later: layout-preamp, layout-latch, layout-trim_dac and the layout fault are pending.
+   * - DR7
+     - In use inm sees 2 kOhm and inp up to 50 kOhm, so the latch's kick decays differently on the two sides, worth 0.3 to 0.5 mV of uncalibrated offset at ss_cold.
+     - medium
+     - A 0.5 pF MIM capacitor on each comparator input after the cal switch.
+     - Now: trip_error and offset_after_cal at ss_cold. Later: the printed trip shift between 2 kOhm and 100 Ohm sig sources (pending as dr7-source-shift).
+   * - DR8
+     - 10 uA a side is above the weak-inversion limit at ff_hot, so white noise alone is 443 uV over 1 GHz before flicker and source effects.
+     - high
+     - Tail 30 uA, a pair of at least 20 um2 a side, a budget with flicker at ff_hot, and a noise bench that drives the gates through 100 Ohm.
+     - Now: noise_estimate at every corner, power at tt.
+   * - DR9
+     - pfet_01v8 diode loads leave 0.35 to 0.55 V at the preamplifier outputs at ss_cold, with the pair in triode and the latch inputs below threshold.
+     - high
+     - pfet_01v8_lvt loads and an nfet_01v8_lvt latch input pair.
+     - Now: the trim bench prints the output common mode and the tail VDS at every corner; delay at ss_cold at 0 and 70 C; trim_range and classify at ss_cold.
+   * - DR10
+     - The locked rows cost about 132 CPU-minutes, and a fault aimed at trip_error would rerun 24 trip runs on a quarter of the cores.
+     - high
+     - Faults aim at short benches, the trim bench bisects, the trip staircase covers +-3 mV at 0.2 mV, and the first channel deck measures CPU time per cycle.
+     - Now: the circuit fault aims at trim_range; CPU per cycle is in the design notes; the CI wall time of ``signoff run``.
+   * - DR11
+     - At ss_cold standard transmission gates at 0.84 to 0.9 V are nearly off, so the tap cannot settle.
+     - high
+     - lvt devices in every transmission gate, and a 0.1 mV budget for off-gate leakage into the tap.
+     - Now: trip at code 15 at ss_cold and ff_hot, with the settled tap printed (tap_code15_mv).
+
+A second review of the plan added one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Trim mismatch
+     - At 6% sigma per unit source, the 31 to 32 step has a sigma of 0.48 LSB, so at 3 sigma an offset near zero can be left up to 1.75 mV off, and the model, whose steps are fixed, would not show it.
+     - high
+     - The unit sources are sized from the major-carry error (trim_dac). The model must draw every s_j and s_h from the kit's mismatch coefficients and the unit's size, and the budget carries the major-carry term.
+     - Now: the trim bench prints the 31 to 32 step (lsb_mv) and the trip bench runs 8 mismatch samples at every corner. Later: the model draws (pending as model-trim-mismatch).

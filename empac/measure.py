@@ -1,0 +1,190 @@
+"""Figures of the Empac channel benches, read from the tables that ngspice writes with wrdata."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import stimulus
+
+
+class MeasureError(Exception):
+    """The waveforms do not hold what the figure needs."""
+
+
+# READING
+def read_table(path):
+    """{column name: array} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = lines[0]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path} does not start with a header of distinct names after time")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path} has rows of another length than its header")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) < 0):
+        raise MeasureError(f"{path} has a value that is not finite, or time running back")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; there are {', '.join(table)}")
+    return table[name]
+
+
+def level_at(time, values, when):
+    when = np.atleast_1d(when)
+    if when.min() < time[0] or when.max() > time[-1]:
+        raise MeasureError(f"asked at {when.min():.4g} to {when.max():.4g} s, outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return np.interp(when, time, values)
+
+
+def logic_at(time, values, when, vdd):
+    """0 or 1 at each time; a level between 30% and 70% of vdd is no decision."""
+    levels = level_at(time, values, when)
+    if np.any((levels > 0.3 * vdd) & (levels < 0.7 * vdd)):
+        raise MeasureError(f"a logic level is undecided: {levels[(levels > 0.3 * vdd) & (levels < 0.7 * vdd)][0]:.3f} V")
+    return (levels >= 0.5 * vdd).astype(int)
+
+
+def first_crossing(time, values, level, after=0.0, rising=True):
+    """Time of the first crossing of level after the given time, interpolated."""
+    above = values > level if rising else values < level
+    start = np.searchsorted(time, after)
+    found = np.nonzero(~above[start:-1] & above[start + 1:])[0]
+    if not len(found):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} after {after:.4g} s")
+    index = start + found[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# FIGURES
+def cal_cycles(time, done, vdd, release=stimulus.RELEASE, period=stimulus.PERIOD):
+    """Whole clock cycles from reset release to done rising."""
+    return math.ceil((first_crossing(time, done, vdd / 2, after=release) - release) / period - 1e-6)
+
+
+def classify_errors(decisions, expected):
+    decisions, expected = np.asarray(decisions), np.asarray(expected)
+    if decisions.shape != expected.shape or not len(decisions):
+        raise MeasureError("decisions and expected results differ in number")
+    return int(np.sum(decisions != expected))
+
+
+def mean_power_uw(time, volts, amps, start, stop):
+    """Supply power averaged over [start, stop]; amps is the ngspice branch current, negative when it supplies."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the power window lies outside the run")
+    window = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[window], [stop]))
+    power = -np.interp(grid, time, volts) * np.interp(grid, time, amps)
+    return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid)) / (stop - start) * 1e6)
+
+
+def staircase_trip(levels_mv, decisions):
+    """Trip point of a descending staircase: midway between the last step with no spike and the first with one."""
+    levels_mv, decisions = np.asarray(levels_mv, float), np.asarray(decisions)
+    if len(levels_mv) < 2 or levels_mv.shape != decisions.shape or np.any(np.diff(levels_mv) >= 0):
+        raise MeasureError("a staircase needs two or more descending steps, one decision each")
+    spikes = np.nonzero(decisions == 1)[0]
+    if not len(spikes) or spikes[0] == 0:
+        raise MeasureError(f"the staircase from {levels_mv[0]:+.2f} to {levels_mv[-1]:+.2f} mV never crosses the trip point")
+    first = spikes[0]
+    return float((levels_mv[first - 1] + levels_mv[first]) / 2)
+
+
+def trim_code(time, bits, when, vdd):
+    return int(sum(logic_at(time, values, when, vdd)[0] << bit for bit, values in enumerate(bits)))
+
+
+# BENCHES
+def classify(folder, vdd):
+    table = read_table(Path(folder) / "classify.dat")
+    time = column(table, "time")
+    edges, _, expected = stimulus.classify_pattern()
+    reads = stimulus.edge(edges) + stimulus.READ
+    decisions = logic_at(time, column(table, "v(spike)"), reads, vdd)
+    start, stop = stimulus.edge(edges[0]) - 0.5 * stimulus.PERIOD, stimulus.edge(edges[-1]) + 0.5 * stimulus.PERIOD
+    bits = [column(table, f"v(trim{bit}_d)") for bit in range(6)]
+    return {
+        "cal_cycles": cal_cycles(time, column(table, "v(done_d)"), vdd),
+        "classify_errors": classify_errors(decisions, expected),
+        "power_uw": mean_power_uw(time, column(table, "v(vdd)"), column(table, "i(vdd)"), start, stop),
+        "trim_code": trim_code(time, bits, reads[0], vdd),
+    }
+
+
+def trip(folder, vdd):
+    table = read_table(Path(folder) / "trip.dat")
+    time = column(table, "time")
+    spike, inp, vcm = column(table, "v(spike)"), column(table, "v(xdut.inp)"), column(table, "v(vcm_src)")
+    figures, errors, offsets = {}, [], []
+    for code, edges, offsets_mv in stimulus.trip_pattern():
+        decided = stimulus.edge(edges)
+        trip_mv = staircase_trip(offsets_mv, logic_at(time, spike, decided + stimulus.READ, vdd))
+        tap_mv = float(np.mean(level_at(time, inp - vcm, decided - 0.05e-6))) * 1e3
+        figures[f"tap_code{code}_mv"] = tap_mv
+        figures[f"trip_code{code}_mv"] = trip_mv
+        errors.append(abs(trip_mv - stimulus.tap_mv(code)))
+        offsets.append(abs(trip_mv - tap_mv))
+    bits = [column(table, f"v(trim{bit}_d)") for bit in range(6)]
+    figures["trim_code"] = trim_code(time, bits, time[-1], vdd)
+    figures["trip_error_mv"] = max(errors)
+    figures["offset_after_cal_mv"] = max(offsets)
+    return figures
+
+
+def held_trip(path, vdd):
+    """Trip point at code 8 and the trim code of one drift run."""
+    table = read_table(path)
+    time = column(table, "time")
+    (code, edges, offsets_mv), = stimulus.trip_pattern(stimulus.DRIFT_CODES)
+    decisions = logic_at(time, column(table, "v(spike)"), stimulus.edge(edges) + stimulus.READ, vdd)
+    bits = [column(table, f"v(trim{bit}_m)") for bit in range(6)]
+    return staircase_trip(offsets_mv, decisions), trim_code(time, bits, time[-1], vdd)
+
+
+def drift(folder, vdd):
+    figures, trips = {}, {}
+    for temp in (37, 0, 70):
+        trips[temp], figures[f"trim_code_{temp}c"] = held_trip(Path(folder) / f"drift{temp}.dat", vdd)
+        figures[f"trip_{temp}c_mv"] = trips[temp]
+    if len({figures[f"trim_code_{temp}c"] for temp in (37, 0, 70)}) != 1:
+        raise MeasureError("the trim code was not held across temperature")
+    figures["drift_mv"] = max(abs(trips[0] - trips[37]), abs(trips[70] - trips[37]))
+    return figures
+
+
+BENCHES = {"classify": classify, "trip": trip, "drift": drift}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder")
+    parser.add_argument("--vdd", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](args.folder, args.vdd)
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

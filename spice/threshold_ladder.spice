@@ -1,0 +1,146 @@
+.subckt threshold_ladder vdd vss vcm vrefn code0 code1 code2 code3 vth
+
+* STRING
+* 16 x 4 mV from 64 mV; 5 kOhm a segment keeps the string at 0.8 uA, so the
+* 100 Ohm reference sources drop under 0.1 mV. w = 1.41 um puts the tap sigma near 0.05 mV.
+XR1 vcm t1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ 5 kOhm, 1.41 um for matching
+XR2 t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR3 t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR4 t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR5 t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR6 t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR7 t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR8 t7 t8 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR9 t8 t9 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR10 t9 t10 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR11 t10 t11 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR12 t11 t12 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR13 t12 t13 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR14 t13 t14 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR15 t14 t15 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR16 t15 vrefn vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+
+* CODE DRIVERS
+* The code pins arrive through 1 kOhm, so each bit is rebuilt as a full-swing pair.
+XNB0 c0b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static bit, minimum size
+XPB0 c0b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for a centred trip
+XNC0 c0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+XPC0 c0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+XNB1 c1b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+XPB1 c1b code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+XNC1 c1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+XPC1 c1 c1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+XNB2 c2b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+XPB2 c2b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+XNC2 c2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+XPC2 c2 c2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+XNB3 c3b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+XPB3 c3b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+XNC3 c3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
+XPC3 c3 c3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+
+* TAP TREE
+* lvt gates, because standard devices are nearly off at mid-rail at ss_cold.
+* An off gate has at most 60 mV across it and its gate 0.8 V past its source,
+* so its leakage into the selected tap stays far below 0.1 mV.
+XN1_00 vcm c0b l1_0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length for low on-resistance
+XP1_00 vcm c0 l1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum lvt pfet length
+XN1_01 t1 c0 l1_0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_01 t1 c0b l1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_10 t2 c0b l1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_10 t2 c0 l1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_11 t3 c0 l1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_11 t3 c0b l1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_20 t4 c0b l1_2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_20 t4 c0 l1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_21 t5 c0 l1_2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_21 t5 c0b l1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_30 t6 c0b l1_3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_30 t6 c0 l1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_31 t7 c0 l1_3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_31 t7 c0b l1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_40 t8 c0b l1_4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_40 t8 c0 l1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_41 t9 c0 l1_4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_41 t9 c0b l1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_50 t10 c0b l1_5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_50 t10 c0 l1_5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_51 t11 c0 l1_5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_51 t11 c0b l1_5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_60 t12 c0b l1_6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_60 t12 c0 l1_6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_61 t13 c0 l1_6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_61 t13 c0b l1_6 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_70 t14 c0b l1_7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_70 t14 c0 l1_7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1_71 t15 c0 l1_7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1_71 t15 c0b l1_7 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_00 l1_0 c1b l2_0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_00 l1_0 c1 l2_0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_01 l1_1 c1 l2_0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_01 l1_1 c1b l2_0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_10 l1_2 c1b l2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_10 l1_2 c1 l2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_11 l1_3 c1 l2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_11 l1_3 c1b l2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_20 l1_4 c1b l2_2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_20 l1_4 c1 l2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_21 l1_5 c1 l2_2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_21 l1_5 c1b l2_2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_30 l1_6 c1b l2_3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_30 l1_6 c1 l2_3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2_31 l1_7 c1 l2_3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2_31 l1_7 c1b l2_3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3_00 l2_0 c2b l3_0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_00 l2_0 c2 l3_0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3_01 l2_1 c2 l3_0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_01 l2_1 c2b l3_0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3_10 l2_2 c2b l3_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_10 l2_2 c2 l3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3_11 l2_3 c2 l3_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3_11 l2_3 c2b l3_1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4_00 l3_0 c3b vth vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4_00 l3_0 c3 vth vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4_01 l3_1 c3 vth vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4_01 l3_1 c3b vth vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+* estimated wire loads, until drawn
+Cw1 t1 vss 2f
+Cw2 t2 vss 2f
+Cw3 t3 vss 2f
+Cw4 t4 vss 2f
+Cw5 t5 vss 2f
+Cw6 t6 vss 2f
+Cw7 t7 vss 2f
+Cw8 t8 vss 2f
+Cw9 t9 vss 2f
+Cw10 t10 vss 2f
+Cw11 t11 vss 2f
+Cw12 t12 vss 2f
+Cw13 t13 vss 2f
+Cw14 t14 vss 2f
+Cw15 t15 vss 2f
+Cwl10 l1_0 vss 1f
+Cwl11 l1_1 vss 1f
+Cwl12 l1_2 vss 1f
+Cwl13 l1_3 vss 1f
+Cwl14 l1_4 vss 1f
+Cwl15 l1_5 vss 1f
+Cwl16 l1_6 vss 1f
+Cwl17 l1_7 vss 1f
+Cwl20 l2_0 vss 1.5f
+Cwl21 l2_1 vss 1.5f
+Cwl22 l2_2 vss 1.5f
+Cwl23 l2_3 vss 1.5f
+Cwl30 l3_0 vss 2f
+Cwl31 l3_1 vss 2f
+Cwc0 c0 vss 5f
+Cwc0b c0b vss 5f
+Cwc1 c1 vss 3f
+Cwc1b c1b vss 3f
+Cwc2 c2 vss 2f
+Cwc2b c2b vss 2f
+Cwc3 c3 vss 2f
+Cwc3b c3b vss 2f
+.ends threshold_ladder

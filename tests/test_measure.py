@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from empac import measure, stimulus
+
+VDD = 1.8
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def logic_wave(time, changes):
+    """A 0/vdd waveform with 1 ns edges; changes is [(time, level)]."""
+    points_t, points_v = [0.0], [changes[0][1] * VDD]
+    for when, level in changes[1:]:
+        points_t += [when, when + 1e-9]
+        points_v += [points_v[-1], level * VDD]
+    points_t.append(time[-1])
+    points_v.append(points_v[-1])
+    return np.interp(time, points_t, points_v)
+
+
+# READING
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.dat")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("time v(a)\n0 1\n1e-9 x\n2e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+    path.write_text("time v(a)\n0 1\n1e-9 1 3\n2e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "ok.dat"
+    write_table(path, {"time": np.array([0, 1e-9, 2e-9]), "v(a)": np.array([0.1, 0.2, 0.3])})
+    table = measure.read_table(path)
+    assert table["v(a)"][2] == pytest.approx(0.3)
+
+
+# EDGES AND LEVELS
+def test_crossing_tells_edges_apart():
+    time = np.linspace(0, 4e-6, 4001)
+    wave = logic_wave(time, [(0, 0), (1e-6, 1), (3e-6, 0)])
+    assert measure.first_crossing(time, wave, VDD / 2) == pytest.approx(1.0005e-6, abs=2e-12)
+    assert measure.first_crossing(time, wave, VDD / 2, rising=False) == pytest.approx(3.0005e-6, abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, wave, VDD / 2, after=2e-6)
+
+
+def test_undecided_level_fails():
+    time = np.array([0.0, 1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.logic_at(time, np.array([0.9, 0.9]), 0.5e-6, VDD)
+    assert measure.logic_at(time, np.array([1.7, 1.7]), 0.5e-6, VDD)[0] == 1
+
+
+# FIGURES
+def test_cal_cycles_counts_whole_cycles():
+    time = np.linspace(0, 100e-6, 100001)
+    done_at = stimulus.RELEASE + 42.75e-6
+    done = logic_wave(time, [(0, 0), (done_at, 1)])
+    assert measure.cal_cycles(time, done, VDD) == 43
+
+
+def test_power_has_its_sign_and_scale():
+    time = np.linspace(0, 10e-6, 101)
+    volts = np.full_like(time, 1.8)
+    amps = np.where(time < 5e-6, -20e-6, -40e-6)
+    assert measure.mean_power_uw(time, volts, amps, 0, 4e-6) == pytest.approx(36, rel=1e-3)
+    assert measure.mean_power_uw(time, volts, amps, 0, 10e-6) == pytest.approx(54, rel=2e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power_uw(time, volts, amps, 0, 20e-6)
+
+
+def test_classify_errors_count():
+    assert measure.classify_errors([1, 0, 1, 1], [1, 1, 1, 0]) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.classify_errors([1, 0], [1, 0, 1])
+
+
+def test_staircase_midpoint():
+    levels = np.array([1.0, 0.8, 0.6, 0.4, 0.2])
+    assert measure.staircase_trip(levels, [0, 0, 1, 1, 1]) == pytest.approx(0.7)
+    assert measure.staircase_trip(levels, [0, 0, 0, 0, 1]) == pytest.approx(0.3)
+
+
+def test_staircase_without_crossing_fails():
+    levels = np.array([1.0, 0.8, 0.6])
+    for decisions in ([0, 0, 0], [1, 1, 1]):
+        with pytest.raises(measure.MeasureError):
+            measure.staircase_trip(levels, decisions)
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_trip(levels[::-1], [0, 1, 1])
+
+
+# BENCHES
+def trip_table(path, trips_mv, tap_error_mv=0.0):
+    """A trip run whose comparator flips at the given offset for each code, with the taps off by tap_error_mv."""
+    segments = stimulus.trip_pattern()
+    stop = stimulus.edge(segments[-1][1][-1]) + 0.6e-6
+    time = np.arange(0, stop, 10e-9)
+    changes = [(0, 0)]
+    inp = np.full_like(time, stimulus.VCM)
+    for (code, edges, levels), trip_mv in zip(segments, trips_mv):
+        for index, level in zip(edges, levels):
+            changes.append((stimulus.edge(index) + 2e-9, int(level < trip_mv)))
+        window = (time >= stimulus.edge(edges[0]) - stimulus.PERIOD) & (time <= stimulus.edge(edges[-1]) + 0.5e-6)
+        inp[window] = stimulus.VCM + (stimulus.tap_mv(code) + tap_error_mv) * 1e-3
+    columns = {"time": time, "v(spike)": logic_wave(time, changes), "v(xdut.inp)": inp, "v(vcm_src)": np.full_like(time, stimulus.VCM)}
+    columns |= {f"v(trim{bit}_d)": np.full_like(time, VDD * (bit == 5)) for bit in range(6)}
+    write_table(path / "trip.dat", columns)
+
+
+@pytest.mark.parametrize("order", [(0.3, -1.1), (-1.1, 0.3)])
+def test_trip_takes_the_worst_code(tmp_path, order):
+    first, last = order
+    trip_table(tmp_path, [stimulus.tap_mv(0) + first, stimulus.tap_mv(8), stimulus.tap_mv(15) + last])
+    figures = measure.trip(tmp_path, VDD)
+    assert figures["trip_error_mv"] == pytest.approx(1.1, abs=0.11)
+    assert figures["offset_after_cal_mv"] == pytest.approx(1.1, abs=0.11)
+    assert figures["trim_code"] == 32
+
+
+def test_trip_separates_tap_and_comparator(tmp_path):
+    trip_table(tmp_path, [stimulus.tap_mv(code) - 0.5 for code in stimulus.TRIP_CODES], tap_error_mv=-0.5)
+    figures = measure.trip(tmp_path, VDD)
+    assert figures["trip_error_mv"] == pytest.approx(0.5, abs=0.11)
+    assert figures["offset_after_cal_mv"] < 0.11
+
+
+def test_trip_beyond_the_staircase_fails(tmp_path):
+    trip_table(tmp_path, [stimulus.tap_mv(0) + 4.0, stimulus.tap_mv(8), stimulus.tap_mv(15)])
+    with pytest.raises(measure.MeasureError):
+        measure.trip(tmp_path, VDD)
+
+
+# STIMULUS
+def test_classify_pattern_is_balanced_and_fixed():
+    edges, offsets, expected = stimulus.classify_pattern()
+    assert len(edges) == 64 and 20 < expected.sum() < 44
+    assert set(np.round(offsets - stimulus.tap_mv(8), 6)) == {-3.0, 3.0}
+    assert np.all((offsets < stimulus.tap_mv(8)) == (expected == 1))
+
+
+def test_committed_stimuli_match_generator(tmp_path):
+    stimulus.write(tmp_path)
+    for name in ("classify", "trip", "drift"):
+        committed = (stimulus.Path(__file__).parents[1] / "benches" / f"{name}_stimulus.inc").read_text()
+        assert committed == (tmp_path / f"{name}_stimulus.inc").read_text()
+
+
+def drift_table(path, trip_mv, code=8):
+    (_, edges, levels), = stimulus.trip_pattern(stimulus.DRIFT_CODES)
+    time = np.arange(0, stimulus.edge(edges[-1]) + 0.6e-6, 10e-9)
+    changes = [(0, 0)] + [(stimulus.edge(index) + 2e-9, int(level < trip_mv)) for index, level in zip(edges, levels)]
+    columns = {"time": time, "v(spike)": logic_wave(time, changes)}
+    columns |= {f"v(trim{bit}_m)": np.full_like(time, VDD * (code >> bit & 1)) for bit in range(6)}
+    write_table(path, columns)
+
+
+@pytest.mark.parametrize("cold, hot", [(-0.4, 0.9), (0.9, -0.4)])
+def test_drift_takes_the_larger_side(tmp_path, cold, hot):
+    base = stimulus.tap_mv(8)
+    for temp, shift in ((37, 0.0), (0, cold), (70, hot)):
+        drift_table(tmp_path / f"drift{temp}.dat", base + shift)
+    assert measure.drift(tmp_path, VDD)["drift_mv"] == pytest.approx(0.9, abs=0.21)
+
+
+def test_drift_needs_the_held_code(tmp_path):
+    base = stimulus.tap_mv(8)
+    for temp, code in ((37, 40), (0, 40), (70, 41)):
+        drift_table(tmp_path / f"drift{temp}.dat", base, code)
+    with pytest.raises(measure.MeasureError):
+        measure.drift(tmp_path, VDD)
+    (tmp_path / "drift70.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.drift(tmp_path, VDD)
