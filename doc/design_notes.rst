@@ -8,15 +8,47 @@ Simulation cost
 
 We timed the whole-channel transients with ``signoff sim`` on this machine, one ngspice thread a run. The figures are user CPU seconds of the whole run, which include about 3 s of model loading, divided by the clock cycles simulated, so they are slight overestimates.
 
-CPU_TABLE
+.. list-table::
+   :header-rows: 1
 
-The plan allows 1.5 s a cycle at ss_cold. Each bench's ``minutes`` in ``signoff/empac.toml`` is set from these figures with a margin of about five.
+   * - Run
+     - Corner
+     - Cycles
+     - CPU s
+     - CPU s a cycle
+   * - classify (whole channel with the logic)
+     - tt
+     - 119
+     - 81.4
+     - 0.68
+   * - classify
+     - ss_cold
+     - 119
+     - 73.0
+     - 0.61
+   * - classify
+     - ff_hot
+     - 119
+     - 75.6
+     - 0.64
+   * - trip, 24 mismatch runs at all three corners
+     - all
+     - 151 each
+     - 2137 in all
+     - 0.59
+
+All were run with ``reltol=1e-4`` (see below), which doubled the cost: classify at tt took 43.4 s at the default reltol. A trip run of 151 cycles takes about 1.8 minutes, and the 24 trip runs took 6 minutes of wall time on 8 cores.
+
+The plan allows 1.5 s a cycle at ss_cold, and we use 0.61 s. Each bench's ``minutes`` in ``signoff/empac.toml`` is about five times its measured CPU time: classify 1.4 minutes, trip 1.8, drift 3.5 (three transients of 85 cycles), trim 2.7 (52 short transients), delay 1.6 and noise a few seconds.
 
 Failures and fixes
 ------------------
 
+Simulator tolerance
+   The first trim bench found the trip point at code 31 below the one at code 32, the wrong way round, and the delay bench found the comparator still deciding spike 1 mV below its own trip point. At the default ``reltol`` of 1e-3 the latch decisions near a few millivolts were set by the simulator's error on nodes near 1 V, and moved with the time step; at ff and 0 C they were wrong within +-2.25 mV. With ``reltol=1e-4`` (and 1e-5, which gave the same) the trip points are clean and the 31 to 32 step has the right sign. The option is set for every run in ``signoff/empac.toml``.
+
 Bias start-up
-   The first trim and delay runs found trip points that moved by several millivolts from run to run. The nbias node carries about 10 pF of mirror gates (the DAC sources are long for matching) and is charged by the 2 uA bench current, so it needs about 4 us to settle, and the first clock edges came at 1.5 us. The core benches now wait 5 us after the supply ramp before the first edge, and the channel benches release reset at 10.25 us, 5 us after the supply.
+   The nbias node carries the gates of the bias diode, the tail and the DAC sources (about 2,500 um2), charged from the 2 uA bench current. The first core benches clocked 0.5 us after a 1 us supply ramp, before nbias had settled. The core benches now wait 5 us after the ramp before the first edge, and the channel benches release reset at 10.25 us, 5 us after the supply is up. With the final sizes nbias settles to 1 mV 1.2 us after the ramp.
 
 Relational operators in ngspice control scripts
    The drift bench held the wrong trim code at 0 and 70 C. In a ``let`` line ngspice reads ``>`` as output redirection, so ``let f0 = x > level`` wrote a file and left ``f0`` at the level. The benches use ``gt`` and ``lt``.
@@ -35,3 +67,36 @@ Delay pattern leaking into the bisection
 
 d_cosim build
    ``ngspice vlnggen --top-module ...`` failed because ngspice took the option as its own; the Makefile calls ``ngspice -- vlnggen``. vlnggen exits with status 0 when Verilator or the compiler fails, so the Makefile checks that the library exists. Verilator's two-state model saw no edge on a reset that is already low at time zero, and held cal and trim at 0 until the first falling clock edge; the library is built with ``--x-initial-edge``.
+
+Latch hysteresis
+   With the NAND SR latch driven straight from the StrongARM outputs, every 2 mV decision at tt after a decision of the other sign was wrong, because the NAND gates load the StrongARM by an amount that depends on the stored state. Reordering the NAND stacks left 0.35 mV; two inverters a side between the StrongARM and the NANDs bring it below 0.01 mV, the grid of the check.
+
+Latch power-up state
+   The symmetric SR latch powered up in a state chosen by the simulator when the clock was idle. A weak pull-up on the reset-side driver (0.42/0.5) releases reset_b last during the ramp, so the latch comes up with spike low at every corner and in 16 mismatch samples.
+
+Latch reset kick
+   The first latch kicked the inputs by 333 mV of common mode at the reset edge at tt, because node_a and node_b precharged through 1/0.15 devices. Narrow, longer precharge devices (0.42/0.3) bring it to 178 mV.
+
+Latch offset estimate
+   The first sizing of the cross-coupled nfets missed the kit's geometry factor on nfet_01v8 mismatch (1.34 at 1.5/0.3), so they were enlarged to 2/0.4. The latch input sigma is now 3.3 mV at tt, 1.85 mV referred to the comparator input.
+
+Major-carry step
+   With equal steering switches the MSB source sat 120 mV below bit 0's, and DIBL cut the 31 to 32 step to 0.93 units at tt. The switch width now scales with the bit weight (0.42 um a unit), which gives 1.000 units at tt.
+
+Trim steps over corners
+   The kit scales its ss and ff threshold shift with the total width of an instance, so small bits drift against the MSB over corners. With a unit of w=1.5 l=12 the 31 to 32 step was 0.63 mV at ff_hot, below the 0.72 mV aim. A larger unit (w=2 l=16) gives 0.881 to 1.133 units over corners. The rest is accepted as an effect of the model.
+
+Model bins
+   A single wide device (w=48, nf=1) fell in another model bin and gave 29% more current per um than the unit, and a w=0.75 half unit gave 0.43 to 0.48 units. Every bit is now 2^j fingers of the unit width, and the half unit is two units in series (0.47 to 0.49 units over corners).
+
+LSB window
+   While sizing, the LSB reached 0.906 mV and then 0.96 mV at ff_hot after the tail was retuned. A bias diode of 14.5 units (unit current 2 uA / 14.5) and a retuned tail width (71 um) put it back inside the window in the DC sweeps. The tail still follows nbias with corner (28.5, 30 and 31 uA).
+
+Trim mismatch
+   A second review of the plan showed that at 6% sigma a unit, the 31 to 32 step would leave up to 1.75 mV at 3 sigma. The unit was sized from that case. Runs at tt_mm with seeds 1 to 30 and many instances a run gave 1.01% sigma for one unit (480 draws), 0.16% for the MSB source, and 0.075 units for the major-carry step of whole DACs (300 draws), so 3 sigma is 0.22 units, 0.18 mV at tt. The model's own draws of the steps are not built yet.
+
+Open margins
+   These rows are met on the schematic with little margin, and are recorded so that the layout does not spend it.
+
+   * trim_range is 20.53 mV at ss_cold against its 20 mV limit. The DC sweeps of the preamplifier and DAC gave +-23.9 mV there, but the transient trip points, which include the latch and its kick on the preamplifier outputs, give 20.5 mV. The plan's aim of +-22 mV at ss_cold is missed. The mean LSB from code 0 to 63 is 0.66 mV at ss_cold in the transient, below the 0.72 mV aim, while the 31 to 32 step is 0.82 mV.
+   * noise_estimate is 445 uVrms at ff_hot against 500. The pair alone gives about 356 uV, so the plan's 400 uV budget cannot be met with a 30 uA tail.

@@ -41,7 +41,32 @@ The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff sim signoff/empac.toml BENCH` on this tree, run on 2026-12-20 with every block as a schematic with estimated wire loads (no block is drawn yet, so none is extracted). The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
+
+| row | limit | worst | where | bench | netlist |
+| --- | --- | --- | --- | --- | --- |
+| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.7 mV | tt, sample 4 of 8 (24 samples over three corners) | trip | schematic |
+| offset_after_cal (stretch), after calibration | 0.75 mV | 0.62 mV | tt, sample 4 of 8 | trip | schematic |
+| trim_range, before calibration | at least 20 mV | 20.53 mV | ss_cold | trim | schematic |
+| cal_cycles | 120 cycles | 43 cycles | every corner | classify | schematic and logic |
+| classify_typical | 0 errors | 0 | tt | classify | schematic and logic |
+| classify | 0 errors | 0 | every corner | classify | schematic and logic |
+| delay, 1 mV overdrive | 10 ns | 1.52 ns | ss_cold at 0 C | delay | schematic |
+| noise_estimate, an estimate from .noise | 500 uVrms | 445 uVrms | ff_hot | noise | schematic |
+| power | 90 uW | 73.7 uW | tt | classify | schematic and logic |
+| drift (stretch), after calibration at 37 C | 1 mV | 0 mV on a 0.2 mV staircase | every corner | drift | schematic |
+| trip_error_model | 2 mV | not run | | model (not built) | model |
+| model_agreement | 0.5 mV | not run | | model (not built) | model and schematic |
+| logic_bench, logic_reset | 0 | not run | | not built | |
+| flow_route, flow_slack_slow, flow_slack_fast | 0 violations, 0 ns | not run | | not built | |
+
+Other figures from the same runs:
+
+- Offset before calibration, nominal netlist: 0.04 to 0.10 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 26 to 35, so the raw offset spans about -4 to +4 mV.
+- Trim LSB, before calibration: 0.82 to 0.84 mV for the 31 to 32 step, 0.66 mV (ss_cold) to 0.86 mV (ff_hot) averaged over codes 0 to 63.
+- Preamplifier output common mode 0.744 V and tail VDS 0.242 V at ss_cold, with the input common mode at 0.9 V (trim bench).
+
+Not run yet: the model and the logic's own benches, any layout, DRC, LVS or extraction, and the crossed corners. These stand in `signoff/pending`.
 
 ## Tools and set-up
 
