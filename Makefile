@@ -2,18 +2,21 @@ ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 COSIM_DIR := $(ROOT)/build/cosim
 COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
 
-.PHONY: all cosim stimuli test channel clean
+.PHONY: all deps cosim stimuli test channel clean
 
 all: cosim
 
 cosim: $(COSIM_DIR)/empac_cal_cosim.so
 
+deps:
+	python3 -m pip install -q -r requirements.txt
+
 # TESTS
-test: all
+test: deps all
 	python3 -m pytest -q tests
 
 # CHANNEL AT TT
-channel: all
+channel: deps all
 	signoff sim signoff/empac.toml classify --corner tt
 
 # STIMULI

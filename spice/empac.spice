@@ -7,13 +7,13 @@
 .subckt empac vdd vss vcm vrefn sig ibias clk code0 code1 code2 code3 cal trim0 trim1 trim2 trim3 trim4 trim5 spike spike_b
 
 * LOGIC BUFFERS
-Xbcal cal vss vss vdd vdd cal_b sky130_fd_sc_hd__buf_2
-Xbt0 trim0 vss vss vdd vdd trim0_b sky130_fd_sc_hd__buf_2
-Xbt1 trim1 vss vss vdd vdd trim1_b sky130_fd_sc_hd__buf_2
-Xbt2 trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__buf_2
-Xbt3 trim3 vss vss vdd vdd trim3_b sky130_fd_sc_hd__buf_2
-Xbt4 trim4 vss vss vdd vdd trim4_b sky130_fd_sc_hd__buf_2
-Xbt5 trim5 vss vss vdd vdd trim5_b sky130_fd_sc_hd__buf_2
+Xbcal cal vss vss vdd vdd cal_b sky130_fd_sc_hd__buf_2 $ kit buffer for cal, which drives two blocks
+Xbt0 trim0 vss vss vdd vdd trim0_b sky130_fd_sc_hd__buf_2 $ kit buffer, one gate load a bit
+Xbt1 trim1 vss vss vdd vdd trim1_b sky130_fd_sc_hd__buf_2 $ kit buffer, one gate load a bit
+Xbt2 trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__buf_2 $ kit buffer, one gate load a bit
+Xbt3 trim3 vss vss vdd vdd trim3_b sky130_fd_sc_hd__buf_2 $ kit buffer, one gate load a bit
+Xbt4 trim4 vss vss vdd vdd trim4_b sky130_fd_sc_hd__buf_2 $ kit buffer, one gate load a bit
+Xbt5 trim5 vss vss vdd vdd trim5_b sky130_fd_sc_hd__buf_2 $ kit buffer, one gate load a bit
 
 * CHANNEL
 Xladder vdd vss vcm vrefn code0 code1 code2 code3 vth threshold_ladder
