@@ -39,7 +39,7 @@ We timed the whole-channel transients with ``signoff sim`` on this machine, one 
 
 All were run with ``reltol=1e-4`` (see below), which doubled the cost: classify at tt took 43.4 s at the default reltol. A trip run of 151 cycles takes about 1.8 minutes, and the 24 trip runs took 6 minutes of wall time on 8 cores.
 
-The plan allows 1.5 s a cycle at ss_cold, and we use 0.61 s. Each bench's ``minutes`` in ``signoff/empac.toml`` is about five times its measured CPU time: classify 1.4 minutes, trip 1.8, drift 3.5 (three transients of 85 cycles), trim 2.7 (52 short transients), delay 1.6 and noise a few seconds.
+The plan allows 1.5 s a cycle at ss_cold, and we use 0.61 s. The whole ``signoff run`` in CI took 9.4 minutes for the rows on 8 cores and 2.6 minutes for the planted fault, which reruns the trim bench at every corner. Each bench's ``minutes`` in ``signoff/empac.toml`` is about five times its measured CPU time: classify 1.4 minutes, trip 1.8, drift 3.5 (three transients of 85 cycles), trim 2.7 (52 short transients), delay 1.6 and noise a few seconds.
 
 Failures and fixes
 ------------------
@@ -98,5 +98,5 @@ Trim mismatch
 Open margins
    These rows are met on the schematic with little margin, and are recorded so that the layout does not spend it.
 
-   * trim_range is 20.53 mV at ss_cold against its 20 mV limit. The DC sweeps of the preamplifier and DAC gave +-23.9 mV there, but the transient trip points, which include the latch and its kick on the preamplifier outputs, give 20.5 mV. The plan's aim of +-22 mV at ss_cold is missed. The mean LSB from code 0 to 63 is 0.66 mV at ss_cold in the transient, below the 0.72 mV aim, while the 31 to 32 step is 0.82 mV.
+   * trim_range is 20.53 mV at ss_cold against its 20 mV limit. The DC sweeps of the preamplifier and DAC alone gave +-23.9 mV there, with the input common mode at 0.84 V, while the transient trip points of the trim bench, with the latch, the cal switch and an input common mode of 0.9 V, give 20.5 mV. Which of these differences costs the 3.4 mV has not been isolated yet. The plan's aim of +-22 mV at ss_cold is missed. The mean LSB from code 0 to 63 is 0.66 mV at ss_cold in the transient, below the 0.72 mV aim, while the 31 to 32 step is 0.82 mV.
    * noise_estimate is 445 uVrms at ff_hot against 500. The pair alone gives about 356 uV, so the plan's 400 uV budget cannot be met with a 30 uA tail.

@@ -41,7 +41,7 @@ The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/empac.toml BENCH` on this tree, run on 2026-12-20 with every block as a schematic with estimated wire loads (no block is drawn yet, so none is extracted). The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
+Every figure below comes from `signoff run signoff/empac.toml` on this tree, run on 2026-12-20 through `.ci/run` in a fresh clone, with every block as a schematic with estimated wire loads (no block is drawn yet, so none is extracted). The same figures came from `signoff sim` of each bench before it. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
 
 | row | limit | worst | where | bench | netlist |
 | --- | --- | --- | --- | --- | --- |
@@ -62,8 +62,8 @@ Every figure below comes from `signoff sim signoff/empac.toml BENCH` on this tre
 
 Other figures from the same runs:
 
-- Offset before calibration, nominal netlist: 0.04 to 0.10 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 26 to 35, so the raw offset spans about -4 to +4 mV.
-- Trim LSB, before calibration: 0.82 to 0.84 mV for the 31 to 32 step, 0.66 mV (ss_cold) to 0.86 mV (ff_hot) averaged over codes 0 to 63.
+- Offset before calibration, nominal netlist: 0.04 to 0.10 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 26 to 35, so the raw offset before calibration spans about 4 mV either way.
+- Trim LSB, before calibration: 0.81 to 0.84 mV for the 31 to 32 step, 0.66 mV (ss_cold) to 0.86 mV (ff_hot) averaged over codes 0 to 63.
 - Preamplifier output common mode 0.744 V and tail VDS 0.242 V at ss_cold, with the input common mode at 0.9 V (trim bench).
 
 Not run yet: the model and the logic's own benches, any layout, DRC, LVS or extraction, and the crossed corners. These stand in `signoff/pending`.
