@@ -150,7 +150,7 @@ def held_trip(path, vdd):
     """Trip point at code 8 and the trim code of one drift run."""
     table = read_table(path)
     time = column(table, "time")
-    (code, edges, offsets_mv), = stimulus.trip_pattern(stimulus.DRIFT_CODES)
+    (code, edges, offsets_mv), = stimulus.trip_pattern(stimulus.DRIFT_CODES, stimulus.DRIFT_STEPS)
     decisions = logic_at(time, column(table, "v(spike)"), stimulus.edge(edges) + stimulus.READ, vdd)
     bits = [column(table, f"v(trim{bit}_m)") for bit in range(6)]
     return staircase_trip(offsets_mv, decisions), trim_code(time, bits, time[-1], vdd)

@@ -160,7 +160,7 @@ def test_committed_stimuli_match_generator(tmp_path):
 
 
 def drift_table(path, trip_mv, code=8):
-    (_, edges, levels), = stimulus.trip_pattern(stimulus.DRIFT_CODES)
+    (_, edges, levels), = stimulus.trip_pattern(stimulus.DRIFT_CODES, stimulus.DRIFT_STEPS)
     time = np.arange(0, stimulus.edge(edges[-1]) + 0.6e-6, 10e-9)
     changes = [(0, 0)] + [(stimulus.edge(index) + 2e-9, int(level < trip_mv)) for index, level in zip(edges, levels)]
     columns = {"time": time, "v(spike)": logic_wave(time, changes)}
@@ -170,10 +170,10 @@ def drift_table(path, trip_mv, code=8):
 
 @pytest.mark.parametrize("cold, hot", [(-0.4, 0.9), (0.9, -0.4)])
 def test_drift_takes_the_larger_side(tmp_path, cold, hot):
-    base = stimulus.tap_mv(8)
+    base = stimulus.tap_mv(8) + 0.03
     for temp, shift in ((37, 0.0), (0, cold), (70, hot)):
         drift_table(tmp_path / f"drift{temp}.dat", base + shift)
-    assert measure.drift(tmp_path, VDD)["drift_mv"] == pytest.approx(0.9, abs=0.21)
+    assert measure.drift(tmp_path, VDD)["drift_mv"] == pytest.approx(0.9, abs=0.11)
 
 
 def test_drift_needs_the_held_code(tmp_path):

@@ -54,7 +54,7 @@ Every figure below comes from `signoff run signoff/empac.toml` on this tree, run
 | delay, 1 mV overdrive | 10 ns | 1.52 ns | ss_cold at 0 C | delay | schematic |
 | noise_estimate, an estimate from .noise | 500 uVrms | 445 uVrms | ff_hot | noise | schematic |
 | power | 90 uW | 73.7 uW | tt | classify | schematic and logic |
-| drift (stretch), after calibration at 37 C | 1 mV | 0 mV on a 0.2 mV staircase | every corner | drift | schematic |
+| drift (stretch), after calibration at 37 C | 1 mV | 0 mV on a 0.1 mV staircase | every corner | drift | schematic |
 | trip_error_model | 2 mV | not run | | model (not built) | model |
 | model_agreement | 0.5 mV | not run | | model (not built) | model and schematic |
 | logic_bench, logic_reset | 0 | not run | | not built | |
@@ -65,6 +65,8 @@ Other figures from the same runs:
 - Offset before calibration, nominal netlist: 0.04 to 0.10 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 26 to 35, so the raw offset before calibration spans about 4 mV either way.
 - Trim LSB, before calibration: 0.81 to 0.84 mV for the 31 to 32 step, 0.66 mV (ss_cold) to 0.86 mV (ff_hot) averaged over codes 0 to 63.
 - Preamplifier output common mode 0.744 V and tail VDS 0.242 V at ss_cold, with the input common mode at 0.9 V (trim bench).
+
+The drift row runs the nominal netlist, whose only offset is the trim DAC's own fraction of a code, so its figure is near zero by construction; drift of a mismatched channel has not been run.
 
 Not run yet: the model and the logic's own benches, any layout, DRC, LVS or extraction, and the crossed corners. These stand in `signoff/pending`.
 
