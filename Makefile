@@ -2,9 +2,14 @@ ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 COSIM_DIR := $(ROOT)/build/cosim
 COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
 
-.PHONY: all deps cosim stimuli test channel clean
+.PHONY: all deps cosim layout stimuli test channel clean
 
-all: cosim
+BLOCKS := preamp latch trim_dac
+LAYOUT_DIR := $(ROOT)/build/layout
+
+all: cosim layout
+
+layout: $(foreach block,$(BLOCKS),$(if $(wildcard layout/$(block).py),$(LAYOUT_DIR)/$(block).gds))
 
 cosim: $(COSIM_DIR)/empac_cal_cosim.so
 
@@ -35,5 +40,11 @@ $(COSIM_DIR)/empac_cal_cosim.so: $(COSIM_RTL)
 	cd $(COSIM_DIR) && ngspice -- vlnggen --x-initial-edge --top-module empac_cal_cosim $(COSIM_RTL) </dev/null >vlnggen.log 2>&1
 	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
 
+# LAYOUT
+# Each block's script writes its GDS; nothing under build/ is committed.
+$(LAYOUT_DIR)/%.gds: layout/%.py layout/mosfet.py
+	mkdir -p $(LAYOUT_DIR)
+	python3 layout/$*.py $@
+
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) $(LAYOUT_DIR)

@@ -14,7 +14,7 @@ Btrim3 trim3_m 0 V={hold}*{f3}*{vdd}+(1-{hold})*v(trim3_d)
 Btrim4 trim4_m 0 V={hold}*{f4}*{vdd}+(1-{hold})*v(trim4_d)
 Btrim5 trim5_m 0 V={hold}*{f5}*{vdd}+(1-{hold})*v(trim5_d)
 
-.save v(vdd) v(spike) v(xdut.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+.save v(vdd) v(spike) v(xdut.xcore.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
 .tran 5n {tstop}
 
 .control
@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 option temp=37
 run
-wrdata drift37.dat v(spike) v(xdut.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+wrdata drift37.dat v(spike) v(xdut.xcore.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
 
 * HELD CODE
 let level = v(vdd)[length(v(vdd)) - 1] / 2
@@ -42,10 +42,10 @@ alterparam f5=$&f5
 reset
 option temp=0
 run
-wrdata drift0.dat v(spike) v(xdut.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+wrdata drift0.dat v(spike) v(xdut.xcore.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
 reset
 option temp=70
 run
-wrdata drift70.dat v(spike) v(xdut.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+wrdata drift70.dat v(spike) v(xdut.xcore.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
 .endc
 .end

@@ -15,19 +15,12 @@ Xbcal low_s 0 0 vdd vdd cal_b sky130_fd_sc_hd__buf_2
 Xblow low_s 0 0 vdd vdd trim_low sky130_fd_sc_hd__buf_2
 Xbhigh high_s 0 0 vdd vdd trim_high sky130_fd_sc_hd__buf_2
 
-* CORE
-Xpreamp vdd 0 ibias inp inm outp outm nbias preamp
-Xdac vdd 0 nbias cal_b trim_low trim_low trim_low trim_low trim_low trim_high outp outm trim_dac
+* AMPLIFIER
 Vclk clk 0 0
-Xlatch vdd 0 clk outp outm spike spike_b latch
-Cwoutp outp 0 5f
-Cwoutm outm 0 5f
-Cwnbias nbias 0 10f
-.include ../spice/preamp.spice
-.include ../spice/trim_dac.spice
-.include ../spice/latch.spice
+Xamp vdd 0 ibias inp inm clk cal_b trim_low trim_low trim_low trim_low trim_low trim_high spike spike_b amplifier
+.include ../spice/comparator.spice
 
-.noise v(outp,outm) Vdiff dec 20 1k 1G
+.noise v(xamp.outp,xamp.outm) Vdiff dec 20 1k 1G
 
 .control
 run

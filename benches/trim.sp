@@ -3,7 +3,7 @@ Empac trim: trip point of the core by bisection at trim codes 0, 31, 32 and 63
 .param vin=0 cal=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 Vth vth_src 0 pwl(0 0 1u {0.9+vin/2})
 Vsig sig_src 0 pwl(0 0 1u {0.9-vin/2})
-.save v(spike) v(spike_b) v(outp) v(outm) v(xpreamp.tail)
+.save v(spike) v(spike_b) v(xcore.xamp.outp) v(xcore.xamp.outm) v(xcore.xamp.xpreamp.tail)
 
 .control
 let trips = vector(4)
@@ -61,9 +61,9 @@ foreach code 0 31 32 63
       let low = middle
     end
     if $code = 32
-      meas tran outp_level find v(outp) at=8.45u
-      meas tran outm_level find v(outm) at=8.45u
-      meas tran tail_level find v(xpreamp.tail) at=8.45u
+      meas tran outp_level find v(xcore.xamp.outp) at=8.45u
+      meas tran outm_level find v(xcore.xamp.outm) at=8.45u
+      meas tran tail_level find v(xcore.xamp.xpreamp.tail) at=8.45u
       let outcm_v = (outp_level + outm_level) / 2
       let tail_vds_v = tail_level
     end

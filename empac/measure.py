@@ -129,7 +129,7 @@ def classify(folder, vdd):
 def trip(folder, vdd):
     table = read_table(Path(folder) / "trip.dat")
     time = column(table, "time")
-    spike, inp, vcm = column(table, "v(spike)"), column(table, "v(xdut.inp)"), column(table, "v(vcm_src)")
+    spike, inp, vcm = column(table, "v(spike)"), column(table, "v(xdut.xcore.inp)"), column(table, "v(vcm_src)")
     figures, errors, offsets = {}, [], []
     for code, edges, offsets_mv in stimulus.trip_pattern():
         decided = stimulus.edge(edges)

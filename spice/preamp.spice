@@ -1,9 +1,7 @@
-.subckt preamp vdd vss ibias inp inm outp outm nbias
+.subckt preamp vdd vss nbias inp inm outp outm
 
 * BIAS
-XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=29 l=16 nf=14 ad=4.806 as=4.806 pd=37.78 ps=37.78 $ 14.5 DAC units, sets the unit to 2 uA / 14.5
-* The link only joins the two port names of the diode node. It carries no DC current.
-XRB ibias nbias vss sky130_fd_pr__res_high_po w=1.41 l=2.82 $ two squares, about 0.7 kOhm
+XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=29 l=16 nf=14 ad=4.806 as=4.806 pd=37.78 ps=37.78 $ 14.5 DAC units, sets the unit to 2 uA / 14.5
 * The tail has a shorter L than the diode, so its current follows the corner (28.5 uA at ss_cold, 31 uA at ff_hot).
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=71 l=2 nf=8 ad=12.87 as=12.87 pd=91.66 ps=91.66 $ 30 uA at tt, short L for VDS headroom at ss_cold
 
@@ -16,8 +14,7 @@ XM3 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=2 nf=2 ad=4.93 as=4.93 
 XM4 outm outm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=2 nf=2 ad=4.93 as=4.93 pd=35.16 ps=35.16 $ matches XM3
 
 * WIRE LOADS
-Cw_ibias ibias vss 2f $ estimated wire load
-Cw_nbias nbias vss 5f $ estimated wire load
+Cw_nbias nbias vss 7f $ estimated wire load
 Cw_tail tail vss 3f $ estimated wire load
 Cw_outp outp vss 4f $ estimated wire load
 Cw_outm outm vss 4f $ estimated wire load

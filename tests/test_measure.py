@@ -116,7 +116,7 @@ def trip_table(path, trips_mv, tap_error_mv=0.0):
             changes.append((stimulus.edge(index) + 2e-9, int(level < trip_mv)))
         window = (time >= stimulus.edge(edges[0]) - stimulus.PERIOD) & (time <= stimulus.edge(edges[-1]) + 0.5e-6)
         inp[window] = stimulus.VCM + (stimulus.tap_mv(code) + tap_error_mv) * 1e-3
-    columns = {"time": time, "v(spike)": logic_wave(time, changes), "v(xdut.inp)": inp, "v(vcm_src)": np.full_like(time, stimulus.VCM)}
+    columns = {"time": time, "v(spike)": logic_wave(time, changes), "v(xdut.xcore.inp)": inp, "v(vcm_src)": np.full_like(time, stimulus.VCM)}
     columns |= {f"v(trim{bit}_d)": np.full_like(time, VDD * (bit == 5)) for bit in range(6)}
     write_table(path / "trip.dat", columns)
 
