@@ -1,8 +1,10 @@
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 COSIM_DIR := $(ROOT)/build/cosim
 COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
 
-.PHONY: all deps cosim layout stimuli test channel clean
+.PHONY: all deps cosim layout stimuli test channel crossed mismatch pictures clean
 
 BLOCKS := preamp latch trim_dac
 LAYOUT_DIR := $(ROOT)/build/layout
@@ -23,6 +25,20 @@ test: deps all
 # CHANNEL AT TT
 channel: deps all
 	signoff sim signoff/empac.toml classify --corner tt
+
+# RUNS OUTSIDE CI
+# Each bench's shortest run at the crossed corners, and the trip bench on 16 more mismatch
+# samples at each extreme corner with seeds other than the locked ones.
+JOBS ?= $(shell nproc)
+CROSSED := ff_cold,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high
+MISMATCH_SEED ?= 7
+
+crossed: deps all
+	signoff sim crossed/empac_crossed.toml trim delay noise classify --corner $(CROSSED) -j $(JOBS) --out build/crossed | tee build/crossed.log
+	python3 -m empac.crossed build/crossed.log --corners $(CROSSED)
+
+mismatch: deps all
+	signoff sim signoff/empac.toml trip --corner ss_cold,ff_hot --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch | tee build/mismatch.log
 
 # STIMULI
 # The PWL sources of the channel benches are generated and committed.
@@ -45,6 +61,10 @@ $(COSIM_DIR)/empac_cal_cosim.so: $(COSIM_RTL)
 $(LAYOUT_DIR)/%.gds: layout/%.py layout/mosfet.py
 	mkdir -p $(LAYOUT_DIR)
 	python3 layout/$*.py $@
+
+# Pictures of the drawn blocks for the documents, committed beside their generator.
+pictures: layout
+	for block in $(BLOCKS); do python3 layout/plot.py $(LAYOUT_DIR)/$$block.gds doc/$${block}_layout.png; done
 
 clean:
 	rm -rf $(COSIM_DIR) $(LAYOUT_DIR)

@@ -20,9 +20,10 @@ Vt4 t4_s 0 pwl(0 0 1u {vdd*b4})
 Vt5 t5_s 0 pwl(0 0 1u {vdd*b5})
 
 * CORE
-* Both inputs see 2 kOhm, the signal's own source impedance.
+* Both inputs see 2 kOhm, the signal's own source impedance; rsig is lowered only to show its effect.
+.param rsig=2k
 Rth vth_src vth 2k
-Rsig sig_src sig 2k
+Rsig sig_src sig {rsig}
 Xcore vdd 0 vcm vth sig ibias clk cal_s t0_s t1_s t2_s t3_s t4_s t5_s spike spike_b comparator
 Cspike spike 0 5f
 Cspike_b spike_b 0 5f

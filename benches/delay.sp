@@ -14,9 +14,9 @@ Vsig sig_src 0 pwl(0 0 1u {0.9-vin/2-vtrip+drive*0.02} 6.6u {0.9-vin/2-vtrip+dri
 .control
 * BISECTION
 * The trip point with trim at 32, as calibration would leave it; vin = inp - inm in volts.
-let low = -0.06
-let high = 0.06
-repeat 13
+let low = -0.0075
+let high = 0.0075
+repeat 10
   let middle = (low + high) / 2
   alterparam vin = $&middle
   reset
@@ -31,15 +31,42 @@ repeat 13
   destroy all
 end
 let trip_mv = (low + high) / 2 * 1000
-if (high gt 0.0599) or (low lt -0.0599)
-  echo Error: the trip point lies outside +-60 mV
+if (high gt 0.00749) or (low lt -0.00749)
+  echo Error: the trip point lies outside +-7.5 mV
 end
+
+* SOURCE IMPEDANCE
+* The same search with sig driven through 100 Ohm shows how much of the trip point the kickback
+* through the 2 kOhm source moves.
+let centre = (low + high) / 2
+let low = centre - 0.0005
+let high = centre + 0.0005
+alterparam rsig = 100
+repeat 6
+  let middle = (low + high) / 2
+  alterparam vin = $&middle
+  reset
+  tran 2n 8.9u
+  meas tran spike_level find v(spike) at=8.9u
+  meas tran spike_b_level find v(spike_b) at=8.9u
+  if spike_level gt spike_b_level
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+end
+let trip_100_mv = (low + high) / 2 * 1000
+if (high gt centre + 0.00049) or (low lt centre - 0.00049)
+  echo Error: the trip point moves by more than 0.5 mV with a 100 Ohm source
+end
+let source_shift_mv = abs(trip_mv - trip_100_mv)
+alterparam rsig = 2000
 
 * DELAYS
 * sig moves around vth, so vin stays at 0 and the trip point shifts sig.
-let vtrip = (low + high) / 2
 alterparam vin = 0
-alterparam vtrip = $&vtrip
+alterparam vtrip = $&centre
 alterparam drive = 1
 reset
 tran 0.1n 9.9u
@@ -52,6 +79,6 @@ let delay_ns = delay_rise_ns
 if delay_fall_ns gt delay_rise_ns
   let delay_ns = delay_fall_ns
 end
-print trip_mv delay_rise_ns delay_fall_ns delay_ns
+print trip_mv trip_100_mv source_shift_mv delay_rise_ns delay_fall_ns delay_ns
 .endc
 .end

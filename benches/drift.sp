@@ -1,7 +1,8 @@
-Empac drift: calibration at 37 C, then the trip point at code 8 at 37, 0 and 70 C with the code held
+Empac drift: calibration at 37 C, then the trip point at code 8 with the code held at 37, 0 and 70 C
 .include channel.inc
 .include drift_stimulus.inc
 .param hold=0 f0=0 f1=0 f2=0 f3=0 f4=0 f5=0
+.param tstop={tstop_cal + hold*(tstop_held - tstop_cal)}
 Xdut vdd 0 vcm vrefn sig ibias clk code0 code1 code2 code3 cal_m trim0_m trim1_m trim2_m trim3_m trim4_m trim5_m spike spike_b empac
 
 * CODE HOLD
@@ -14,17 +15,20 @@ Btrim3 trim3_m 0 V={hold}*{f3}*{vdd}+(1-{hold})*v(trim3_d)
 Btrim4 trim4_m 0 V={hold}*{f4}*{vdd}+(1-{hold})*v(trim4_d)
 Btrim5 trim5_m 0 V={hold}*{f5}*{vdd}+(1-{hold})*v(trim5_d)
 
-.save v(vdd) v(spike) v(xdut.xcore.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+.save v(vdd) v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
 .tran 5n {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* CALIBRATION
 option temp=37
 run
-wrdata drift37.dat v(spike) v(xdut.xcore.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+wrdata driftcal.dat v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
 
 * HELD CODE
+* Each held run starts from power-up, and its staircase begins once the bias has settled.
 let level = v(vdd)[length(v(vdd)) - 1] / 2
 let f0 = v(trim0_m)[length(v(trim0_m)) - 1] gt level
 let f1 = v(trim1_m)[length(v(trim1_m)) - 1] gt level
@@ -39,13 +43,11 @@ alterparam f2=$&f2
 alterparam f3=$&f3
 alterparam f4=$&f4
 alterparam f5=$&f5
-reset
-option temp=0
-run
-wrdata drift0.dat v(spike) v(xdut.xcore.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
-reset
-option temp=70
-run
-wrdata drift70.dat v(spike) v(xdut.xcore.inp) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+foreach temp 37 0 70
+  reset
+  option temp=$temp
+  run
+  wrdata drift{$temp}.dat v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+end
 .endc
 .end

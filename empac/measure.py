@@ -147,22 +147,33 @@ def trip(folder, vdd):
 
 
 def held_trip(path, vdd):
-    """Trip point at code 8 and the trim code of one drift run."""
+    """Trip point at code 8 and the trim code of one held-code drift run; the levels are read from the run."""
     table = read_table(path)
     time = column(table, "time")
-    (code, edges, offsets_mv), = stimulus.trip_pattern(stimulus.DRIFT_CODES, stimulus.DRIFT_STEPS)
-    decisions = logic_at(time, column(table, "v(spike)"), stimulus.edge(edges) + stimulus.READ, vdd)
+    edges, _ = stimulus.drift_pattern()
+    decided = stimulus.edge(edges)
+    levels_mv = level_at(time, column(table, "v(sig_src)") - column(table, "v(vcm_src)"), decided - 0.05e-6) * 1e3
+    decisions = logic_at(time, column(table, "v(spike)"), decided + stimulus.READ, vdd)
     bits = [column(table, f"v(trim{bit}_m)") for bit in range(6)]
-    return staircase_trip(offsets_mv, decisions), trim_code(time, bits, time[-1], vdd)
+    return staircase_trip(np.round(levels_mv, 4), decisions), trim_code(time, bits, time[-1], vdd)
+
+
+def calibrated_code(path, vdd):
+    """Trim code at the end of the calibration run, which must have released cal."""
+    table = read_table(path)
+    time = column(table, "time")
+    if logic_at(time, column(table, "v(cal_m)"), time[-1], vdd)[0]:
+        raise MeasureError(f"{path}: calibration had not finished when the run stopped")
+    return trim_code(time, [column(table, f"v(trim{bit}_m)") for bit in range(6)], time[-1], vdd)
 
 
 def drift(folder, vdd):
-    figures, trips = {}, {}
+    figures, trips = {"trim_code": calibrated_code(Path(folder) / "driftcal.dat", vdd)}, {}
     for temp in (37, 0, 70):
-        trips[temp], figures[f"trim_code_{temp}c"] = held_trip(Path(folder) / f"drift{temp}.dat", vdd)
+        trips[temp], code = held_trip(Path(folder) / f"drift{temp}.dat", vdd)
+        if code != figures["trim_code"]:
+            raise MeasureError(f"the run at {temp} C held code {code}, not the calibrated {figures['trim_code']}")
         figures[f"trip_{temp}c_mv"] = trips[temp]
-    if len({figures[f"trim_code_{temp}c"] for temp in (37, 0, 70)}) != 1:
-        raise MeasureError("the trim code was not held across temperature")
     figures["drift_mv"] = max(abs(trips[0] - trips[37]), abs(trips[70] - trips[37]))
     return figures
 

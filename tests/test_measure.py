@@ -160,10 +160,19 @@ def test_committed_stimuli_match_generator(tmp_path):
 
 
 def drift_table(path, trip_mv, code=8):
-    (_, edges, levels), = stimulus.trip_pattern(stimulus.DRIFT_CODES, stimulus.DRIFT_STEPS)
+    """A held-code run whose comparator flips below trip_mv."""
+    edges, levels = stimulus.drift_pattern()
     time = np.arange(0, stimulus.edge(edges[-1]) + 0.6e-6, 10e-9)
     changes = [(0, 0)] + [(stimulus.edge(index) + 2e-9, int(level < trip_mv)) for index, level in zip(edges, levels)]
-    columns = {"time": time, "v(spike)": logic_wave(time, changes)}
+    sig = np.interp(time, *zip(*stimulus.steps_pwl(edges, levels * 1e-3, levels[0] * 1e-3)))
+    columns = {"time": time, "v(spike)": logic_wave(time, changes), "v(sig_src)": stimulus.VCM + sig, "v(vcm_src)": np.full_like(time, stimulus.VCM)}
+    columns |= {f"v(trim{bit}_m)": np.full_like(time, VDD * (code >> bit & 1)) for bit in range(6)}
+    write_table(path, columns)
+
+
+def calibration_table(path, code=8, done=True):
+    time = np.arange(0, 60e-6, 10e-9)
+    columns = {"time": time, "v(cal_m)": logic_wave(time, [(0, 1), (53e-6, 0)] if done else [(0, 1)])}
     columns |= {f"v(trim{bit}_m)": np.full_like(time, VDD * (code >> bit & 1)) for bit in range(6)}
     write_table(path, columns)
 
@@ -171,17 +180,38 @@ def drift_table(path, trip_mv, code=8):
 @pytest.mark.parametrize("cold, hot", [(-0.4, 0.9), (0.9, -0.4)])
 def test_drift_takes_the_larger_side(tmp_path, cold, hot):
     base = stimulus.tap_mv(8) + 0.03
+    calibration_table(tmp_path / "driftcal.dat")
     for temp, shift in ((37, 0.0), (0, cold), (70, hot)):
         drift_table(tmp_path / f"drift{temp}.dat", base + shift)
-    assert measure.drift(tmp_path, VDD)["drift_mv"] == pytest.approx(0.9, abs=0.11)
+    figures = measure.drift(tmp_path, VDD)
+    assert figures["drift_mv"] == pytest.approx(0.9, abs=0.06)
+    assert figures["trip_37c_mv"] == pytest.approx(base, abs=0.06)
+
+
+def test_drift_reads_levels_from_the_run(tmp_path):
+    """A staircase applied 1 mV lower than the pattern moves every trip point by 1 mV."""
+    calibration_table(tmp_path / "driftcal.dat")
+    for temp in (37, 0, 70):
+        drift_table(tmp_path / f"drift{temp}.dat", stimulus.tap_mv(8) + 0.3)
+        table = measure.read_table(tmp_path / f"drift{temp}.dat")
+        table["v(sig_src)"] -= 1e-3
+        write_table(tmp_path / f"drift{temp}.dat", table)
+    assert measure.drift(tmp_path, VDD)["trip_37c_mv"] == pytest.approx(stimulus.tap_mv(8) - 0.7, abs=0.06)
 
 
 def test_drift_needs_the_held_code(tmp_path):
     base = stimulus.tap_mv(8)
+    calibration_table(tmp_path / "driftcal.dat", code=40)
     for temp, code in ((37, 40), (0, 40), (70, 41)):
         drift_table(tmp_path / f"drift{temp}.dat", base, code)
     with pytest.raises(measure.MeasureError):
         measure.drift(tmp_path, VDD)
+    drift_table(tmp_path / "drift70.dat", base, 40)
+    assert measure.drift(tmp_path, VDD)["trim_code"] == 40
+    calibration_table(tmp_path / "driftcal.dat", code=40, done=False)
+    with pytest.raises(measure.MeasureError):
+        measure.drift(tmp_path, VDD)
+    calibration_table(tmp_path / "driftcal.dat", code=40)
     (tmp_path / "drift70.dat").unlink()
     with pytest.raises(measure.MeasureError):
         measure.drift(tmp_path, VDD)

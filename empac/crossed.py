@@ -1,0 +1,98 @@
+"""Table of the crossed-corner runs, read from what `signoff sim` printed for each bench and corner."""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+# COLUMNS
+# (figure printed by a bench, heading, row of the specification it is held to or None)
+COLUMNS = (
+    ("trim_range_mv", "trim range (mV)", "trim_range"),
+    ("lsb_mv", "31 to 32 step (mV)", None),
+    ("lsb_mean_mv", "mean step (mV)", None),
+    ("delay_ns", "delay (ns)", "delay"),
+    ("noise_estimate_uvrms", "noise (uVrms)", "noise_estimate"),
+    ("cal_cycles", "cal cycles", "cal_cycles"),
+    ("classify_errors", "classify errors", "classify"),
+)
+WORST = {"trim_range_mv": min}
+LINE = re.compile(r"^(?P<bench>\w+) (?P<where>\w+)(?: (?P<at>[\w=.,-]+))?: (?P<figures>.+)$")
+
+
+class CrossedError(Exception):
+    """The log does not hold a figure that the table needs."""
+
+
+def read_log(text):
+    """{corner: {figure: [values]}} from the lines 'BENCH CORNER[ AT]: name=value, ...'."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        figures = found.setdefault(match["where"], {})
+        for pair in match["figures"].split(", "):
+            name, _, value = pair.partition("=")
+            try:
+                figures.setdefault(name, []).append(float(value))
+            except ValueError:
+                continue
+    return found
+
+
+def worst(name, values):
+    return WORST.get(name, max)(values)
+
+
+def limits(path):
+    rows = tomllib.loads(Path(path).read_text())["spec"]
+    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+
+
+def meets(value, bounds):
+    low, high = bounds
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def table(found, corners, bounds):
+    """Text of a table with one line a corner; a figure that misses its row is marked."""
+    lines = ["| corner | " + " | ".join(heading for _, heading, _ in COLUMNS) + " |"]
+    lines.append("|---" * (len(COLUMNS) + 1) + "|")
+    misses = 0
+    for corner in corners:
+        if corner not in found:
+            raise CrossedError(f"no figures for corner {corner}")
+        cells = []
+        for name, _, row in COLUMNS:
+            if name not in found[corner]:
+                raise CrossedError(f"no {name} at {corner}")
+            value = worst(name, found[corner][name])
+            text = f"{value:.4g}"
+            if row and not meets(value, bounds[row]):
+                text += " (misses)"
+                misses += 1
+            cells.append(text)
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines), misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("log")
+    parser.add_argument("--corners", required=True)
+    parser.add_argument("--limits", default="signoff/empac.limits.toml")
+    args = parser.parse_args(argv)
+    try:
+        text, misses = table(read_log(Path(args.log).read_text()), args.corners.split(","), limits(args.limits))
+    except (CrossedError, OSError, KeyError) as error:
+        print(f"crossed table failed: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    print(f"\n{misses} figures miss their row")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
