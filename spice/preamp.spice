@@ -13,10 +13,4 @@ XM2 outp inm tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=20.88 as=20.
 XM3 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=2 nf=2 ad=4.93 as=4.93 pd=35.16 ps=35.16 $ outputs above 0.7 V at ss_cold, 34 um2 for matching
 XM4 outm outm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=2 nf=2 ad=4.93 as=4.93 pd=35.16 ps=35.16 $ matches XM3
 
-* WIRE LOADS
-Cw_nbias nbias vss 7f $ estimated wire load
-Cw_tail tail vss 3f $ estimated wire load
-Cw_outp outp vss 4f $ estimated wire load
-Cw_outm outm vss 4f $ estimated wire load
-
 .ends preamp
