@@ -1,10 +1,8 @@
-"""Preamplifier layout: common-centroid input pair, tail, bias diode and cross-coupled diode loads."""
-
 import sys
 
 import klayout.db as db
 
-from mosfet import LVTN_ENCLOSE, NWELL_ENCLOSE, SDM_ENCLOSE, Canvas, Mosfet, tap, via_stack
+from mosfet import LVTN_ENCLOSE, SDM_ENCLOSE, Canvas, Mosfet, tap, via_stack
 
 # DEVICES
 # Sizes follow spice/preamp.spice. The bias diode is drawn one finger a row, so a new w or nf
@@ -27,6 +25,8 @@ NWELL_MARGIN = 215
 BUS = 300               # met2 bus width
 RISER = 400             # met2 vertical width
 PAD_MIDDLE = 335        # diffusion edge to the centre of a gate bar
+PAD_HALF = 115          # half the height of a gate bar's met1 pad
+BAR_REACH = 500         # diffusion edge to the far side of a gate bar
 
 
 def snap(value):
@@ -111,7 +111,8 @@ def draw(path):
     order = "D" + "ABBA" * (PAIR["nf"] // 4) + "D"
     positions = [0] + [pair_unit.width + DUMMY_GAP + index * pitch for index in range(len(order) - 2)]
     positions.append(positions[-1] + pair_unit.width + DUMMY_GAP)
-    width = positions[-1] + pair_unit.width
+    width = max(positions[-1] + pair_unit.width, tail.width, bias_row.width)
+    pair_left = snap((width - positions[-1] - pair_unit.width) // 2)
     ring_left = -RING_GAP - TAP_ACROSS
     ring_right = width + RING_GAP
     left_x = ring_left + TAP_ACROSS // 2
@@ -144,7 +145,7 @@ def draw(path):
             rows_here.append(Placed(top, bias_row, bias_left, upper_y, flip_y=True))
         pad = lower.gates[0]
         drain = lower.drains[0]
-        block = top.box("met1", pad.left, lower.bar_y - 115, drain.right, upper_y - PAD_MIDDLE + 115)
+        block = top.box("met1", pad.left, lower.bar_y - PAD_HALF, drain.right, upper_y - PAD_MIDDLE + PAD_HALF)
         nbias_blocks.append(block)
         top.box("met1", drain.left, lower.top, drain.right, block.top)
         source = lower.sources[0]
@@ -160,13 +161,13 @@ def draw(path):
 
     # TAIL
     # Drawn upside down, so its gate bar faces the bias diode and takes the nbias riser.
-    tail_y = y + BAR_TO_TAP + 500
+    tail_y = y + BAR_TO_TAP + BAR_REACH
     tail_left = snap((width - tail.width) // 2)
     tail_device = Placed(top, tail, tail_left, tail_y, flip_y=True)
     strap_y = tail_device.top + TAP_GAP
-    strap = ring_strap("ring_tail", strap_y)
+    tail_strap = ring_strap("ring_tail", strap_y)
     for source in tail_device.sources:
-        top.box("met1", source.left, source.top, source.right, strap.center().y)
+        top.box("met1", source.left, source.top, source.right, tail_strap.center().y)
     tail_bus_y = snap(tail_device.bottom + tail.height // 2)
     bus(top, left_x - RISER // 2, right_x + RISER // 2, tail_bus_y)
     for drain in tail_device.drains:
@@ -182,15 +183,16 @@ def draw(path):
     y = strap_y + TAP_ACROSS
 
     # INPUT PAIR
-    # ABBA by two-finger units: every unit shares its outer sources (tail) with its neighbours.
-    # Units A (XM1: inp, outm) have their gate bar on top, units B (XM2: inm, outp) below,
-    # so the two gate lines are mirror images. The end units are dummies with their gates on
-    # vss and all their diffusion on tail; they carry no current and LVS drops them.
-    pair_y = y + BAR_TO_TAP + 500
+    # ABBA by two-finger units that share their outer sources (tail). Units A (XM1: inp, outm)
+    # have their gate bar on top and units B (XM2: inm, outp) below, so the two gate lines are
+    # mirror images. The dummy units at the ends have their own diffusion with every terminal
+    # on vss, which LVS drops. On shared diffusion a dummy would keep tail on one side and stay
+    # in the netlist.
+    pair_y = y + BAR_TO_TAP + BAR_REACH
     height = pair_unit.height
     units = []
     for kind, x in zip(order, positions):
-        units.append((kind, Placed(top, pair_unit, x, pair_y, flip_y=(kind != "A"))))
+        units.append((kind, Placed(top, pair_unit, pair_left + x, pair_y, flip_y=(kind != "A"))))
     cover(top, "nsdm", [unit for kind, unit in units], SDM_ENCLOSE)
     tail_low = snap(pair_y + height * 0.08)
     outm_y = snap(pair_y + height * 0.4)
@@ -216,11 +218,12 @@ def draw(path):
     inm_line = top.box("met1", b_pads[0].left, b_pads[0].bottom, b_pads[-1].right, b_pads[0].top)
     labels.append(("met1", "inp", inp_line.center()))
     labels.append(("met1", "inm", inm_line.center()))
+    # tail is no port, but its label keeps the name in the extracted netlist for the benches' probes
     labels.append(("met1", "tail", units[len(order) // 2][1].sources[0].center()))
     for kind, unit in units:
         if kind == "D":
-            tie(top, unit, strap.center().y)
-    strap_y = pair_y + height + BAR_TO_TAP + 500
+            tie(top, unit, tail_strap.center().y)
+    strap_y = pair_y + height + BAR_TO_TAP + BAR_REACH
     ring_strap("ring_top", strap_y)
     ring_top = strap_y + TAP_ACROSS
 
@@ -248,7 +251,7 @@ def draw(path):
     device_left = load_left + load_unit.width + DUMMY_GAP
     right_dummy = device_left + load_pitch + load_unit.width + DUMMY_GAP
     nwell_bottom = ring_top + NWELL_GAP
-    lower_y = nwell_bottom + NWELL_MARGIN + 500
+    lower_y = nwell_bottom + NWELL_MARGIN + BAR_REACH
 
     def load_row(y, flip_y):
         return [
@@ -265,10 +268,10 @@ def draw(path):
     for row in (lower, upper):
         cover(top, "psdm", row, SDM_ENCLOSE)
         cover(top, "lvtn", row, LVTN_ENCLOSE)
-    outer_drain, shared_source, inner_drain = (centre_x(box) for box in lower[1].drains + lower[1].sources + lower[2].drains)
+    left_drain, shared_source, right_drain = (centre_x(box) for box in lower[1].drains + lower[1].sources + lower[2].drains)
 
-    side_bottom = lower_y - 500
-    side_top = upper[0].top + 500
+    side_bottom = lower_y - BAR_REACH
+    side_top = upper[0].top + BAR_REACH
     side_left = load_left - TAP_GAP - TAP_ACROSS
     side_right = load_left + load_width + TAP_GAP
     left_side = tap_strip(top, layout, "well_left", "ntap", side_left, side_bottom, side_top - side_bottom, vertical=True)
@@ -290,7 +293,7 @@ def draw(path):
             pad = dummy.gates[0]
             tie(top, dummy, pad.center().y)
             top.box("met1", min(side.left, pad.left), pad.bottom, max(side.right, pad.right), pad.top)
-        for device, column in ((row[1], outer_drain), (row[2], inner_drain)):
+        for device, column in ((row[1], left_drain), (row[2], right_drain)):
             pad = device.gates[0]
             strip = strip_at(device, column)
             top.box("met1", strip.left, min(strip.bottom, pad.bottom), strip.right, max(strip.top, pad.top))
@@ -301,16 +304,16 @@ def draw(path):
     # Output buses: in the lower row outm is on the left and outp on the right; the upper row
     # has them the other way round, so its two buses cross the row at two heights.
     lower_bus_y = snap(lower_y + load_unit.height * 0.5)
-    bus(top, left_x - RISER // 2, outer_drain + 200, lower_bus_y)
-    bus(top, inner_drain - 200, right_x + RISER // 2, lower_bus_y)
-    via_stack(top, outer_drain, lower_bus_y)
-    via_stack(top, inner_drain, lower_bus_y)
+    bus(top, left_x - RISER // 2, left_drain + 200, lower_bus_y)
+    bus(top, right_drain - 200, right_x + RISER // 2, lower_bus_y)
+    via_stack(top, left_drain, lower_bus_y)
+    via_stack(top, right_drain, lower_bus_y)
     upper_outm_y = snap(upper_y + load_unit.height * 0.35)
     upper_outp_y = snap(upper_y + load_unit.height * 0.65)
-    bus(top, left_x - RISER // 2, inner_drain + 200, upper_outm_y)
-    bus(top, outer_drain - 200, right_x + RISER // 2, upper_outp_y)
-    via_stack(top, inner_drain, upper_outm_y)
-    via_stack(top, outer_drain, upper_outp_y)
+    bus(top, left_x - RISER // 2, right_drain + 200, upper_outm_y)
+    bus(top, left_drain - 200, right_x + RISER // 2, upper_outp_y)
+    via_stack(top, right_drain, upper_outm_y)
+    via_stack(top, left_drain, upper_outp_y)
     riser(top, left_x, outm_y - BUS // 2, upper_outm_y + BUS // 2)
     riser(top, right_x, outp_y - BUS // 2, upper_outp_y + BUS // 2)
     labels.append(("met2", "outm", db.Point(left_x, (outm_y + upper_outm_y) // 2)))
