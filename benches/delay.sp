@@ -14,15 +14,16 @@ Vsig sig_src 0 pwl(0 0 1u {0.9-vin/2-vtrip+drive*0.02} 6.6u {0.9-vin/2-vtrip+dri
 .control
 * BISECTION
 * The trip point with trim at 32, as calibration would leave it; vin = inp - inm in volts.
+* Each step reads the decision of the first clock edge.
 let low = -0.0075
 let high = 0.0075
 repeat 10
   let middle = (low + high) / 2
   alterparam vin = $&middle
   reset
-  tran 2n 8.9u
-  meas tran spike_level find v(spike) at=8.9u
-  meas tran spike_b_level find v(spike_b) at=8.9u
+  tran 2n 6.95u
+  meas tran spike_level find v(spike) at=6.9u
+  meas tran spike_b_level find v(spike_b) at=6.9u
   if spike_level gt spike_b_level
     let high = middle
   else
@@ -46,9 +47,9 @@ repeat 6
   let middle = (low + high) / 2
   alterparam vin = $&middle
   reset
-  tran 2n 8.9u
-  meas tran spike_level find v(spike) at=8.9u
-  meas tran spike_b_level find v(spike_b) at=8.9u
+  tran 2n 6.95u
+  meas tran spike_level find v(spike) at=6.9u
+  meas tran spike_b_level find v(spike_b) at=6.9u
   if spike_level gt spike_b_level
     let high = middle
   else
@@ -69,7 +70,7 @@ alterparam vin = 0
 alterparam vtrip = $&centre
 alterparam drive = 1
 reset
-tran 0.1n 9.9u
+tran 1n 9.9u
 let level = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran clk_rise trig v(clk) val=$&level td=7.4u rise=1 targ v(spike) val=$&level td=7.4u rise=1
 meas tran clk_fall trig v(clk) val=$&level td=9.4u rise=1 targ v(spike) val=$&level td=9.4u fall=1

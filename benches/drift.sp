@@ -43,11 +43,17 @@ alterparam f2=$&f2
 alterparam f3=$&f3
 alterparam f4=$&f4
 alterparam f5=$&f5
-foreach temp 37 0 70
-  reset
-  option temp=$temp
-  run
-  wrdata drift{$temp}.dat v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
-end
+reset
+option temp=37
+run
+wrdata drift37.dat v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+reset
+option temp=0
+run
+wrdata drift0.dat v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+reset
+option temp=70
+run
+wrdata drift70.dat v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
 .endc
 .end

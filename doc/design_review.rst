@@ -84,3 +84,53 @@ A second review of the plan added one case.
      - high
      - The unit sources are sized from the major-carry error (trim_dac). The model must draw every s_j and s_h from the kit's mismatch coefficients and the unit's size, and the budget carries the major-carry term.
      - Now: the trim bench prints the 31 to 32 step (lsb_mv) and the trip bench runs 8 mismatch samples at every corner. Later: the model draws (pending as model-trim-mismatch).
+
+Review of the schematic channel
+-------------------------------
+
+The landed schematic channel was reviewed as a design review would, with the netlists and benches read, the waveforms plotted, a fresh clone's CI timed on a slower machine, and the crossed corners run. The findings and what now covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trim bench at sf, 0 C, 1.62 V with high passives gives a trim range of 18.7 mV, below the 20 mV limit, and ss_cold leaves 0.5 mV of margin.
+     - high
+     - R1_FIX
+     - trim_range at every locked corner in CI, and at every crossed corner in ``make crossed``.
+   * - R2
+     - The 31 to 32 step reaches 1.45 mV at sf_hot against a mean step of 0.70 mV, because the kit scales its corner shift with each instance's total width.
+     - medium
+     - Every bit is built from separate unit instances of one width, and the bias diode from the same units.
+     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step.
+   * - R3
+     - ``.ci/run`` took 190 CPU-minutes on a slower machine, too much for 2 cores under the 120-minute cut.
+     - high
+     - Shorter staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, and the circuit fault moved from the channel's trim bench to the trim_dac's operating-point bench.
+     - The user CPU time of ``.ci/run``, in the design notes.
+   * - R4
+     - The drift bench ran the nominal netlist, whose drift is zero by construction.
+     - medium
+     - The drift bench calibrates each mismatch sample at 37 C and finds the trip point with the code held at 37, 0 and 70 C.
+     - drift (stretch), 4 samples at each corner, with the trip point at each temperature printed.
+   * - R5
+     - The trip shift between sig sources of 2 kOhm and 100 Ohm was never printed.
+     - low
+     - The delay bench bisects the trip point with both sources.
+     - source_shift_mv, printed by the delay bench at every corner and temperature.
+   * - R6
+     - ``benches/core.inc`` and ``benches/noise.sp`` copied the top's buffers and wire loads.
+     - low
+     - ``spice/comparator.spice`` holds the core once, and the top and the core benches include it.
+     - Reading. Nothing to run.
+   * - R7
+     - A 0.7 kOhm resistor joined two port names of the preamp's bias node and carried no current.
+     - low
+     - The preamp exports its bias node as one port, and the trim_dac joins it in ``spice/comparator.spice``.
+     - LVS of the preamp.

@@ -24,9 +24,9 @@ OVERDRIVE_MV = 3.0
 TRIP_EDGE = 46
 TRIP_CODES = (0, 8, 15)
 TRIP_SETTLE_EDGES = 2
-TRIP_STEPS = np.round(np.arange(3.0, -3.0001, -0.2), 3)
+TRIP_STEPS = np.round(np.arange(2.2, -2.2001, -0.2), 3)
 DRIFT_CODES = (8,)
-DRIFT_STEPS = np.round(np.arange(2.0, -2.0001, -0.1), 3)   # finer, since only drift is wanted
+DRIFT_STEPS = np.round(np.arange(1.5, -1.5001, -0.1), 3)   # finer, since only drift is wanted
 DRIFT_CAL_EDGE = 48     # the calibration run stops after this edge, once done has risen
 DRIFT_START = 1         # a held-code staircase starts two edges later, once the bias has settled
 
