@@ -5,9 +5,6 @@ XMclock_n1 clock_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1
 XMclock_p1 clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice n, trip near mid-rail
 XMclock_n2 clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail gate and precharge gates
 XMclock_p2 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n, quick tail turn-on
-Cw_clk clk vss 1f $ estimated wire load
-Cw_clock_b clock_b vss 1f $ estimated wire load
-Cw_clock clock vss 3f $ estimated wire load
 
 * STRONGARM
 XMtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ns at tt, 1.7 ns worst at 2 mV
@@ -21,13 +18,6 @@ XMprecharge_a latch_a clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 a
 XMprecharge_b latch_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, little clock feedthrough
 XMprecharge_na node_a clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow precharge, smaller reset kick
 XMprecharge_nb node_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow precharge, smaller reset kick
-Cw_outp outp vss 1f $ estimated wire load
-Cw_outm outm vss 1f $ estimated wire load
-Cw_tail tail vss 2f $ estimated wire load
-Cw_node_a node_a vss 1f $ estimated wire load
-Cw_node_b node_b vss 1f $ estimated wire load
-Cw_latch_a latch_a vss 2f $ estimated wire load
-Cw_latch_b latch_b vss 2f $ estimated wire load
 
 * DECISION BUFFERS
 * The NAND gate load changes with the SR state, so driven straight from latch_a and latch_b
@@ -42,10 +32,6 @@ XMdrive_na set_b decide_a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=
 XMdrive_pa set_b decide_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice n
 XMdrive_nb reset_b decide_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives two NAND gates
 XMdrive_pb reset_b decide_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, power-up state
-Cw_decide_a decide_a vss 0.5f $ estimated wire load
-Cw_decide_b decide_b vss 0.5f $ estimated wire load
-Cw_set_b set_b vss 1f $ estimated wire load
-Cw_reset_b reset_b vss 1f $ estimated wire load
 
 * SR LATCH
 XMset_pa q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the n stack
@@ -56,16 +42,10 @@ XMreset_pa q_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 XMreset_pb q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the n stack
 XMreset_nb q_b q reset_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
 XMreset_na reset_stack reset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
-Cw_q q vss 1f $ estimated wire load
-Cw_q_b q_b vss 1f $ estimated wire load
-Cw_set_stack set_stack vss 0.2f $ estimated wire load
-Cw_reset_stack reset_stack vss 0.2f $ estimated wire load
 
 * OUTPUT INVERTERS
 XMspike_n spike q_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 fF bridge load
 XMspike_p spike q_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n
 XMspike_bn spike_b q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 fF bridge load
 XMspike_bp spike_b q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n
-Cw_spike spike vss 1f $ estimated wire load
-Cw_spike_b spike_b vss 1f $ estimated wire load
 .ends latch
