@@ -1,5 +1,3 @@
-"""StrongARM latch with its clock buffer, decision buffers and SR output latch, drawn for sky130."""
-
 import os
 import sys
 
@@ -31,6 +29,8 @@ M3_SPACE = 300
 
 # DEVICES
 # name: kind, w, l, nf, centre from the axis, mirrored (source on the right), drain, gate, source
+# The tail is drawn as two fingers with the drain between them, so that it sits on the axis.
+# LVS merges the fingers into the schematic's single w=2 device.
 NFETS = {
     "clock_n1": ("nfet", 0.65, 0.15, 1, -10170, False, "clock_b", "clk", "vss"),
     "clock_n2": ("nfet", 1, 0.15, 1, -9040, False, "clock", "clock_b", "vss"),
@@ -103,7 +103,7 @@ DUMMIES = {("top", "clock"): [8425], ("middle", "reset_b"): [-7295]}
 CLOCK_PADS = {-4200: [-3850], -1700: [-1350], 0: [-350, 350], 1700: [1350], 4200: [3850]}
 
 # RISERS
-# met3, from the axis
+# met3 verticals, placed from the axis
 RISERS = {
     "clock_b": -9555, "clock": -8425, "set_b": -7295, "decide_a": -6165, "latch_a": -4900,
     "node_a": -2500, "node_b": 2500, "latch_b": 4900, "decide_b": 6165, "reset_b": 7395,
