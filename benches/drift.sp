@@ -5,6 +5,10 @@ Empac drift: calibration at 37 C, then the trip point at code 8 with the code he
 .param tstop={tstop_cal + hold*(tstop_held - tstop_cal)}
 Xdut vdd 0 vcm vrefn sig ibias clk code0 code1 code2 code3 cal_m trim0_m trim1_m trim2_m trim3_m trim4_m trim5_m spike spike_b empac
 
+* SEARCH SOURCE
+* The control script moves this source between decisions, on top of the tap level of Vsig.
+Vsearch sig_src sig_base dc 0
+
 * CODE HOLD
 * With hold set, the bench drives the code found at 37 C in place of the logic.
 Bcal cal_m 0 V=(1-{hold})*v(cal_d)
@@ -15,7 +19,7 @@ Btrim3 trim3_m 0 V={hold}*{f3}*{vdd}+(1-{hold})*v(trim3_d)
 Btrim4 trim4_m 0 V={hold}*{f4}*{vdd}+(1-{hold})*v(trim4_d)
 Btrim5 trim5_m 0 V={hold}*{f5}*{vdd}+(1-{hold})*v(trim5_d)
 
-.save v(vdd) v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+.save v(vdd) v(spike) v(spike_b) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
 .tran 5n {tstop}
 
 .control
@@ -28,7 +32,6 @@ run
 wrdata driftcal.dat v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
 
 * HELD CODE
-* Each held run starts from power-up, and its staircase begins once the bias has settled.
 let level = v(vdd)[length(v(vdd)) - 1] / 2
 let f0 = v(trim0_m)[length(v(trim0_m)) - 1] gt level
 let f1 = v(trim1_m)[length(v(trim1_m)) - 1] gt level
@@ -43,17 +46,44 @@ alterparam f2=$&f2
 alterparam f3=$&f3
 alterparam f4=$&f4
 alterparam f5=$&f5
-reset
-option temp=37
-run
-wrdata drift37.dat v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
-reset
-option temp=0
-run
-wrdata drift0.dat v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
-reset
-option temp=70
-run
-wrdata drift70.dat v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+
+* SEARCH AT EACH TEMPERATURE
+* Each held run starts from power-up and searches the trip point once the bias has settled,
+* from the top of the window, then the bottom, then by bisection. Its stops are set after the
+* reset, because ngspice ignores a stop earlier than the present time.
+foreach temperature 37 0 70
+  let celsius = $temperature
+  reset
+  option temp = $&celsius
+  let index = 0
+  while index < search_decisions
+    let when = search_first + index * 1e-6
+    stop when time = $&when
+    let index = index + 1
+  end
+  alter vsearch dc = $&search_window
+  run
+  let below = -search_window
+  let above = search_window
+  let index = 0
+  while index < search_decisions
+    let decision = v(spike)[length(v(spike)) - 1] gt v(spike_b)[length(v(spike_b)) - 1]
+    let level = @vsearch[dc]
+    if decision
+      let below = level
+    else
+      let above = level
+    end
+    let next = (below + above) / 2
+    if index = 0
+      let next = -search_window
+    end
+    alter vsearch dc = $&next
+    let index = index + 1
+    resume
+  end
+  delete all
+  wrdata drift{$temperature}.dat v(spike) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
+end
 .endc
 .end

@@ -93,16 +93,25 @@ def mean_power_uw(time, volts, amps, start, stop):
     return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(grid)) / (stop - start) * 1e6)
 
 
-def staircase_trip(levels_mv, decisions):
-    """Trip point of a descending staircase: midway between the last step with no spike and the first with one."""
+def bracket_trip(levels_mv, decisions):
+    """Trip point midway between the highest level that gave a spike and the lowest that gave none."""
     levels_mv, decisions = np.asarray(levels_mv, float), np.asarray(decisions)
-    if len(levels_mv) < 2 or levels_mv.shape != decisions.shape or np.any(np.diff(levels_mv) >= 0):
-        raise MeasureError("a staircase needs two or more descending steps, one decision each")
-    spikes = np.nonzero(decisions == 1)[0]
-    if not len(spikes) or spikes[0] == 0:
-        raise MeasureError(f"the staircase from {levels_mv[0]:+.2f} to {levels_mv[-1]:+.2f} mV never crosses the trip point")
-    first = spikes[0]
-    return float((levels_mv[first - 1] + levels_mv[first]) / 2)
+    if len(levels_mv) < 2 or levels_mv.shape != decisions.shape:
+        raise MeasureError("a search needs two or more levels, one decision each")
+    spikes, quiet = levels_mv[decisions == 1], levels_mv[decisions == 0]
+    if not len(spikes) or not len(quiet):
+        raise MeasureError(f"the search from {levels_mv.min():+.2f} to {levels_mv.max():+.2f} mV never crosses the trip point")
+    below, above = spikes.max(), quiet.min()
+    if below >= above:
+        raise MeasureError(f"a spike at {below:+.3f} mV lies above a level with none at {above:+.3f} mV")
+    return float((below + above) / 2)
+
+
+def search_levels_mv(table, edges):
+    """Level of sig against common mode applied for each decision edge, in mV."""
+    time = column(table, "time")
+    offset = column(table, "v(sig_src)") - column(table, "v(vcm_src)")
+    return np.round(level_at(time, offset, stimulus.edge(edges) - 0.05e-6) * 1e3, 4)
 
 
 def trim_code(time, bits, when, vdd):
@@ -131,9 +140,9 @@ def trip(folder, vdd):
     time = column(table, "time")
     spike, inp, vcm = column(table, "v(spike)"), column(table, "v(xdut.xcore.inp)"), column(table, "v(vcm_src)")
     figures, errors, offsets = {}, [], []
-    for code, edges, offsets_mv in stimulus.trip_pattern():
+    for code, edges in stimulus.search_pattern():
         decided = stimulus.edge(edges)
-        trip_mv = staircase_trip(offsets_mv, logic_at(time, spike, decided + stimulus.READ, vdd))
+        trip_mv = bracket_trip(search_levels_mv(table, edges), logic_at(time, spike, decided + stimulus.READ, vdd))
         tap_mv = float(np.mean(level_at(time, inp - vcm, decided - 0.05e-6))) * 1e3
         figures[f"tap_code{code}_mv"] = tap_mv
         figures[f"trip_code{code}_mv"] = trip_mv
@@ -147,15 +156,13 @@ def trip(folder, vdd):
 
 
 def held_trip(path, vdd):
-    """Trip point at code 8 and the trim code of one held-code drift run; the levels are read from the run."""
+    """Trip point at code 8 and the trim code of one held-code drift run."""
     table = read_table(path)
     time = column(table, "time")
-    edges, _ = stimulus.drift_pattern()
-    decided = stimulus.edge(edges)
-    levels_mv = level_at(time, column(table, "v(sig_src)") - column(table, "v(vcm_src)"), decided - 0.05e-6) * 1e3
-    decisions = logic_at(time, column(table, "v(spike)"), decided + stimulus.READ, vdd)
+    edges = stimulus.drift_pattern()
+    decisions = logic_at(time, column(table, "v(spike)"), stimulus.edge(edges) + stimulus.READ, vdd)
     bits = [column(table, f"v(trim{bit}_m)") for bit in range(6)]
-    return staircase_trip(np.round(levels_mv, 4), decisions), trim_code(time, bits, time[-1], vdd)
+    return bracket_trip(search_levels_mv(table, edges), decisions), trim_code(time, bits, time[-1], vdd)
 
 
 def calibrated_code(path, vdd):

@@ -88,35 +88,63 @@ def test_classify_errors_count():
         measure.classify_errors([1, 0], [1, 0, 1])
 
 
-def test_staircase_midpoint():
-    levels = np.array([1.0, 0.8, 0.6, 0.4, 0.2])
-    assert measure.staircase_trip(levels, [0, 0, 1, 1, 1]) == pytest.approx(0.7)
-    assert measure.staircase_trip(levels, [0, 0, 0, 0, 1]) == pytest.approx(0.3)
+def test_bracket_midpoint():
+    levels = np.array([2.4, -2.4, 0.0, -1.2, -0.6])
+    assert measure.bracket_trip(levels, [0, 1, 0, 1, 0]) == pytest.approx(-0.9)
+    assert measure.bracket_trip(levels[::-1], [0, 1, 0, 1, 0][::-1]) == pytest.approx(-0.9)
+    assert measure.bracket_trip([1.0, 0.8, 0.6, 0.4], [0, 0, 1, 1]) == pytest.approx(0.7)
 
 
-def test_staircase_without_crossing_fails():
+def test_bracket_without_crossing_fails():
     levels = np.array([1.0, 0.8, 0.6])
     for decisions in ([0, 0, 0], [1, 1, 1]):
         with pytest.raises(measure.MeasureError):
-            measure.staircase_trip(levels, decisions)
+            measure.bracket_trip(levels, decisions)
     with pytest.raises(measure.MeasureError):
-        measure.staircase_trip(levels[::-1], [0, 1, 1])
+        measure.bracket_trip(levels, [1, 0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.bracket_trip(levels, [0, 1])
 
 
 # BENCHES
+def search(trip_mv, centre_mv, window_mv, decisions):
+    """Levels and decisions of the bench's search: top and bottom of the window, then bisection."""
+    below, above = centre_mv - window_mv, centre_mv + window_mv
+    levels, spikes = [above, below], []
+    for index in range(decisions):
+        level = levels[index]
+        spikes.append(int(level < trip_mv))
+        if spikes[-1]:
+            below = level
+        else:
+            above = level
+        if index >= 1:
+            levels.append((below + above) / 2)
+    return np.array(levels[:decisions]), np.array(spikes)
+
+
+def search_columns(time, segments, trips_mv, window_mv):
+    """Spike and sig waveforms of searches, one segment a trip point."""
+    changes, points = [(0, 0)], [(0.0, 0.0)]
+    for (code, edges), trip_mv in zip(segments, trips_mv):
+        levels, spikes = search(trip_mv, stimulus.tap_mv(code), window_mv, len(edges))
+        changes += [(stimulus.edge(index) + 2e-9, spike) for index, spike in zip(edges, spikes)]
+        points += stimulus.steps_pwl(edges, levels * 1e-3, points[-1][1])[1:]
+    sig = np.interp(time, *zip(*points))
+    return {"v(spike)": logic_wave(time, changes), "v(sig_src)": stimulus.VCM + sig, "v(vcm_src)": np.full_like(time, stimulus.VCM)}
+
+
 def trip_table(path, trips_mv, tap_error_mv=0.0):
     """A trip run whose comparator flips at the given offset for each code, with the taps off by tap_error_mv."""
-    segments = stimulus.trip_pattern()
+    segments = stimulus.search_pattern()
     stop = stimulus.edge(segments[-1][1][-1]) + 0.6e-6
     time = np.arange(0, stop, 10e-9)
-    changes = [(0, 0)]
+    columns = {"time": time} | search_columns(time, segments, trips_mv, stimulus.TRIP_WINDOW_MV)
     inp = np.full_like(time, stimulus.VCM)
-    for (code, edges, levels), trip_mv in zip(segments, trips_mv):
-        for index, level in zip(edges, levels):
-            changes.append((stimulus.edge(index) + 2e-9, int(level < trip_mv)))
+    for code, edges in segments:
         window = (time >= stimulus.edge(edges[0]) - stimulus.PERIOD) & (time <= stimulus.edge(edges[-1]) + 0.5e-6)
         inp[window] = stimulus.VCM + (stimulus.tap_mv(code) + tap_error_mv) * 1e-3
-    columns = {"time": time, "v(spike)": logic_wave(time, changes), "v(xdut.xcore.inp)": inp, "v(vcm_src)": np.full_like(time, stimulus.VCM)}
+    columns["v(xdut.xcore.inp)"] = inp
     columns |= {f"v(trim{bit}_d)": np.full_like(time, VDD * (bit == 5)) for bit in range(6)}
     write_table(path / "trip.dat", columns)
 
@@ -126,20 +154,20 @@ def test_trip_takes_the_worst_code(tmp_path, order):
     first, last = order
     trip_table(tmp_path, [stimulus.tap_mv(0) + first, stimulus.tap_mv(8), stimulus.tap_mv(15) + last])
     figures = measure.trip(tmp_path, VDD)
-    assert figures["trip_error_mv"] == pytest.approx(1.1, abs=0.11)
-    assert figures["offset_after_cal_mv"] == pytest.approx(1.1, abs=0.11)
+    assert figures["trip_error_mv"] == pytest.approx(1.1, abs=0.04)
+    assert figures["offset_after_cal_mv"] == pytest.approx(1.1, abs=0.04)
     assert figures["trim_code"] == 32
 
 
 def test_trip_separates_tap_and_comparator(tmp_path):
     trip_table(tmp_path, [stimulus.tap_mv(code) - 0.5 for code in stimulus.TRIP_CODES], tap_error_mv=-0.5)
     figures = measure.trip(tmp_path, VDD)
-    assert figures["trip_error_mv"] == pytest.approx(0.5, abs=0.11)
-    assert figures["offset_after_cal_mv"] < 0.11
+    assert figures["trip_error_mv"] == pytest.approx(0.5, abs=0.04)
+    assert figures["offset_after_cal_mv"] < 0.04
 
 
-def test_trip_beyond_the_staircase_fails(tmp_path):
-    trip_table(tmp_path, [stimulus.tap_mv(0) + 4.0, stimulus.tap_mv(8), stimulus.tap_mv(15)])
+def test_trip_beyond_the_window_fails(tmp_path):
+    trip_table(tmp_path, [stimulus.tap_mv(0) + 2.6, stimulus.tap_mv(8), stimulus.tap_mv(15)])
     with pytest.raises(measure.MeasureError):
         measure.trip(tmp_path, VDD)
 
@@ -161,11 +189,9 @@ def test_committed_stimuli_match_generator(tmp_path):
 
 def drift_table(path, trip_mv, code=8):
     """A held-code run whose comparator flips below trip_mv."""
-    edges, levels = stimulus.drift_pattern()
+    edges = stimulus.drift_pattern()
     time = np.arange(0, stimulus.edge(edges[-1]) + 0.6e-6, 10e-9)
-    changes = [(0, 0)] + [(stimulus.edge(index) + 2e-9, int(level < trip_mv)) for index, level in zip(edges, levels)]
-    sig = np.interp(time, *zip(*stimulus.steps_pwl(edges, levels * 1e-3, levels[0] * 1e-3)))
-    columns = {"time": time, "v(spike)": logic_wave(time, changes), "v(sig_src)": stimulus.VCM + sig, "v(vcm_src)": np.full_like(time, stimulus.VCM)}
+    columns = {"time": time} | search_columns(time, [(8, edges)], [trip_mv], stimulus.DRIFT_WINDOW_MV)
     columns |= {f"v(trim{bit}_m)": np.full_like(time, VDD * (code >> bit & 1)) for bit in range(6)}
     write_table(path, columns)
 
@@ -184,19 +210,19 @@ def test_drift_takes_the_larger_side(tmp_path, cold, hot):
     for temp, shift in ((37, 0.0), (0, cold), (70, hot)):
         drift_table(tmp_path / f"drift{temp}.dat", base + shift)
     figures = measure.drift(tmp_path, VDD)
-    assert figures["drift_mv"] == pytest.approx(0.9, abs=0.06)
-    assert figures["trip_37c_mv"] == pytest.approx(base, abs=0.06)
+    assert figures["drift_mv"] == pytest.approx(0.9, abs=0.07)
+    assert figures["trip_37c_mv"] == pytest.approx(base, abs=0.04)
 
 
 def test_drift_reads_levels_from_the_run(tmp_path):
-    """A staircase applied 1 mV lower than the pattern moves every trip point by 1 mV."""
+    """A search applied 1 mV lower than it was decided on moves every trip point by 1 mV."""
     calibration_table(tmp_path / "driftcal.dat")
     for temp in (37, 0, 70):
         drift_table(tmp_path / f"drift{temp}.dat", stimulus.tap_mv(8) + 0.3)
         table = measure.read_table(tmp_path / f"drift{temp}.dat")
         table["v(sig_src)"] -= 1e-3
         write_table(tmp_path / f"drift{temp}.dat", table)
-    assert measure.drift(tmp_path, VDD)["trip_37c_mv"] == pytest.approx(stimulus.tap_mv(8) - 0.7, abs=0.06)
+    assert measure.drift(tmp_path, VDD)["trip_37c_mv"] == pytest.approx(stimulus.tap_mv(8) - 0.7, abs=0.04)
 
 
 def test_drift_needs_the_held_code(tmp_path):
