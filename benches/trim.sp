@@ -1,14 +1,17 @@
-Empac trim: trip point of the core by bisection at trim codes 0, 31, 32 and 63
+Empac trim: trip point of the core at trim codes 0, 31, 32 and 63, each searched within one transient
 .include core.inc
-.param vin=0 cal=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
-Vth vth_src 0 pwl(0 0 1u {0.9+vin/2})
-Vsig sig_src 0 pwl(0 0 1u {0.9-vin/2})
+.param cal=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+
+* SEARCH SOURCES
+* vin = inp - inm is split between the inputs, so their common mode stays at 0.9 V.
+Vth vth_base 0 pwl(0 0 1u 0.9)
+Vsig sig_base 0 pwl(0 0 1u 0.9)
+Vhalf_th vth_src vth_base dc 0
+Vhalf_sig sig_src sig_base dc 0
 .save v(spike) v(spike_b) v(xcore.xamp.outp) v(xcore.xamp.outm) v(xcore.xamp.xpreamp.tail)
 
 .control
 let trips = vector(4)
-let outcm_v = 0
-let tail_vds_v = 0
 let index = 0
 foreach code 0 31 32 63
   if $code = 0
@@ -45,36 +48,58 @@ foreach code 0 31 32 63
   end
 
   * BISECTION
-  * vin = inp - inm in volts; a spike decision means the trip point lies below vin.
+  * One decision at each clock edge from 6.5 us, read 0.1 us after it; the next level is applied
+  * then, 0.9 us ahead of the next edge. A spike decision puts the trip point below vin.
+  reset
+  let step = 0
+  while step < 13
+    let when = 6.6e-6 + step * 1e-6
+    stop when time = $&when
+    let step = step + 1
+  end
+  alter vhalf_th dc = 0
+  alter vhalf_sig dc = 0
+  tran 10n 19.2u
   let low = -0.06
   let high = 0.06
-  repeat 13
+  let step = 0
+  while step < 13
     let middle = (low + high) / 2
-    alterparam vin = $&middle
-    reset
-    tran 2n 8.9u
-    meas tran spike_level find v(spike) at=8.9u
-    meas tran spike_b_level find v(spike_b) at=8.9u
-    if spike_level gt spike_b_level
+    if v(spike)[length(v(spike)) - 1] gt v(spike_b)[length(v(spike_b)) - 1]
       let high = middle
     else
       let low = middle
     end
-    if $code = 32
-      meas tran outp_level find v(xcore.xamp.outp) at=8.45u
-      meas tran outm_level find v(xcore.xamp.outm) at=8.45u
-      meas tran tail_level find v(xcore.xamp.xpreamp.tail) at=8.45u
-      let outcm_v = (outp_level + outm_level) / 2
-      let tail_vds_v = tail_level
-    end
-    destroy all
+    let half = (low + high) / 4
+    let minus_half = -half
+    alter vhalf_th dc = $&half
+    alter vhalf_sig dc = $&minus_half
+    let step = step + 1
+    resume
   end
-  let trips[index] = (low + high) / 2 * 1000
+  delete all
+
+  * FIGURES OF THIS CODE
+  * Values pass to the next code through text variables, because each run's vectors go with its plot.
+  let trip_now = (low + high) / 2 * 1000
+  set trip_text = "$&trip_now"
   if (high gt 0.0599) or (low lt -0.0599)
     echo Error: the trip point at trim $code lies outside +-60 mV
   end
+  if $code = 32
+    meas tran outp_level find v(xcore.xamp.outp) at=6.45u
+    meas tran outm_level find v(xcore.xamp.outm) at=6.45u
+    meas tran tail_level find v(xcore.xamp.xpreamp.tail) at=6.45u
+    let outcm_now = (outp_level + outm_level) / 2
+    set outcm_text = "$&outcm_now"
+    set tail_text = "$&tail_level"
+  end
+  destroy all
+  let trips[index] = $trip_text
   let index = index + 1
 end
+let outcm_v = $outcm_text
+let tail_vds_v = $tail_text
 
 * FIGURES
 let trip0 = trips[0]

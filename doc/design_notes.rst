@@ -100,3 +100,36 @@ Open margins
 
    * trim_range is 20.53 mV at ss_cold against its 20 mV limit. The DC sweeps of the preamplifier and DAC alone gave +-23.9 mV there, with the input common mode at 0.84 V, while the transient trip points of the trim bench, with the latch, the cal switch and an input common mode of 0.9 V, give 20.5 mV. Which of these differences costs the 3.4 mV has not been isolated yet. The plan's aim of +-22 mV at ss_cold is missed. The mean LSB from code 0 to 63 is 0.66 mV at ss_cold in the transient, below the 0.72 mV aim, while the 31 to 32 step is 0.82 mV.
    * noise_estimate is 445 uVrms at ff_hot against 500. The pair alone gives about 356 uV, so the plan's 400 uV budget cannot be met with a 30 uA tail.
+
+Layout and extraction
+---------------------
+
+Dummies kept by LVS
+   The first preamplifier layout put its dummy fingers on the row's own diffusion, with source and drain on the tail (nfet) or an output (pfet) and the gate on a rail. Netgen drops a dummy only when all its terminals sit on one net, so these stayed in the extracted netlist and LVS failed. Each dummy now has its own diffusion, 0.3 um from the row, with one met1 plate tying every terminal to the rail.
+
+Implant and npc spacing
+   Tap strips ending 0.3 um from a ring or a well side, and dummies beside a row, left nsdm and psdm gaps of 0.05 um against the 0.38 um rule; facing gate bars 1.30 um apart left their npc 0.26 um apart against 0.27 um. The scripts draw one implant box over each device row, bridge implants between close taps, and keep facing gate bars 1.34 um apart.
+
+Clock beside latch_a
+   The first latch layout passed DRC and LVS, but its extracted netlist decided the wrong way at +20 mV at tt and ff_hot. The clock track ran 11 um beside latch_a (1.48 fF against 0.38 fF to latch_b), and set_b coupled 1.35 fF to latch_b against 0.23 fF to latch_a. The clock now runs above the pfets and drops on met3 to the gates at mirrored places, with a dummy end so that its track is symmetric, and latch_a and latch_b each sit between two nets of the same kind. The extracted latch_a and latch_b now differ by 18 aF (0.2%), which leaves a latch trip point of +0.13 to +0.45 mV at outp and outm, about 0.1 to 0.2 mV at the comparator input, before calibration.
+
+Latch wiring load
+   Extraction gives latch_a 9.0 fF against the 2 fF estimated, node_a 5.2 fF against 1 fF and outp 2.8 fF against 1 fF, 87.5 fF of wiring in all. The latch's own delay bench roughly doubles from the schematic (0.76 ns at tt) to the extracted cell (1.39 ns), and the channel's delay at ss_cold and 0 C goes from 1.52 ns to 2.46 ns.
+
+Bench and run failures
+----------------------
+
+Step ceiling
+   The transient's step ceiling was expected to set the cost of the whole-channel runs. Classify at tt cost the same with ``.tran 20n`` and ``.tran 50n`` as with ``5n`` (204 and 196 s of user CPU on a loaded machine, the 5 ns run cut by its time-out at 141 s), with the same figures. The time points cluster at the clock edges (81 in the 2 ns after a rising edge, 65 around the falling edge, about 30 in the rest of the cycle at reltol 1e-4), so the cost follows the number of decisions, not the step ceiling. The trip and drift benches were cut in decisions instead (below).
+
+Searches in one transient
+   The trip bench's 0.2 mV staircase spent 31 decisions a code. It now searches each trip point inside one transient: ngspice stops after each decision (``stop when time``), the script reads the SR outputs, moves a DC source in series with the signal (``alter``) and resumes. The first two decisions test the two ends of a +-2.4 mV window about the tap and six more bisect it, so eight decisions give a bracket of 0.075 mV where 23 staircase steps gave 0.2 mV. A trip point outside the window never crosses and voids the run.
+
+Control language traps
+   ``option temp=$temp`` inside ``foreach`` fails with "bad type"; the value must pass through a vector (``let celsius = $temperature``, then ``option temp = $&celsius``). ngspice ignores a ``stop`` earlier than the present time, so the drift bench sets its stops after each ``reset`` and deletes them after each search. Vectors made in one run's plot are gone once the next run starts. ``meas ... at=`` the last time point of a transient fails as out of interval, so decisions are read 50 ns before the end.
+
+Wall-clock time-outs under load
+   With three layout workers, a CI run and these benches sharing eight cores, delay, classify and drift runs passed their ``minutes`` and were stopped, and the landed tree's own CI run lost eight trip runs the same way. A bench's minutes are wall-clock time, so they are set with room for a loaded machine.
+
+Logic library rebuilt under running benches
+   ``make cosim`` empties ``build/cosim`` before it builds, so whole-channel runs that had started before it failed to load the d_cosim library. Build first, then run.

@@ -41,12 +41,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Kind models runs no DRC, LVS or extraction, so a broken latch layout would pass CI.
      - high
      - Each drawn block gets a configuration of kind analog and its layout key in ``signoff/empac.toml``.
-     - Later: layout-preamp, layout-latch, layout-trim_dac and the layout fault are pending.
+     - Now: ``signoff/preamp.toml``, ``signoff/latch.toml`` and ``signoff/trim_dac.toml`` run DRC, LVS and extraction of each drawn block with one row on it, and the preamp's planted layout fault is caught by its LVS.
    * - DR7
      - In use inm sees 2 kOhm and inp up to 50 kOhm, so the latch's kick decays differently on the two sides, worth 0.3 to 0.5 mV of uncalibrated offset at ss_cold.
      - medium
      - A 0.5 pF MIM capacitor on each comparator input after the cal switch.
-     - Now: trip_error and offset_after_cal at ss_cold. Later: the printed trip shift between 2 kOhm and 100 Ohm sig sources (pending as dr7-source-shift).
+     - Now: trip_error and offset_after_cal at ss_cold, and source_shift_mv, the trip shift between 2 kOhm and 100 Ohm sig sources, printed by the delay bench at every corner and temperature.
    * - DR8
      - 10 uA a side is above the weak-inversion limit at ff_hot, so white noise alone is 443 uV over 1 GHz before flicker and source effects.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The locked rows cost about 132 CPU-minutes, and a fault aimed at trip_error would rerun 24 trip runs on a quarter of the cores.
      - high
      - Faults aim at short benches, the trim bench bisects, the trip staircase covers +-3 mV at 0.2 mV, and the first channel deck measures CPU time per cycle.
-     - Now: the circuit fault aims at trim_range; CPU per cycle is in the design notes; the CI wall time of ``signoff run``.
+     - Now: the planted faults aim at the trim_dac's operating-point bench and the preamp's LVS; the user CPU time of ``.ci/run`` is in the design notes.
    * - DR11
      - At ss_cold standard transmission gates at 0.84 to 0.9 V are nearly off, so the tap cannot settle.
      - high
@@ -112,7 +112,7 @@ The landed schematic channel was reviewed as a design review would, with the net
    * - R3
      - ``.ci/run`` took 190 CPU-minutes on a slower machine, too much for 2 cores under the 120-minute cut.
      - high
-     - Shorter staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, and the circuit fault moved from the channel's trim bench to the trim_dac's operating-point bench.
+     - Trip and drift searches by bisection inside one transient in place of staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, and the circuit fault moved from the channel's trim bench to the trim_dac's operating-point bench.
      - The user CPU time of ``.ci/run``, in the design notes.
    * - R4
      - The drift bench ran the nominal netlist, whose drift is zero by construction.
