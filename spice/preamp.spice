@@ -1,9 +1,21 @@
 .subckt preamp vdd vss nbias inp inm outp outm
 
 * BIAS
-XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=29 l=16 nf=14 ad=4.806 as=4.806 pd=37.78 ps=37.78 $ 14.5 DAC units, sets the unit to 2 uA / 14.5
+* The diode is built of DAC unit instances, so the unit current is 2 uA / 12 at every corner.
+XMB0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC unit, sets the unit current to 2 uA / 12
+XMB1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB6 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB7 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB9 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB10 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB11 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The tail has a shorter L than the diode, so its current follows the corner (28.5 uA at ss_cold, 31 uA at ff_hot).
-XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=71 l=2 nf=8 ad=12.87 as=12.87 pd=91.66 ps=91.66 $ 30 uA at tt, short L for VDS headroom at ss_cold
+XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=57.6 l=2 nf=8 ad=10.44 as=10.44 pd=74.9 ps=74.9 $ 30 uA at tt, short L for VDS headroom at ss_cold
 
 * INPUT PAIR
 XM1 outm inp tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=16 ad=20.88 as=20.88 pd=149.2 ps=149.2 $ 32 um2 near weak inversion, l=0.25 has the flattest gm over corners

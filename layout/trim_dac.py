@@ -1,0 +1,333 @@
+"""Binary trim DAC of unit current sources with its steering switches and complement inverters, drawn for sky130."""
+
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from mosfet import CONTACT, LICON_SPACE, MCON_SPACE, Canvas, Mosfet, cut_column, tap, via_stack  # noqa: E402
+
+# FLOOR PLAN
+# The unit sources form an array of 5 columns by 13 rows inside a ring of dummy units. Each unit
+# drain leaves on a met1 jog into the channel to the right of its column, where every net has a
+# vertical met2 track. The tracks drop to horizontal met1 buses under the array. Below the buses
+# sit one row of steering switches, the output lines (outm on met2, outp on met3) and one row of
+# complement inverters. Lengths are in nm.
+COLUMNS, ROWS = 5, 13
+UNIT_WIDTH = 16580
+ROW_PITCH = 3200
+DUMMY_GAP = 1400            # dummy column to the first active column, with a tap column
+TRACK_PITCH = 420
+TRACK_MARGIN = 600          # diffusion edge to the nearest track centre
+TAP_MARGIN = 400            # last track centre to the tap column
+TAP_WIDTH = 410
+TAP_TO_DIFF = 300
+TRACK = 200                 # met2 track width
+
+VSS_LINE = (-500, -200)     # row vss line under each unit row
+DRAIN_JOG = 1500
+SOURCE_JOG = 500
+GATE_LINE = (2220, 2450)    # the unit's gate strip
+GATE_MIDDLE = 2335
+
+NETS = ["source0", "source1", "source2", "source3", "source4", "source5", "half", "half_mid", "nbias"]
+BUS_TOP, BUS_PITCH = -1900, 460
+
+SWITCH_Y = -6500            # bottom of the switch diffusions
+SWITCH_GAP = 2500
+SOURCE_LINE = (-700, -470)  # under each switch, from its diffusion bottom
+OUTM_LINE = (-7700, -7440)  # met2
+OUTP_LINE = (-8400, -8000)  # met3
+INVERTER_Y = -9700          # bottom of the inverter nfet diffusions
+VSS_RAIL = (-1400, -1170)   # from the inverter row
+VDD_RAIL = (-2000, -1740)   # met2, from the inverter row
+EDGE_BAR = 500              # width of the vss bars at both sides
+
+
+def ruler(index):
+    """Bit for the index-th (from 1) unit pair: 5 for odd indices, 4 for twice odd, and so on."""
+    bit = 5
+    while index % 2 == 0:
+        index //= 2
+        bit -= 1
+    return bit
+
+
+def assign():
+    """Net of each active unit by (row, column); units at mirrored places share a bit."""
+    centre = (ROWS // 2, COLUMNS // 2)
+    nets = {centre: "source0"}
+    half = [(centre[0], centre[1] - 1), (centre[0], centre[1] + 1)]
+    nets[half[0]] = "half_mid"          # lower unit of the half stack, drain on half_mid
+    nets[half[1]] = "half"              # upper unit, source on half_mid
+    index = 0
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if (row, column) >= centre or (row, column) in nets:
+                continue
+            index += 1
+            net = f"source{ruler(index)}"
+            nets[(row, column)] = net
+            nets[(ROWS - 1 - row, COLUMNS - 1 - column)] = net
+    return nets, half[1]
+
+
+class TrimDac:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = Canvas(self.layout, "trim_dac")
+        self.unit = Mosfet(self.layout, "unit", "nfet", 2, 16, 1)
+        self.taps = 0
+
+    def box(self, layer, left, bottom, right, top):
+        return self.top.box(layer, left, bottom, right, top)
+
+    def tap_strip(self, kind, x, y, length, vertical=False):
+        self.taps += 1
+        strip = tap(self.layout, f"{kind}_{self.taps}", kind, length, vertical)
+        self.top.place(strip, x, y)
+        return strip
+
+    # ARRAY
+    def draw_array(self):
+        self.nets, self.upper_half = assign()
+        channels = {}
+        for column in range(COLUMNS):
+            present = {self.nets[(row, column)] for row in range(ROWS)}
+            if (ROWS // 2, column + 1) == self.upper_half:
+                present.add("half_mid")
+            if column == COLUMNS // 2:
+                present.add("nbias")
+            channels[column] = [net for net in NETS if net in present]
+
+        # column and track places
+        self.column_x = [0]
+        self.tap_columns = [UNIT_WIDTH + (DUMMY_GAP - TAP_WIDTH) // 2]
+        x = UNIT_WIDTH + DUMMY_GAP
+        self.tracks = {}
+        for column in range(COLUMNS):
+            self.column_x.append(x)
+            start = x + UNIT_WIDTH + TRACK_MARGIN
+            for index, net in enumerate(channels[column]):
+                self.tracks[(column, net)] = start + index * TRACK_PITCH
+            tap_left = start + (len(channels[column]) - 1) * TRACK_PITCH + TAP_MARGIN
+            self.tap_columns.append(tap_left)
+            x = tap_left + TAP_WIDTH + TAP_TO_DIFF
+        self.column_x.append(x)
+        self.array_right = x + UNIT_WIDTH
+        self.track_spans = {}
+
+        for row in range(ROWS + 2):
+            y = row * ROW_PITCH
+            for place, x in enumerate(self.column_x):
+                self.top.place(self.unit, x, y)
+                active = 1 <= row <= ROWS and 1 <= place <= COLUMNS
+                if not active:
+                    self.dummy(x, y)
+                else:
+                    self.active(row - 1, place - 1, x, y)
+            self.box("met1", -1400, y + VSS_LINE[0], self.array_right + 1400, y + VSS_LINE[1])
+            if 1 <= row <= ROWS:
+                self.box("met1", self.column_x[1] + 405, y + GATE_LINE[0], self.column_x[COLUMNS] + 16175, y + GATE_LINE[1])
+                self.via(self.tracks[(COLUMNS // 2, "nbias")], y + GATE_MIDDLE, "nbias")
+
+        # body taps around the array and between its columns
+        top = (ROWS + 2) * ROW_PITCH
+        for left in self.tap_columns:
+            self.tap_column(left, -100, top - 1000)
+        for left, right in ((-1615, -955), (self.array_right + 955, self.array_right + 1615)):
+            self.box("psdm", left, -1360, right, 0)
+            self.box("psdm", left, top - 1200, right, top)
+        self.tap_strip("ptap", -1490, -525, top - 600 + 525, vertical=True)
+        self.tap_strip("ptap", self.array_right + 1080, -525, top - 600 + 525, vertical=True)
+        self.tap_strip("ptap", -1490, -1235, self.array_right + 2980)
+        self.tap_strip("ptap", -1490, top - 300, self.array_right + 2980)
+
+    def tap_column(self, left, bottom, top):
+        """Substrate tap without met1 of its own; it meets every row's vss line through mcon cuts."""
+        self.box("tap", left, bottom, left + TAP_WIDTH, top)
+        self.box("psdm", left - 125, bottom - 125, left + TAP_WIDTH + 125, top + 125)
+        x = left + TAP_WIDTH // 2
+        low, high = cut_column(self.top, "licon", x, bottom, top, CONTACT, LICON_SPACE, 120)
+        self.box("li", x - CONTACT // 2, low - 80, x + CONTACT // 2, high + 80)
+        for row in range(1, ROWS + 2):
+            y = row * ROW_PITCH + (VSS_LINE[0] + VSS_LINE[1]) // 2
+            self.box("mcon", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+
+    def dummy(self, x, y):
+        """Gate, drain and source to vss, so that LVS drops the device."""
+        for left in (x + 35, x + 16315):
+            self.box("met1", left, y + VSS_LINE[0], left + 230, y - 45)
+        self.box("met1", x + 35, y + 1800, x + 635, y + GATE_LINE[1])
+
+    def active(self, row, column, x, y):
+        net = self.nets[(row, column)]
+        drain_net = net
+        if (row, column) != self.upper_half:
+            self.box("met1", x + 35, y + VSS_LINE[0], x + 265, y - 45)
+        else:
+            # the upper half unit's source is half_mid, in the channel to its left
+            track = self.tracks[(column - 1, "half_mid")]
+            self.box("met1", track - 130, y + SOURCE_JOG - 115, x + 265, y + SOURCE_JOG + 115)
+            self.via(track, y + SOURCE_JOG, "half_mid")
+        track = self.tracks[(column, drain_net)]
+        self.box("met1", x + 16315, y + DRAIN_JOG - 115, track + 130, y + DRAIN_JOG + 115)
+        self.via(track, y + DRAIN_JOG, drain_net)
+
+    def via(self, x, y, net):
+        via_stack(self.top, x, y)
+        low, high = self.track_spans.get((x, net), (y, y))
+        self.track_spans[(x, net)] = (min(low, y), max(high, y))
+
+    # BUSES
+    def bus_y(self, net):
+        return BUS_TOP - NETS.index(net) * BUS_PITCH
+
+    def draw_tracks_and_buses(self):
+        self.bus_spans = {}
+        for (x, net), (low, high) in self.track_spans.items():
+            if net == "nbias":
+                self.box("met2", x - TRACK // 2, low, x + TRACK // 2, high)
+                self.top.label("met2", "nbias", x, (low + high) // 2)
+                continue
+            bus = self.bus_y(net)
+            self.box("met2", x - TRACK // 2, bus, x + TRACK // 2, high)
+            self.bus_point(net, x)
+
+    def bus_point(self, net, x):
+        bus = self.bus_y(net)
+        via_stack(self.top, x, bus)
+        low, high = self.bus_spans.get(net, (x, x))
+        self.bus_spans[net] = (min(low, x), max(high, x))
+
+    def draw_bus_lines(self):
+        for net, (low, high) in self.bus_spans.items():
+            bus = self.bus_y(net)
+            self.box("met1", low - 130, bus - 115, high + 130, bus + 115)
+
+    # SWITCHES AND INVERTERS
+    def draw_switches(self):
+        # (name, width, fingers, source net, drain net, gate net), in pairs that share an inverter
+        pairs = [(("half_a", 0.42, 1, "half", "outp", "cal"), ("half_b", 0.42, 1, "half", "outm", "cal_n"))]
+        for bit in range(6):
+            fingers = 2 ** bit
+            width = round(0.42 * fingers, 2)
+            pairs.append(((f"a{bit}", width, fingers, f"source{bit}", "outm", f"trim{bit}"),
+                          (f"b{bit}", width, fingers, f"source{bit}", "outp", f"trim{bit}_n")))
+        channels = [(x - 600, x + 600) for x in (value for (_, _), value in self.tracks.items())]
+
+        cursor = self.column_x[1]
+        self.switch_span = [cursor, cursor]
+        for first, second in pairs:
+            gate_x = []
+            for index, (name, width, fingers, source, drain, gate) in enumerate((first, second)):
+                device = Mosfet(self.layout, f"switch_{name}", "nfet", width, 0.15, fingers)
+                # keep the source riser out of the array channels, where the tracks come down
+                while any(low <= cursor - 700 <= high for low, high in channels):
+                    cursor += 200
+                if index == 1:
+                    cursor = max(cursor, gate_x[0] + 3900 - device.width - 500)
+                    while any(low <= cursor - 700 <= high for low, high in channels):
+                        cursor += 200
+                gate_x.append(self.switch(device, cursor, source, drain))
+                cursor += device.width + SWITCH_GAP
+            self.inverter(gate_x[0], gate_x[1], first[5])
+        self.switch_span[1] = cursor
+
+        # output lines, vss rail of the inverters and the vdd rail
+        left, right = self.column_x[1] - 1000, cursor
+        self.box("met2", left, OUTM_LINE[0], right, OUTM_LINE[1])
+        self.top.label("met2", "outm", left + 200, (OUTM_LINE[0] + OUTM_LINE[1]) // 2)
+        self.box("met3", left, OUTP_LINE[0], right, OUTP_LINE[1])
+        self.top.label("met3", "outp", left + 200, (OUTP_LINE[0] + OUTP_LINE[1]) // 2)
+        self.box("met1", -1400, INVERTER_Y + VSS_RAIL[0], self.array_right + 1400, INVERTER_Y + VSS_RAIL[1])
+        self.tap_strip("ptap", left, INVERTER_Y - 1490, right - left)
+        self.box("met2", left, INVERTER_Y + VDD_RAIL[0], right, INVERTER_Y + VDD_RAIL[1])
+        self.top.label("met2", "vdd", left + 200, INVERTER_Y + (VDD_RAIL[0] + VDD_RAIL[1]) // 2)
+
+        # vss bars at both sides join the row lines, the taps and the inverter rail
+        bottom, top = INVERTER_Y + VSS_RAIL[0], (ROWS + 2) * ROW_PITCH
+        self.box("met1", -1400, bottom, -1400 + EDGE_BAR, top)
+        self.box("met1", self.array_right + 1400 - EDGE_BAR, bottom, self.array_right + 1400, top)
+        self.top.label("met1", "vss", -1150, bottom + 400)
+
+    def switch(self, device, x, source, drain):
+        """Places one switch with its diffusion's left edge at x; returns the x of its gate riser."""
+        y = SWITCH_Y
+        self.top.place(device, x, y)
+
+        # sources to a line underneath and up a met2 riser to the bus
+        riser = x - 700
+        for strip in device.sources:
+            self.box("met1", x + strip.left, y + SOURCE_LINE[0], x + strip.right, y)
+        right = x + device.sources[-1].right
+        self.box("met1", riser - 130, y + SOURCE_LINE[0], right, y + SOURCE_LINE[1])
+        middle = y + (SOURCE_LINE[0] + SOURCE_LINE[1]) // 2
+        via_stack(self.top, riser, middle)
+        bus = self.bus_y(source)
+        self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, bus)
+        self.bus_point(source, riser)
+
+        # drains on a met2 line through the diffusion, then down to their output line
+        centres = [x + (strip.left + strip.right) // 2 for strip in device.drains]
+        for centre in centres:
+            via_stack(self.top, centre, y + 210, "met3" if drain == "outp" and centre == centres[0] else "met2")
+        self.box("met2", centres[0] - 160, y + 80, centres[-1] + 160, y + 340)
+        if drain == "outm":
+            self.box("met2", centres[0] - TRACK // 2, OUTM_LINE[0], centres[0] + TRACK // 2, y + 210)
+        else:
+            self.box("met3", centres[0] - 150, OUTP_LINE[0], centres[0] + 150, y + 210)
+
+        # gate riser to the right of the switch, down to the inverter row
+        gate = device.gates[0]
+        gate_x = x + device.width + 500
+        self.box("met1", x + gate.left, y + gate.bottom, gate_x + 115, y + gate.top)
+        self.gate_risers.append((gate_x, y + gate.top))
+        return gate_x
+
+    def inverter(self, input_x, output_x, net):
+        """Complement inverter between two gate risers: input from the first, output to the second."""
+        y = INVERTER_Y
+        x = input_x + 600
+        nfet = Mosfet(self.layout, f"inverter_n_{net}", "nfet", 0.42, 0.15, 1)
+        pfet = Mosfet(self.layout, f"inverter_p_{net}", "pfet", 0.84, 0.15, 1)
+        p_left = x + 1300
+        tap_left = p_left + 1050
+        self.top.place(nfet, x, y)
+        self.top.place(pfet, p_left + 730, y - 420, mirror_x=True)
+        self.tap_strip("ntap", tap_left, y - 420, 840, vertical=True)
+        self.box("nwell", p_left - 180, y - 640, tap_left + 625, y + 640)
+
+        # input: both gates and the riser from the true-side switch
+        self.box("met1", input_x - 115, y + 640, p_left + 555, y + 870)
+        riser_top = [top for riser, top in self.gate_risers if riser == input_x][0]
+        self.box("met1", input_x - 115, y + 640, input_x + 115, riser_top)
+        self.top.label("met1", net, input_x, y + 755)
+
+        # output: both drains, then met2 to the riser of the complement-side switch
+        self.box("met1", x + 465, y + 100, p_left + 265, y + 330)
+        via_stack(self.top, (x + 695 + p_left + 35) // 2, y + 215)
+        via_stack(self.top, output_x, y + 215)
+        self.box("met2", (x + 695 + p_left + 35) // 2, y + 85, output_x, y + 345)
+        riser_top = [top for riser, top in self.gate_risers if riser == output_x][0]
+        self.box("met1", output_x - 115, y + 55, output_x + 115, riser_top)
+
+        # supplies: nfet source down to the vss rail, pfet source and well tap to the vdd rail
+        self.box("met1", x + 35, y + VSS_RAIL[1], x + 265, y)
+        self.box("met1", p_left + 465, y - 300, tap_left + 320, y - 100)
+        via_stack(self.top, tap_left + 205, y - 200)
+        self.box("met2", tap_left + 105, y + VDD_RAIL[0], tap_left + 305, y - 200)
+
+    def build(self, path):
+        self.gate_risers = []
+        self.draw_array()
+        self.draw_tracks_and_buses()
+        self.draw_switches()
+        self.draw_bus_lines()
+        self.layout.write(path)
+
+
+if __name__ == "__main__":
+    TrimDac().build(sys.argv[1])
