@@ -12,8 +12,9 @@ from mosfet import CONTACT, LICON_SPACE, MCON_SPACE, Canvas, Mosfet, cut_column,
 # The unit sources form an array of 5 columns by 13 rows inside a ring of dummy units. Each unit
 # drain leaves on a met1 jog into the channel to the right of its column, where every net has a
 # vertical met2 track. The tracks drop to horizontal met1 buses under the array. Below the buses
-# sit one row of steering switches, the output lines (outm on met2, outp on met3) and one row of
-# complement inverters. Lengths are in nm.
+# sit a row of cascodes, a row of steering switches, the output lines (outm on met2, outp on met3)
+# and a row of complement inverters. The unit that biases the cascodes takes one place of the
+# bottom dummy row, under the nbias channel. Lengths are in nm.
 COLUMNS, ROWS = 5, 13
 UNIT_WIDTH = 16580
 ROW_PITCH = 3200
@@ -31,15 +32,17 @@ SOURCE_JOG = 500
 GATE_LINE = (2220, 2450)    # the unit's gate strip
 GATE_MIDDLE = 2335
 
-NETS = ["source0", "source1", "source2", "source3", "source4", "source5", "half", "half_mid", "nbias"]
+NETS = ["unit0", "unit1", "unit2", "unit3", "unit4", "unit5", "half_unit", "half_mid", "nbias", "vc"]
 BUS_TOP, BUS_PITCH = -1900, 460
 
-SWITCH_Y = -6500            # bottom of the switch diffusions
+CASCODE_Y = -6400           # bottom of the cascode diffusions
+SWITCH_Y = -8500            # bottom of the switch diffusions
 SWITCH_GAP = 2500
-SOURCE_LINE = (-700, -470)  # under each switch, from its diffusion bottom
-OUTM_LINE = (-7700, -7440)  # met2
-OUTP_LINE = (-8400, -8000)  # met3
-INVERTER_Y = -9700          # bottom of the inverter nfet diffusions
+SOURCE_LINE = (-700, -470)  # under each cascode and switch, from its diffusion bottom
+OUTM_LINE = (-9700, -9440)  # met2
+OUTP_LINE = (-10400, -10000)    # met3
+INVERTER_Y = -11700         # bottom of the inverter nfet diffusions
+BIAS_PFET_X = 9000          # the cascode bias pfet, under the left dummy column
 VSS_RAIL = (-1400, -1170)   # from the inverter row
 VDD_RAIL = (-2000, -1740)   # met2, from the inverter row
 EDGE_BAR = 500              # width of the vss bars at both sides
@@ -57,17 +60,17 @@ def ruler(index):
 def assign():
     """Net of each active unit by (row, column); units at mirrored places share a bit."""
     centre = (ROWS // 2, COLUMNS // 2)
-    nets = {centre: "source0"}
+    nets = {centre: "unit0"}
     half = [(centre[0], centre[1] - 1), (centre[0], centre[1] + 1)]
     nets[half[0]] = "half_mid"          # lower unit of the half stack, drain on half_mid
-    nets[half[1]] = "half"              # upper unit, source on half_mid
+    nets[half[1]] = "half_unit"         # upper unit, source on half_mid
     index = 0
     for row in range(ROWS):
         for column in range(COLUMNS):
             if (row, column) >= centre or (row, column) in nets:
                 continue
             index += 1
-            net = f"source{ruler(index)}"
+            net = f"unit{ruler(index)}"
             nets[(row, column)] = net
             nets[(ROWS - 1 - row, COLUMNS - 1 - column)] = net
     return nets, half[1]
@@ -99,7 +102,7 @@ class TrimDac:
             if (ROWS // 2, column + 1) == self.upper_half:
                 present.add("half_mid")
             if column == COLUMNS // 2:
-                present.add("nbias")
+                present.update(("nbias", "vc"))
             channels[column] = [net for net in NETS if net in present]
 
         # column and track places
@@ -124,7 +127,9 @@ class TrimDac:
             for place, x in enumerate(self.column_x):
                 self.top.place(self.unit, x, y)
                 active = 1 <= row <= ROWS and 1 <= place <= COLUMNS
-                if not active:
+                if row == 0 and place == COLUMNS // 2 + 1:
+                    self.bias_unit(x, y)
+                elif not active:
                     self.dummy(x, y)
                 else:
                     self.active(row - 1, place - 1, x, y)
@@ -155,6 +160,15 @@ class TrimDac:
         for row in range(1, ROWS + 2):
             y = row * ROW_PITCH + (VSS_LINE[0] + VSS_LINE[1]) // 2
             self.box("mcon", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+
+    def bias_unit(self, x, y):
+        """The unit that feeds the cascode bias: gate on nbias and drain on vc, in the channel to its right."""
+        self.box("met1", x + 35, y + VSS_LINE[0], x + 265, y - 45)
+        nbias, vc = self.tracks[(COLUMNS // 2, "nbias")], self.tracks[(COLUMNS // 2, "vc")]
+        self.box("met1", x + 405, y + GATE_LINE[0], nbias + 130, y + GATE_LINE[1])
+        self.via(nbias, y + GATE_MIDDLE, "nbias")
+        self.box("met1", x + 16315, y + DRAIN_JOG - 115, vc + 130, y + DRAIN_JOG + 115)
+        self.via(vc, y + DRAIN_JOG, "vc")
 
     def dummy(self, x, y):
         """Gate, drain and source to vss, so that LVS drops the device."""
@@ -192,6 +206,11 @@ class TrimDac:
                 self.box("met2", x - TRACK // 2, low, x + TRACK // 2, high)
                 self.top.label("met2", "nbias", x, (low + high) // 2)
                 continue
+            if net == "vc":
+                self.vc_x = x
+                via_stack(self.top, x, CASCODE_Y + 755)
+                self.box("met2", x - TRACK // 2, CASCODE_Y + 755, x + TRACK // 2, high)
+                continue
             bus = self.bus_y(net)
             self.box("met2", x - TRACK // 2, bus, x + TRACK // 2, high)
             self.bus_point(net, x)
@@ -209,32 +228,39 @@ class TrimDac:
 
     # SWITCHES AND INVERTERS
     def draw_switches(self):
-        # (name, width, fingers, source net, drain net, gate net), in pairs that share an inverter
-        pairs = [(("half_a", 0.42, 1, "half", "outp", "cal"), ("half_b", 0.42, 1, "half", "outm", "cal_n"))]
+        # (name, width, fingers, drain net, gate net), in pairs that share a cascode and an inverter
+        pairs = [("half_unit", 0.42, 1, ("half_a", "outp", "cal"), ("half_b", "outm", "cal_n"))]
         for bit in range(6):
             fingers = 2 ** bit
             width = round(0.42 * fingers, 2)
-            pairs.append(((f"a{bit}", width, fingers, f"source{bit}", "outm", f"trim{bit}"),
-                          (f"b{bit}", width, fingers, f"source{bit}", "outp", f"trim{bit}_n")))
-        channels = [(x - 600, x + 600) for x in (value for (_, _), value in self.tracks.items())]
+            pairs.append((f"unit{bit}", width, fingers, (f"a{bit}", "outm", f"trim{bit}"), (f"b{bit}", "outp", f"trim{bit}_n")))
+        channels = [(x - 700, x + 700) for x in self.tracks.values()]
 
-        cursor = self.column_x[1]
-        self.switch_span = [cursor, cursor]
-        for first, second in pairs:
-            gate_x = []
-            for index, (name, width, fingers, source, drain, gate) in enumerate((first, second)):
-                device = Mosfet(self.layout, f"switch_{name}", "nfet", width, 0.15, fingers)
-                # keep the source riser out of the array channels, where the tracks come down
-                while any(low <= cursor - 700 <= high for low, high in channels):
-                    cursor += 200
-                if index == 1:
-                    cursor = max(cursor, gate_x[0] + 3900 - device.width - 500)
-                    while any(low <= cursor - 700 <= high for low, high in channels):
-                        cursor += 200
-                gate_x.append(self.switch(device, cursor, source, drain))
-                cursor += device.width + SWITCH_GAP
-            self.inverter(gate_x[0], gate_x[1], first[5])
-        self.switch_span[1] = cursor
+        def clear(cursor, offsets):
+            """Moves the cursor right until no met2 riser at these offsets meets an array channel."""
+            while any(low <= cursor - offset <= high for low, high in channels for offset in offsets):
+                cursor += 200
+            return cursor
+
+        cursor = self.column_x[1] + 1500
+        for bus, width, fingers, first, second in pairs:
+            cascode = Mosfet(self.layout, f"cascode_{bus}", "nfet_lvt", width, 0.15, fingers)
+            device = Mosfet(self.layout, f"switch_{first[0]}", "nfet", width, 0.15, fingers)
+            cursor = clear(cursor, (700, 1300))
+            first_left = cursor
+            first_gate = self.switch(device, cursor, first[1])
+            cursor += device.width + SWITCH_GAP
+            cursor = max(cursor, first_gate + 3900 - device.width - 500)
+            cursor = clear(cursor, (700,))
+            device = Mosfet(self.layout, f"switch_{second[0]}", "nfet", width, 0.15, fingers)
+            second_gate = self.switch(device, cursor, second[1])
+            self.cascode(cascode, first_left, bus, cursor - 700)
+            self.inverter(first_gate, second_gate, first[2])
+            cursor += device.width + SWITCH_GAP
+
+        # cascode gates and their bias
+        self.box("met1", BIAS_PFET_X + 1000, CASCODE_Y + 640, cursor, CASCODE_Y + 870)
+        self.bias_pfet()
 
         # output lines, vss rail of the inverters and the vdd rail
         left, right = self.column_x[1] - 1000, cursor
@@ -244,7 +270,7 @@ class TrimDac:
         self.top.label("met3", "outp", left + 200, (OUTP_LINE[0] + OUTP_LINE[1]) // 2)
         self.box("met1", -1400, INVERTER_Y + VSS_RAIL[0], self.array_right + 1400, INVERTER_Y + VSS_RAIL[1])
         self.tap_strip("ptap", left, INVERTER_Y - 1490, right - left)
-        self.box("met2", left, INVERTER_Y + VDD_RAIL[0], right, INVERTER_Y + VDD_RAIL[1])
+        self.box("met2", BIAS_PFET_X - 2000, INVERTER_Y + VDD_RAIL[0], right, INVERTER_Y + VDD_RAIL[1])
         self.top.label("met2", "vdd", left + 200, INVERTER_Y + (VDD_RAIL[0] + VDD_RAIL[1]) // 2)
 
         # vss bars at both sides join the row lines, the taps and the inverter rail
@@ -253,12 +279,28 @@ class TrimDac:
         self.box("met1", self.array_right + 1400 - EDGE_BAR, bottom, self.array_right + 1400, top)
         self.top.label("met1", "vss", -1150, bottom + 400)
 
-    def switch(self, device, x, source, drain):
+    def cascode(self, device, x, bus, second_riser):
+        """Cascode over the first switch of a pair: source up to its bus, drain to both switch risers."""
+        y = CASCODE_Y
+        self.top.place(device, x, y)
+        riser = x - 1300
+        for strip in device.sources:
+            self.box("met1", x + strip.left, y + SOURCE_LINE[0], x + strip.right, y)
+        self.box("met1", riser - 130, y + SOURCE_LINE[0], x + device.sources[-1].right, y + SOURCE_LINE[1])
+        middle = y + (SOURCE_LINE[0] + SOURCE_LINE[1]) // 2
+        via_stack(self.top, riser, middle)
+        self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, self.bus_y(bus))
+        self.bus_point(bus, riser)
+        for strip in device.drains:
+            via_stack(self.top, x + (strip.left + strip.right) // 2, y + 210)
+        self.box("met2", x - 700 - 160, y + 80, second_riser + 160, y + 340)
+
+    def switch(self, device, x, drain):
         """Places one switch with its diffusion's left edge at x; returns the x of its gate riser."""
         y = SWITCH_Y
         self.top.place(device, x, y)
 
-        # sources to a line underneath and up a met2 riser to the bus
+        # sources to a line underneath and up a met2 riser to the cascode drain
         riser = x - 700
         for strip in device.sources:
             self.box("met1", x + strip.left, y + SOURCE_LINE[0], x + strip.right, y)
@@ -266,9 +308,8 @@ class TrimDac:
         self.box("met1", riser - 130, y + SOURCE_LINE[0], right, y + SOURCE_LINE[1])
         middle = y + (SOURCE_LINE[0] + SOURCE_LINE[1]) // 2
         via_stack(self.top, riser, middle)
-        bus = self.bus_y(source)
-        self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, bus)
-        self.bus_point(source, riser)
+        via_stack(self.top, riser, CASCODE_Y + 210)
+        self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, CASCODE_Y + 210)
 
         # drains on a met2 line through the diffusion, then down to their output line
         centres = [x + (strip.left + strip.right) // 2 for strip in device.drains]
@@ -286,6 +327,27 @@ class TrimDac:
         self.box("met1", x + gate.left, y + gate.bottom, gate_x + 115, y + gate.top)
         self.gate_risers.append((gate_x, y + gate.top))
         return gate_x
+
+    def bias_pfet(self):
+        """Diode-connected lvt pfet that sets vc, with its well tap, in the inverter row under the left dummy column."""
+        y = INVERTER_Y - 420
+        x = BIAS_PFET_X
+        pfet = Mosfet(self.layout, "cascode_bias", "pfet_lvt", 1, 1, 1)
+        self.top.place(pfet, x, y)
+        tap_left = x - 1050 - 410
+        self.tap_strip("ntap", tap_left, y, 1000, vertical=True)
+        self.box("nwell", tap_left - 215, y - 215, x + pfet.width + 180, y + 1215)
+
+        # gate to drain, and up to the cascode gate line
+        gate, drain, source = pfet.gates[0], pfet.drains[0], pfet.sources[0]
+        self.box("met1", x + gate.right - 230, y + drain.top - 300, x + drain.right, y + gate.top)
+        self.box("met1", x + drain.left, y + gate.bottom, x + drain.right, CASCODE_Y + 870)
+        self.box("met1", x + drain.left, CASCODE_Y + 640, BIAS_PFET_X + 1100, CASCODE_Y + 870)
+
+        # source and well tap to the vdd rail
+        self.box("met1", tap_left + 90, y + 300, x + source.right, y + 530)
+        via_stack(self.top, tap_left + 205, y + 415)
+        self.box("met2", tap_left + 105, INVERTER_Y + VDD_RAIL[0], tap_left + 305, y + 415)
 
     def inverter(self, input_x, output_x, net):
         """Complement inverter between two gate risers: input from the first, output to the second."""
@@ -322,6 +384,7 @@ class TrimDac:
 
     def build(self, path):
         self.gate_risers = []
+        self.vc_x = None
         self.draw_array()
         self.draw_tracks_and_buses()
         self.draw_switches()

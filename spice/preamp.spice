@@ -14,7 +14,7 @@ XMB8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 p
 XMB9 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB10 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB11 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The tail has a shorter L than the diode, so its current follows the corner (28.5 uA at ss_cold, 31 uA at ff_hot).
+* The tail has a shorter L than the diode, so its current follows the corner (30.0 uA at ss_cold and ff_hot, 27.5 uA at sf and 0 C).
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=57.6 l=2 nf=8 ad=10.44 as=10.44 pd=74.9 ps=74.9 $ 30 uA at tt, short L for VDS headroom at ss_cold
 
 * INPUT PAIR
