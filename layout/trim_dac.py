@@ -1,12 +1,10 @@
-"""Binary trim DAC of unit current sources with its steering switches and complement inverters, drawn for sky130."""
-
 import os
 import sys
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mosfet import CONTACT, LICON_SPACE, MCON_SPACE, Canvas, Mosfet, cut_column, tap, via_stack  # noqa: E402
+from mosfet import CONTACT, LICON_SPACE, Canvas, Mosfet, cut_column, tap, via_stack  # noqa: E402
 
 # FLOOR PLAN
 # The unit sources form an array of 5 columns by 13 rows inside a ring of dummy units. Each unit
@@ -41,10 +39,10 @@ SWITCH_GAP = 2500
 SOURCE_LINE = (-700, -470)  # under each cascode and switch, from its diffusion bottom
 OUTM_LINE = (-9700, -9440)  # met2
 OUTP_LINE = (-10400, -10000)    # met3
-INVERTER_Y = -11700         # bottom of the inverter nfet diffusions
+INVERTER_Y = -12100         # bottom of the inverter nfet diffusions
 BIAS_PFET_X = 9000          # the cascode bias pfet, under the left dummy column
-VSS_RAIL = (-1400, -1170)   # from the inverter row
-VDD_RAIL = (-2000, -1740)   # met2, from the inverter row
+VSS_RAIL = (-1900, -1670)   # from the inverter row
+VDD_RAIL = (-2600, -2340)   # met2, from the inverter row
 EDGE_BAR = 500              # width of the vss bars at both sides
 
 
@@ -178,7 +176,6 @@ class TrimDac:
 
     def active(self, row, column, x, y):
         net = self.nets[(row, column)]
-        drain_net = net
         if (row, column) != self.upper_half:
             self.box("met1", x + 35, y + VSS_LINE[0], x + 265, y - 45)
         else:
@@ -186,9 +183,9 @@ class TrimDac:
             track = self.tracks[(column - 1, "half_mid")]
             self.box("met1", track - 130, y + SOURCE_JOG - 115, x + 265, y + SOURCE_JOG + 115)
             self.via(track, y + SOURCE_JOG, "half_mid")
-        track = self.tracks[(column, drain_net)]
+        track = self.tracks[(column, net)]
         self.box("met1", x + 16315, y + DRAIN_JOG - 115, track + 130, y + DRAIN_JOG + 115)
-        self.via(track, y + DRAIN_JOG, drain_net)
+        self.via(track, y + DRAIN_JOG, net)
 
     def via(self, x, y, net):
         via_stack(self.top, x, y)
@@ -228,7 +225,7 @@ class TrimDac:
 
     # SWITCHES AND INVERTERS
     def draw_switches(self):
-        # (name, width, fingers, drain net, gate net), in pairs that share a cascode and an inverter
+        # (bus, width, fingers, then name, drain and gate of each switch); a pair shares a cascode and an inverter
         pairs = [("half_unit", 0.42, 1, ("half_a", "outp", "cal"), ("half_b", "outm", "cal_n"))]
         for bit in range(6):
             fingers = 2 ** bit
@@ -250,7 +247,7 @@ class TrimDac:
             first_left = cursor
             first_gate = self.switch(device, cursor, first[1])
             cursor += device.width + SWITCH_GAP
-            cursor = max(cursor, first_gate + 3900 - device.width - 500)
+            cursor = max(cursor, first_gate + 4500 - device.width - 500)
             cursor = clear(cursor, (700,))
             device = Mosfet(self.layout, f"switch_{second[0]}", "nfet", width, 0.15, fingers)
             second_gate = self.switch(device, cursor, second[1])
@@ -269,7 +266,7 @@ class TrimDac:
         self.box("met3", left, OUTP_LINE[0], right, OUTP_LINE[1])
         self.top.label("met3", "outp", left + 200, (OUTP_LINE[0] + OUTP_LINE[1]) // 2)
         self.box("met1", -1400, INVERTER_Y + VSS_RAIL[0], self.array_right + 1400, INVERTER_Y + VSS_RAIL[1])
-        self.tap_strip("ptap", left, INVERTER_Y - 1490, right - left)
+        self.tap_strip("ptap", left, INVERTER_Y + VSS_RAIL[0] - 90, right - left)
         self.box("met2", BIAS_PFET_X - 2000, INVERTER_Y + VDD_RAIL[0], right, INVERTER_Y + VDD_RAIL[1])
         self.top.label("met2", "vdd", left + 200, INVERTER_Y + (VDD_RAIL[0] + VDD_RAIL[1]) // 2)
 
@@ -353,34 +350,36 @@ class TrimDac:
         """Complement inverter between two gate risers: input from the first, output to the second."""
         y = INVERTER_Y
         x = input_x + 600
-        nfet = Mosfet(self.layout, f"inverter_n_{net}", "nfet", 0.42, 0.15, 1)
-        pfet = Mosfet(self.layout, f"inverter_p_{net}", "pfet", 0.84, 0.15, 1)
-        p_left = x + 1300
-        tap_left = p_left + 1050
+        nfet = Mosfet(self.layout, f"inverter_n_{net}", "nfet", 1.68, 0.15, 2)
+        pfet = Mosfet(self.layout, f"inverter_p_{net}", "pfet", 3.36, 0.15, 2)
+        p_left = x + 1750
+        tap_left = p_left + 1470
         self.top.place(nfet, x, y)
-        self.top.place(pfet, p_left + 730, y - 420, mirror_x=True)
-        self.tap_strip("ntap", tap_left, y - 420, 840, vertical=True)
-        self.box("nwell", p_left - 180, y - 640, tap_left + 625, y + 640)
+        self.top.place(pfet, p_left, y - 840)
+        self.tap_strip("ntap", tap_left, y - 840, 1680, vertical=True)
+        self.box("nwell", p_left - 180, y - 1060, tap_left + 625, y + 1060)
 
         # input: both gates and the riser from the true-side switch
-        self.box("met1", input_x - 115, y + 640, p_left + 555, y + 870)
+        self.box("met1", input_x - 115, y + 1060, p_left + 775, y + 1290)
         riser_top = [top for riser, top in self.gate_risers if riser == input_x][0]
-        self.box("met1", input_x - 115, y + 640, input_x + 115, riser_top)
-        self.top.label("met1", net, input_x, y + 755)
+        self.box("met1", input_x - 115, y + 1060, input_x + 115, riser_top)
+        self.top.label("met1", net, input_x, y + 1175)
 
-        # output: both drains, then met2 to the riser of the complement-side switch
-        self.box("met1", x + 465, y + 100, p_left + 265, y + 330)
-        via_stack(self.top, (x + 695 + p_left + 35) // 2, y + 215)
-        via_stack(self.top, output_x, y + 215)
-        self.box("met2", (x + 695 + p_left + 35) // 2, y + 85, output_x, y + 345)
+        # output: both drains on met2, on to the riser of the complement-side switch
+        for drain_x in (x + 585, p_left + 585):
+            via_stack(self.top, drain_x, y + 420)
+        via_stack(self.top, output_x, y + 420)
+        self.box("met2", x + 425, y + 290, output_x, y + 550)
         riser_top = [top for riser, top in self.gate_risers if riser == output_x][0]
-        self.box("met1", output_x - 115, y + 55, output_x + 115, riser_top)
+        self.box("met1", output_x - 115, y + 260, output_x + 115, riser_top)
 
-        # supplies: nfet source down to the vss rail, pfet source and well tap to the vdd rail
-        self.box("met1", x + 35, y + VSS_RAIL[1], x + 265, y)
-        self.box("met1", p_left + 465, y - 300, tap_left + 320, y - 100)
-        via_stack(self.top, tap_left + 205, y - 200)
-        self.box("met2", tap_left + 105, y + VDD_RAIL[0], tap_left + 305, y - 200)
+        # supplies: nfet sources down to the vss rail, pfet sources and well tap on met2 to the vdd rail
+        for strip in nfet.sources:
+            self.box("met1", x + strip.left, y + VSS_RAIL[1], x + strip.right, y)
+        for source_x in (p_left + 150, p_left + 1020, tap_left + 205):
+            via_stack(self.top, source_x, y - 600)
+        self.box("met2", p_left - 10, y - 730, tap_left + 365, y - 470)
+        self.box("met2", tap_left + 105, y + VDD_RAIL[0], tap_left + 305, y - 600)
 
     def build(self, path):
         self.gate_risers = []

@@ -1,20 +1,22 @@
 .subckt trim_dac vdd vss nbias cal trim0 trim1 trim2 trim3 trim4 trim5 outp outm
 
 * COMPLEMENTS
-XN_trim0 trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one switch gate
-XP_trim0 trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-XN_trim1 trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one switch gate
-XP_trim1 trim1_n trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-XN_trim2 trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one switch gate
-XP_trim2 trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-XN_trim3 trim3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one switch gate
-XP_trim3 trim3_n trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-XN_trim4 trim4_n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one switch gate
-XP_trim4 trim4_n trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-XN_trim5 trim5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one switch gate
-XP_trim5 trim5_n trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
-XN_cal cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one switch gate
-XP_cal cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for a balanced edge
+* The latch kicks outp and outm through the gate capacitance of every switch that is on. A weak
+* complement driver let those gates bounce, so the 31 to 32 step grew to 1.4 to 1.8 units at sf.
+XN_trim0 trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
+XP_trim0 trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
+XN_trim1 trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
+XP_trim1 trim1_n trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
+XN_trim2 trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
+XP_trim2 trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
+XN_trim3 trim3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
+XP_trim3 trim3_n trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
+XN_trim4 trim4_n trim4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
+XP_trim4 trim4_n trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
+XN_trim5 trim5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
+XP_trim5 trim5_n trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
+XN_cal cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
+XP_cal cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
 
 * CURRENT SOURCES
 * Bit j is 2^j separate instances of the unit. The kit scales its corner threshold shift and its
