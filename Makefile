@@ -11,7 +11,7 @@ LAYOUT_DIR := $(ROOT)/build/layout
 
 all: cosim layout
 
-layout: $(foreach block,$(BLOCKS),$(if $(wildcard layout/$(block).py),$(LAYOUT_DIR)/$(block).gds))
+layout: $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/$(block).gds)
 
 cosim: $(COSIM_DIR)/empac_cal_cosim.so
 

@@ -133,3 +133,44 @@ Wall-clock time-outs under load
 
 Logic library rebuilt under running benches
    ``make cosim`` empties ``build/cosim`` before it builds, so whole-channel runs that had started before it failed to load the d_cosim library. Build first, then run.
+
+Trim range and steps over corners
+---------------------------------
+
+Range lost between DC and transient
+   The block DC sweeps nulled +-22.6 mV at ss_cold and 24.5 mV at sf_cold, while the transient trim bench found 19.7 and 19.6 mV on the same netlist. Each bit's source node, unit drains and wiring, hung on whichever output the code selected, so the latch's common-mode kick at each decision became a differential error that grew with the code. At sf_cold, code 0 and 22 mV in, the preamplifier outputs were 5.8 mV apart before the edge, as in DC, and the latch still decided spike; 100 fF more on outm flipped it. An lvt cascode on each bit (0.42 um a unit, l=0.15), biased from one DAC unit into an lvt pfet diode, now keeps the source nodes off the outputs. DC and transient ranges are 27.2 and 25.0 mV at ss_cold, 29.7 and 26.4 mV at sf_cold, and 33.9 and 33.7 mV at ff_hot.
+
+Unit current against the corner
+   The w=29 bias diode shifted its threshold less than the w=2 units over corners, so the DAC gave 8.35 uA at ss_cold against 9.0 uA at ff_hot. The diode is now twelve unit instances, and the DAC gives 10.3 to 10.6 uA at every corner. The tail was narrowed to 57.6 um to stay at 30 uA (29.95 to 30.13 uA over the locked corners, 27.5 uA at sf and 0 C).
+
+Switch gates kicked by the latch
+   At sf_hot, code 31 and 0.6 mV in, the outputs were 0.79 mV apart before the edge, and the latch decided no spike. The minimum complement inverters let the latch's kick bounce the steering switch gates. Inverters as strong as the kit buffers on the true side (nf=2, n 1.68 um and p 3.36 um) fixed that case and brought the 31 to 32 step at sf_cold from 1.43 to 1.26 mean steps.
+
+Major carry at sf, open
+   At sf_hot the 31 to 32 step is still 1.61 mean steps on the schematic and 1.73 with the drawn DAC, and 1.77 at sf_cold with the drawn DAC, against the plan's 1 +- 0.3; every other locked and crossed corner lies between 0.95 and 1.12 (schematic). The trip point at code 31 sits 0.28 mV above its DC null and the one at code 32 0.22 mV below its own, a dead zone at the carry that reltol=1e-5 leaves unchanged and minimum switches do not clear. The DAC's own step with its outputs held is exact (major_carry_error under 1e-5 LSB at the three locked corners). The cause is not isolated; the row stays open in ``signoff/pending``.
+
+Attempts on the trim range (schematic trim bench, range, 31 to 32 step and mean step in mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold
+     - sf_cold
+   * - Landed tree
+     - 20.53
+     - 18.7
+   * - Bits from separate unit instances
+     - 19.67 / 0.615 / 0.628
+     - 19.58 / 1.128 / 0.622
+   * - Bias diode of twelve units, tail retuned
+     - 24.35 / 0.776 / 0.778
+     - 24.72 / 1.304 / 0.786
+   * - Cascode on each bit
+     - 25.01 / 0.894 / 0.799
+     - 26.40 / 1.201 / 0.841
+   * - Stronger complement inverters
+     - not rerun
+     - 26.17 / 1.055 / 0.838
+
+The mean step now spans 0.80 mV (cold) to 1.08 mV (ff_hot), the ratio of the thermal voltages, so the plan's window of 0.72 to 0.91 mV is missed at tt and at the hot corners. Half a step stays at or under 0.54 mV.

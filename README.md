@@ -14,15 +14,17 @@ Empac is a spike-trigger comparator channel for a SKY130 microelectrode-array ch
  empac_cal (SystemVerilog): clk, rst_n, spike -> cal, trim[5:0], done
 ```
 
-The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file under `spice/`, and the top `spice/empac.spice` joins the five blocks with the kit buffers (`sky130_fd_sc_hd__buf_2`) that carry the logic's outputs. The calibration logic `rtl/empac_cal.sv` runs inside ngspice through d_cosim and Verilator.
+The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file under `spice/`. The comparator core `spice/comparator.spice` holds the cal switch, preamp, trim DAC and latch with the kit buffers (`sky130_fd_sc_hd__buf_2`) that carry the logic's outputs and the wire loads between blocks, and the top `spice/empac.spice` adds the ladder. The core benches include the same file. The calibration logic `rtl/empac_cal.sv` runs inside ngspice through d_cosim and Verilator.
+
+The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `layout/`, and every channel bench simulates them as Magic extracts them (capacitance only). The ladder and the cal switch stay schematics with estimated wire loads.
 
 | block | file | contents |
 | --- | --- | --- |
 | threshold_ladder | `spice/threshold_ladder.spice` | 16 res_high_po segments of 5 kOhm from vcm to vrefn, a four-level lvt transmission-gate tree on code[3:0] |
 | cal_switch | `spice/cal_switch.spice` | four lvt transmission gates (vcm to both inputs while cal is high), a 0.5 pF MIM capacitor on each input |
-| preamp | `spice/preamp.spice` | nfet_01v8 pair (32 um2 a side), 30 uA tail mirrored from the 2 uA bias, pfet_01v8_lvt diode loads |
+| preamp | `spice/preamp.spice` | nfet_01v8 pair (32 um2 a side), 30 uA tail mirrored from a bias diode of twelve DAC units, pfet_01v8_lvt diode loads |
 | latch | `spice/latch.spice` | clock buffer, StrongARM with an nfet_01v8_lvt pair, decision buffers, NAND SR latch, output inverters |
-| trim_dac | `spice/trim_dac.spice` | six binary NMOS sources (9 uA in all) steered to outp or outm, a half unit steered by cal |
+| trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits, an lvt cascode on each bit, steering switches to outp or outm, a half unit steered by cal |
 | empac_cal | `rtl/empac_cal.sv` | SAR search over trim, 7 votes a bit, done and cal released after bit 0 (43 cycles) |
 
 ## Ports
@@ -38,6 +40,20 @@ The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file u
 | code0 to code3 | in | threshold code k, threshold vcm - 4k mV |
 | cal, trim0 to trim5 | in | from `empac_cal`, buffered inside the top |
 | spike, spike_b | out | SR outputs, spike high when sig is below the threshold |
+
+## Layout
+
+`make layout` runs one script a block and writes the GDS under `build/layout/`; none is committed. `layout/mosfet.py` draws one MOSFET with its fingers, contacts and gate bar, and the taps; each block script places and routes its devices by hand. Each block has a configuration of kind analog (`signoff/preamp.toml`, `signoff/latch.toml`, `signoff/trim_dac.toml`) with KLayout and Magic DRC, LVS, extraction and one row on the block alone. The figures are from `signoff run` of each configuration on this tree.
+
+| block | area | matching | row of its configuration, extracted, tt / ss_cold / ff_hot |
+| --- | --- | --- | --- |
+| preamp | 1758 um2 | pair in ABBA units with a dummy at each end, loads as a cross-coupled quad with dummies, outputs routed as mirror images | preamp_gain 2.56 / 2.52 / 2.57 (at least 1.8) |
+| latch | 358 um2 | StrongARM mirrored about its axis, clock brought to both sides at mirrored places | latch_delay 1.39 / 2.66 / 1.05 ns at 2 mV (at most 10 ns) |
+| trim_dac | 8689 um2 | 5 by 13 unit array, every bit point-symmetric about the centre, ring of dummy units | major_carry_error under 1e-5 LSB at every corner (at most 0.3) |
+
+![preamp](doc/preamp_layout.png) ![latch](doc/latch_layout.png) ![trim_dac](doc/trim_dac_layout.png)
+
+`make pictures` redraws these pictures from the GDS. A planted layout slip (`tests/faults/pair_finger_on_wrong_output.patch`, one pair unit's drain on the wrong output) is caught by the preamp's LVS, and a schematic slip (`tests/faults/msb_steering_swapped.patch`) by the trim DAC's.
 
 ## Results
 
