@@ -6,40 +6,66 @@ These notes keep each failure met while building the channel, with its cause and
 Simulation cost
 ---------------
 
-We timed the whole-channel transients with ``signoff sim`` on this machine, one ngspice thread a run. The figures are user CPU seconds of the whole run, which include about 3 s of model loading, divided by the clock cycles simulated, so they are slight overestimates.
+All times are user CPU seconds from ``/usr/bin/time`` on this machine (8 cores), with one ngspice thread a run. A later machine may have 2 cores, and CI is cut at 120 minutes, so the budget is CPU time.
+
+The landed schematic channel (commit 88b79d1) took 11,676 s of user CPU (195 CPU-minutes) and 44.5 minutes of wall time for its whole ``.ci/run`` in a fresh clone, with one layout worker sharing the machine. An earlier run of the same tree beside three workers lost eight trip runs to their time-outs and is not counted.
+
+Each bench was timed at tt in runs started together on the same machine, the landed tree beside this one. The later columns add the drawn blocks as extracted netlists.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Corner
-     - Cycles
-     - CPU s
-     - CPU s a cycle
-   * - classify (whole channel with the logic)
-     - tt
-     - 119
-     - 81.4
-     - 0.68
+   * - Bench at tt
+     - Landed tree
+     - This tree, schematic blocks
+     - Preamp and latch extracted
+     - Whole core extracted
    * - classify
-     - ss_cold
-     - 119
-     - 73.0
-     - 0.61
-   * - classify
-     - ff_hot
-     - 119
-     - 75.6
-     - 0.64
-   * - trip, 24 mismatch runs at all three corners
-     - all
-     - 151 each
-     - 2137 in all
-     - 0.59
+     - 181
+     -
+     - 272
+     - over 481 (cut at 8 minutes)
+   * - trip, 2 samples
+     - 444
+     -
+     - 390
+     - 799
+   * - drift, 2 samples
+     - not timed beside it
+     -
+     -
+     - 783
+   * - trim
+     - 284
+     - 32
+     - 47
+     - 138
+   * - delay, 37 C
+     - 169
+     - 20
+     - 38
+     - 130
+   * - noise
+     - 7
+     -
+     -
+     - 7
 
-All were run with ``reltol=1e-4`` (see below), which doubled the cost: classify at tt took 43.4 s at the default reltol. A trip run of 151 cycles takes about 1.8 minutes, and the 24 trip runs took 6 minutes of wall time on 8 cores.
+The benches were changed as follows.
 
-The plan allows 1.5 s a cycle at ss_cold, and we use 0.61 s. The whole ``signoff run`` in CI took 9.4 minutes for the rows on 8 cores and 2.6 minutes for the planted fault, which reruns the trim bench at every corner. Each bench's ``minutes`` in ``signoff/empac.toml`` is about five times its measured CPU time: classify 1.4 minutes, trip 1.8, drift 3.5 (three transients of 85 cycles), trim 2.7 (52 short transients), delay 1.6 and noise a few seconds.
+* trip: a search of eight decisions a code inside one transient replaces the staircase of 31 steps, so a run is 82 clock cycles against 151.
+* drift: calibration at 37 C, then three held-code runs of 17 us that search the trip point the same way, against three 85-cycle runs of the landed bench.
+* trim: one transient a code, with 13 decisions of bisection, replaces 13 transients a code.
+* delay: the two searches (2 kOhm and 100 Ohm sources) share one transient, and the delay transient has a 1 ns step ceiling where it had 0.1 ns.
+* The circuit fault moved from the channel's trim bench, which reran at three corners, to the trim DAC's LVS.
+
+Three candidates gave nothing. A step ceiling of 20 or 50 ns left the cost of classify unchanged, ``trtol=20`` left the trip bench at 337 s against 340 s, and KLU at 835 s against 799 s, with the same figures in each case.
+
+The figures moved by less than their resolution where the same netlist could be run both ways. Reading each bisection step at the first clock edge instead of the second moved the delay bench's trip point by one step (0.015 mV, -0.564 to -0.549 mV) and the delay by 0.8 ps. The trim bench's new search with a 10 ns step ceiling matched the same search at 2 ns within one step (0.015 mV at code 63). The old trim bench, on the schematic with the wire loads that the drawn blocks have since lost, gave a trim range 0.044 mV lower (24.177 against 24.221 mV) and steps within one step of the new figures. The old and new trip benches were not run on one netlist. The search's last bracket is 0.075 mV where the staircase's was 0.2 mV.
+
+The whole ``.ci/run`` of this tree (commit 9750ec8, fresh clone, empty HOME) passed in 71 minutes of wall time and 24,021 s of user CPU (400 CPU-minutes), twice the landed tree's 195. Its first 40 minutes shared the machine with crossed-corner and bench runs, so the figure is high by an amount that was not measured. The aim of two thirds of the landed tree (130 CPU-minutes) is missed. The drawn blocks extract to 326 devices (trim DAC, against 102 in its schematic and 36 in the landed one) and 64 (preamp, against 17), each finger and dummy a device of its own, and each time point now costs about three times as much while the number of time points is unchanged (29,275 against 29,329 in a trip run). On a machine with 2 cores the run would take over three hours, past the 120-minute cut, so this stays open in ``signoff/pending``. The next steps are fewer, wider fingers for the trim DAC's switches and cascodes (189 of its devices) and the ring of dummy units (39 devices).
+
+Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in this CI run a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
 Failures and fixes
 ------------------
@@ -84,10 +110,10 @@ Major-carry step
    With equal steering switches the MSB source sat 120 mV below bit 0's, and DIBL cut the 31 to 32 step to 0.93 units at tt. The switch width now scales with the bit weight (0.42 um a unit), which gives 1.000 units at tt.
 
 Trim steps over corners
-   The kit scales its ss and ff threshold shift with the total width of an instance, so small bits drift against the MSB over corners. With a unit of w=1.5 l=12 the 31 to 32 step was 0.63 mV at ff_hot, below the 0.72 mV aim. A larger unit (w=2 l=16) gives 0.881 to 1.133 units over corners. The rest is accepted as an effect of the model.
+   The kit scales its ss and ff threshold shift with the total width of an instance, so small bits drift against the MSB over corners. With a unit of w=1.5 l=12 the 31 to 32 step was 0.63 mV at ff_hot, below the 0.72 mV aim. A larger unit (w=2 l=16) gave 0.881 to 1.133 units over corners. Each bit is now built of separate unit instances, so that every bit shifts alike (see Trim range and steps over corners).
 
 Model bins
-   A single wide device (w=48, nf=1) fell in another model bin and gave 29% more current per um than the unit, and a w=0.75 half unit gave 0.43 to 0.48 units. Every bit is now 2^j fingers of the unit width, and the half unit is two units in series (0.47 to 0.49 units over corners).
+   A single wide device (w=48, nf=1) fell in another model bin and gave 29% more current per um than the unit, and a w=0.75 half unit gave 0.43 to 0.48 units. Every bit was then drawn as 2^j fingers of the unit width and is now 2^j unit instances; the half unit is two units in series (0.47 to 0.49 units over corners).
 
 LSB window
    While sizing, the LSB reached 0.906 mV and then 0.96 mV at ff_hot after the tail was retuned. A bias diode of 14.5 units (unit current 2 uA / 14.5) and a retuned tail width (71 um) put it back inside the window in the DC sweeps. The tail still follows nbias with corner (28.5, 30 and 31 uA).
@@ -96,10 +122,7 @@ Trim mismatch
    A second review of the plan showed that at 6% sigma a unit, the 31 to 32 step would leave up to 1.75 mV at 3 sigma. The unit was sized from that case. Runs at tt_mm with seeds 1 to 30 and many instances a run gave 1.01% sigma for one unit (480 draws), 0.16% for the MSB source, and 0.075 units for the major-carry step of whole DACs (300 draws), so 3 sigma is 0.22 units, 0.18 mV at tt. The model's own draws of the steps are not built yet.
 
 Open margins
-   These rows are met on the schematic with little margin, and are recorded so that the layout does not spend it.
-
-   * trim_range is 20.53 mV at ss_cold against its 20 mV limit. The DC sweeps of the preamplifier and DAC alone gave +-23.9 mV there, with the input common mode at 0.84 V, while the transient trip points of the trim bench, with the latch, the cal switch and an input common mode of 0.9 V, give 20.5 mV. Which of these differences costs the 3.4 mV has not been isolated yet. The plan's aim of +-22 mV at ss_cold is missed. The mean LSB from code 0 to 63 is 0.66 mV at ss_cold in the transient, below the 0.72 mV aim, while the 31 to 32 step is 0.82 mV.
-   * noise_estimate is 445 uVrms at ff_hot against 500. The pair alone gives about 356 uV, so the plan's 400 uV budget cannot be met with a 30 uA tail.
+   The landed schematic met trim_range with 0.5 mV of margin at ss_cold (20.53 mV) and missed 20 mV at sf_cold (18.7 mV); both now exceed 25 mV (see Trim range and steps over corners). The noise estimate at ff_hot is 442 uVrms on the extracted core against 500 uVrms; the pair alone gives about 356 uV, so the plan's 400 uV budget cannot be met with a 30 uA tail.
 
 Layout and extraction
 ---------------------
@@ -114,7 +137,7 @@ Clock beside latch_a
    The first latch layout passed DRC and LVS, but its extracted netlist decided the wrong way at +20 mV at tt and ff_hot. The clock track ran 11 um beside latch_a (1.48 fF against 0.38 fF to latch_b), and set_b coupled 1.35 fF to latch_b against 0.23 fF to latch_a. The clock now runs above the pfets and drops on met3 to the gates at mirrored places, with a dummy end so that its track is symmetric, and latch_a and latch_b each sit between two nets of the same kind. The extracted latch_a and latch_b now differ by 18 aF (0.2%), which leaves a latch trip point of +0.13 to +0.45 mV at outp and outm, about 0.1 to 0.2 mV at the comparator input, before calibration.
 
 Latch wiring load
-   Extraction gives latch_a 9.0 fF against the 2 fF estimated, node_a 5.2 fF against 1 fF and outp 2.8 fF against 1 fF, 87.5 fF of wiring in all. The latch's own delay bench roughly doubles from the schematic (0.76 ns at tt) to the extracted cell (1.39 ns), and the channel's delay at ss_cold and 0 C goes from 1.52 ns to 2.46 ns.
+   Extraction gives latch_a 9.0 fF against the 2 fF estimated, node_a 5.2 fF against 1 fF and outp 2.8 fF against 1 fF, 87.5 fF of wiring in all. The latch's own delay bench roughly doubles from the schematic (0.76 ns at tt) to the extracted cell (1.39 ns), and the channel's delay at ss_cold and 0 C goes from 1.52 ns to 2.46 ns with the latch alone extracted (2.48 ns with the whole core extracted, in CI).
 
 Bench and run failures
 ----------------------
@@ -147,7 +170,7 @@ Switch gates kicked by the latch
    At sf_hot, code 31 and 0.6 mV in, the outputs were 0.79 mV apart before the edge, and the latch decided no spike. The minimum complement inverters let the latch's kick bounce the steering switch gates. Inverters as strong as the kit buffers on the true side (nf=2, n 1.68 um and p 3.36 um) fixed that case and brought the 31 to 32 step at sf_cold from 1.43 to 1.26 mean steps.
 
 Major carry at sf, open
-   At sf_hot the 31 to 32 step is still 1.61 mean steps on the schematic and 1.73 with the drawn DAC, and 1.77 at sf_cold with the drawn DAC, against the plan's 1 +- 0.3; every other locked and crossed corner lies between 0.95 and 1.12 (schematic). The trip point at code 31 sits 0.28 mV above its DC null and the one at code 32 0.22 mV below its own, a dead zone at the carry that reltol=1e-5 leaves unchanged and minimum switches do not clear. The DAC's own step with its outputs held is exact (major_carry_error under 1e-5 LSB at the three locked corners). The cause is not isolated; the row stays open in ``signoff/pending``.
+   With the drawn core the 31 to 32 step is still 1.65 mean steps at sf_hot and 1.51 at sf_cold (1.61 and 1.26 on the schematic), against the plan's 1 +- 0.3; every other crossed corner lies between 0.93 and 1.08 on the drawn core. The trip point at code 31 sits 0.28 mV above its DC null and the one at code 32 0.22 mV below its own, a dead zone at the carry that reltol=1e-5 leaves unchanged and minimum switches do not clear. The DAC's own step with its outputs held is exact (major_carry_error under 1e-5 LSB at the three locked corners). The cause is not isolated; the row stays open in ``signoff/pending``.
 
 Attempts on the trim range (schematic trim bench, range, 31 to 32 step and mean step in mV):
 
@@ -174,3 +197,114 @@ Attempts on the trim range (schematic trim bench, range, 31 to 32 step and mean 
      - 26.17 / 1.055 / 0.838
 
 The mean step now spans 0.80 mV (cold) to 1.08 mV (ff_hot), the ratio of the thermal voltages, so the plan's window of 0.72 to 0.91 mV is missed at tt and at the hot corners. Half a step stays at or under 0.54 mV.
+
+Crossed corners
+---------------
+
+``make crossed`` runs trim, delay, noise and classify at eight crossed corners (``crossed/empac_crossed.toml``), with the passives at the extreme opposite to the transistors. Its first run, on the extracted core, was stopped part of the way because it shared the machine with the CI run, so the table below holds what finished. The trim bench completed at every corner. Delay finished at ff_cold (1.43 ns at 0 C, 1.42 ns at 70 C, source shift 0.008 mV). Noise, classify and delay at the other seven corners have not been run on this tree, and they stay open in ``signoff/pending``.
+
+.. list-table:: Trim bench at the crossed corners, extracted core, before calibration
+   :header-rows: 1
+
+   * - Corner
+     - Trim range (mV)
+     - 31 to 32 step (mV)
+     - Mean step (mV)
+     - Step / mean
+     - Output common mode (V)
+   * - ff_cold (ff, 0 C, 1.62 V, R and C high)
+     - 28.85
+     - 0.938
+     - 0.924
+     - 1.01
+     - 0.891
+   * - ss_hot (ss, 70 C, 1.98 V, R and C low)
+     - 30.59
+     - 0.981
+     - 0.979
+     - 1.00
+     - 1.177
+   * - sf_cold (sf, 0 C, 1.62 V, R and C high)
+     - 25.76
+     - 1.245
+     - 0.825
+     - 1.51
+     - 0.692
+   * - sf_hot (sf, 70 C, 1.98 V, R and C low)
+     - 28.70
+     - 1.523
+     - 0.921
+     - 1.65
+     - 1.136
+   * - fs_cold (fs, 0 C, 1.62 V, R and C high)
+     - 27.96
+     - 0.835
+     - 0.895
+     - 0.93
+     - 0.934
+   * - fs_hot (fs, 70 C, 1.98 V, R and C low)
+     - 31.82
+     - 0.967
+     - 1.017
+     - 0.95
+     - 1.375
+   * - ss_cold_rc_low (ss, 0 C, 1.62 V, R and C low)
+     - 25.89
+     - 0.894
+     - 0.829
+     - 1.08
+     - 0.735
+   * - ff_hot_rc_high (ff, 70 C, 1.98 V, R and C high)
+     - 33.33
+     - 1.040
+     - 1.065
+     - 0.98
+     - 1.333
+
+Every crossed corner keeps a trim range of at least 25.76 mV (sf_cold), where the landed schematic gave 18.7 mV at sf_cold. The 31 to 32 step is 1.51 and 1.65 mean steps at sf_cold and sf_hot, outside the plan's 0.3, and within 0.08 of the mean elsewhere.
+
+Drift of mismatched channels
+----------------------------
+
+The drift row runs 4 mismatch samples, which signoff places at tt. Each sample is calibrated at 37 C, and its trip point at code 8 is searched with the code held at 37, 0 and 70 C (CI run, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - Trip at 37 C (mV)
+     - At 0 C (mV)
+     - At 70 C (mV)
+     - Drift (mV)
+   * - 1
+     - 34
+     - -31.59
+     - -31.72
+     - -31.53
+     - 0.13
+   * - 2
+     - 34
+     - -31.84
+     - -31.91
+     - -31.78
+     - 0.06
+   * - 3
+     - 32
+     - -32.41
+     - -32.16
+     - -32.72
+     - 0.31
+   * - 4
+     - 30
+     - -32.22
+     - -32.28
+     - -32.09
+     - 0.13
+
+The worst drift is 0.31 mV against the stretch limit of 1 mV, so the trim current was not made to track the pair's gm. The codes span only 30 to 34, so these samples do not test a channel that calibrated a large offset.
+
+Mismatch beyond the locked samples
+----------------------------------
+
+``make mismatch`` runs the trip bench on 16 samples at ss_cold and 16 at ff_hot with ``--seed 7``, a draw other than the locked one. It has not been run on this tree: 32 trip runs on the extracted core cost about 4 CPU-hours, which did not fit beside the CI run. It stays open in ``signoff/pending``.

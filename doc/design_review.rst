@@ -102,23 +102,23 @@ The landed schematic channel was reviewed as a design review would, with the net
    * - R1
      - The trim bench at sf, 0 C, 1.62 V with high passives gives a trim range of 18.7 mV, below the 20 mV limit, and ss_cold leaves 0.5 mV of margin.
      - high
-     - R1_FIX
+     - The bias diode is built of twelve DAC units, so the unit current (10.5 uA in all) no longer drifts against the units over corners, and an lvt cascode on each bit keeps the unit drains off the outputs, where the latch's kick had turned their capacitance into a code-dependent error. The trim range is now 25.8 mV or more at every locked and crossed corner on the extracted core.
      - trim_range at every locked corner in CI, and at every crossed corner in ``make crossed``.
    * - R2
      - The 31 to 32 step reaches 1.45 mV at sf_hot against a mean step of 0.70 mV, because the kit scales its corner shift with each instance's total width.
      - medium
      - Every bit is built from separate unit instances of one width, and the bias diode from the same units.
-     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step.
+     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step with its outputs held. In the channel the step is still 1.5 to 1.65 mean steps at sf, an open item in ``signoff/pending``.
    * - R3
      - ``.ci/run`` took 190 CPU-minutes on a slower machine, too much for 2 cores under the 120-minute cut.
      - high
      - Trip and drift searches by bisection inside one transient in place of staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, and the circuit fault moved from the channel's trim bench to the trim_dac's operating-point bench.
-     - The user CPU time of ``.ci/run``, in the design notes.
+     - The user CPU time of ``.ci/run``, in the design notes. The aim of two thirds of the landed tree is missed (open in ``signoff/pending``).
    * - R4
      - The drift bench ran the nominal netlist, whose drift is zero by construction.
      - medium
      - The drift bench calibrates each mismatch sample at 37 C and finds the trip point with the code held at 37, 0 and 70 C.
-     - drift (stretch), 4 samples at each corner, with the trip point at each temperature printed.
+     - drift (stretch), 4 mismatch samples at tt, with the trip point at each temperature printed (0.06 to 0.31 mV in CI).
    * - R5
      - The trip shift between sig sources of 2 kOhm and 100 Ohm was never printed.
      - low

@@ -57,47 +57,53 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 
 ## Results
 
-Every figure below comes from `signoff run signoff/empac.toml` on this tree, run on 2026-12-20 through `.ci/run` in a fresh clone, with every block as a schematic with estimated wire loads (no block is drawn yet, so none is extracted). The same figures came from `signoff sim` of each bench before it. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
+Every figure below comes from `signoff run` of each configuration on this tree, run on 2026-12-20 through `.ci/run` in a fresh clone. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
 
 | row | limit | worst | where | bench | netlist |
 | --- | --- | --- | --- | --- | --- |
-| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.7 mV | tt, sample 4 of 8 (24 samples over three corners) | trip | schematic |
-| offset_after_cal (stretch), after calibration | 0.75 mV | 0.62 mV | tt, sample 4 of 8 | trip | schematic |
-| trim_range, before calibration | at least 20 mV | 20.53 mV | ss_cold | trim | schematic |
-| cal_cycles | 120 cycles | 43 cycles | every corner | classify | schematic and logic |
-| classify_typical | 0 errors | 0 | tt | classify | schematic and logic |
-| classify | 0 errors | 0 | every corner | classify | schematic and logic |
-| delay, 1 mV overdrive | 10 ns | 1.52 ns | ss_cold at 0 C | delay | schematic |
-| noise_estimate, an estimate from .noise | 500 uVrms | 445 uVrms | ff_hot | noise | schematic |
-| power | 90 uW | 73.7 uW | tt | classify | schematic and logic |
-| drift (stretch), after calibration at 37 C | 1 mV | 0 mV on a 0.1 mV staircase | every corner | drift | schematic |
+| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | ff_hot, samples 1 and 5 of 8 (24 samples over three corners) | trip | extracted core |
+| offset_after_cal (stretch), after calibration | 0.75 mV | 0.49 mV | ff_hot, sample 1 of 8 | trip | extracted core |
+| trim_range, before calibration | at least 20 mV | 25.88 mV | ss_cold | trim | extracted core |
+| cal_cycles | 120 cycles | 43 cycles | every corner | classify | extracted core and logic |
+| classify_typical | 0 errors | 0 | tt | classify | extracted core and logic |
+| classify | 0 errors | 0 | every corner | classify | extracted core and logic |
+| delay, 1 mV overdrive | 10 ns | 2.48 ns | ss_cold at 0 C | delay | extracted core |
+| noise_estimate, an estimate from .noise | 500 uVrms | 442 uVrms | ff_hot | noise | extracted preamp, trim DAC and latch |
+| power | 90 uW | 77.5 uW | tt | classify | extracted core and logic |
+| drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, sample 3 of 4 (signoff runs the samples at tt) | drift | extracted core |
 | trip_error_model | 2 mV | not run | | model (not built) | model |
-| model_agreement | 0.5 mV | not run | | model (not built) | model and schematic |
+| model_agreement | 0.5 mV | not run | | model (not built) | model and transistors |
 | logic_bench, logic_reset | 0 | not run | | not built | |
 | flow_route, flow_slack_slow, flow_slack_fast | 0 violations, 0 ns | not run | | not built | |
 
 Other figures from the same runs:
 
-- Offset before calibration, nominal netlist: 0.04 to 0.10 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 26 to 35, so the raw offset before calibration spans about 4 mV either way.
-- Trim LSB, before calibration: 0.81 to 0.84 mV for the 31 to 32 step, 0.66 mV (ss_cold) to 0.86 mV (ff_hot) averaged over codes 0 to 63.
-- Preamplifier output common mode 0.744 V and tail VDS 0.242 V at ss_cold, with the input common mode at 0.9 V (trim bench).
+- Offset before calibration, nominal extracted core: 0.004 to 0.07 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 29 to 35, so the raw offset before calibration spans about 3 mV either way.
+- Trim steps, before calibration: 0.89 to 1.04 mV for the 31 to 32 step and 0.83 mV (ss_cold) to 1.07 mV (ff_hot) averaged over codes 0 to 63. At the crossed sf corners the 31 to 32 step is 1.5 to 1.65 mean steps, which stays open (design notes).
+- Preamplifier output common mode 0.735 V and tail VDS 0.240 V at ss_cold, with the input common mode at 0.9 V (trim bench).
+- Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 to 0.023 mV (delay bench, every corner and temperature).
+- Trim range at the eight crossed corners: 25.76 mV (sf, 0 C, 1.62 V) or more (trim bench, extracted core, outside CI; design notes).
 
-The drift row runs the nominal netlist, whose only offset is the trim DAC's own fraction of a code, so its figure is near zero by construction; drift of a mismatched channel has not been run.
-
-Not run yet: the model and the logic's own benches, any layout, DRC, LVS or extraction, and the crossed corners. These stand in `signoff/pending`.
+Not run yet: the model and the logic's own benches, delay, noise and classify at most crossed corners, and the 16-sample mismatch runs. These stand in `signoff/pending`.
 
 ## Tools and set-up
 
-The project needs `signoff`, the sign-off command installed on these machines. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`. It also needs ngspice 45 with d_cosim, Verilator, Python 3 with the packages in `requirements.txt`, and the sky130A kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on these machines. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`. It also needs ngspice 45 with d_cosim, Verilator, Python 3 with the packages in `requirements.txt` (the `klayout` package draws the layouts), and the sky130A kit under `$PDK_ROOT`.
 
 On a fresh machine two commands do all the set-up:
 
-    make channel    # builds the logic library and runs the channel at tt, printing its figures
-    make test       # builds the logic library and runs the measurement tests
+    make channel    # builds the logic library and the layouts, and runs the channel at tt
+    make test       # builds the same and runs the measurement tests
+
+Longer runs stay out of CI:
+
+    make crossed    # trim, delay, noise and classify at the crossed corners, with a table
+    make mismatch   # the trip bench on 16 more samples at ss_cold and at ff_hot
+    make pictures   # the layout pictures in doc/
 
 `.ci/run` installs the Python packages, builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. One bench at one corner runs with `signoff sim signoff/empac.toml BENCH --corner tt`.
 
-Generated files are committed with their generator: `benches/*_stimulus.inc` come from `python3 -m empac.stimulus` (`make stimuli`), and a test checks that they match it.
+Generated files are committed with their generator: `benches/*_stimulus.inc` come from `python3 -m empac.stimulus` (`make stimuli`), and a test checks that they match it. The layout pictures come from `layout/plot.py`.
 
 ## Documents
 
