@@ -33,9 +33,10 @@ JOBS ?= $(shell nproc)
 CROSSED := ff_cold,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high
 MISMATCH_SEED ?= 7
 
+# The table is printed even when a row is missed at a crossing, and the target then fails.
 crossed: deps all
-	signoff sim crossed/empac_crossed.toml trim delay noise classify --corner $(CROSSED) -j $(JOBS) --out build/crossed | tee build/crossed.log
-	python3 -m empac.crossed build/crossed.log --corners $(CROSSED)
+	status=0; signoff sim crossed/empac_crossed.toml trim delay noise classify --corner $(CROSSED) -j $(JOBS) --out build/crossed | tee build/crossed.log || status=$$?; \
+	python3 -m empac.crossed build/crossed.log --corners $(CROSSED) && exit $$status
 
 mismatch: deps all
 	signoff sim signoff/empac.toml trip --corner ss_cold,ff_hot --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch | tee build/mismatch.log

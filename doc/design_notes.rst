@@ -63,7 +63,48 @@ Three candidates gave nothing. A step ceiling of 20 or 50 ns left the cost of cl
 
 The figures moved by less than their resolution where the same netlist could be run both ways. Reading each bisection step at the first clock edge instead of the second moved the delay bench's trip point by one step (0.015 mV, -0.564 to -0.549 mV) and the delay by 0.8 ps. The trim bench's new search with a 10 ns step ceiling matched the same search at 2 ns within one step (0.015 mV at code 63). The old trim bench, on the schematic with the wire loads that the drawn blocks have since lost, gave a trim range 0.044 mV lower (24.177 against 24.221 mV) and steps within one step of the new figures. The old and new trip benches were not run on one netlist. The search's last bracket is 0.075 mV where the staircase's was 0.2 mV.
 
-The whole ``.ci/run`` of this tree (commit 9750ec8, fresh clone, empty HOME) passed in 71 minutes of wall time and 24,021 s of user CPU (400 CPU-minutes), twice the landed tree's 195. Its first 40 minutes shared the machine with crossed-corner and bench runs, so the figure is high by an amount that was not measured. The aim of two thirds of the landed tree (130 CPU-minutes) is missed. The drawn blocks extract to 326 devices (trim DAC, against 102 in its schematic and 36 in the landed one) and 64 (preamp, against 17), each finger and dummy a device of its own, and each time point now costs about three times as much while the number of time points is unchanged (29,275 against 29,329 in a trip run). On a machine with 2 cores the run would take over three hours, past the 120-minute cut, so this stays open in ``signoff/pending``. The next steps are fewer, wider fingers for the trim DAC's switches and cascodes (189 of its devices) and the ring of dummy units (39 devices).
+The whole ``.ci/run`` of that tree (commit 9750ec8, fresh clone, empty HOME) passed in 71 minutes of wall time and 24,021 s of user CPU (400 CPU-minutes), twice the landed tree's 195. Its first 40 minutes shared the machine with crossed-corner and bench runs, so the figure is high by an amount that was not measured. The drawn blocks extracted to 326 devices (trim DAC, against 102 in its schematic and 36 in the landed one) and 64 (preamp, against 17), each finger and dummy a device of its own, and each time point cost about three times as much while the number of time points was unchanged (29,275 against 29,329 in a trip run).
+
+Fewer, wider fingers
+   The extracted channel held 584 devices: 326 in the trim DAC, 92 in the ladder, 64 in the preamp, 48 in the eight kit buffers, 42 in the latch and 12 in the cal switch. Each finger is a device of its own in Magic's netlist. Two cuts were tried: the trim DAC's switches and cascodes in fingers of up to 1.68 um where they had one 0.42 um finger a unit (188 devices in the DAC), and the preamp's pair in 8 fingers of 16 um a side where it had 16 of 8 um (still ABBA with a dummy at each end), with its tail in 4 fingers where it had 8 (44 devices in the preamp).
+
+The table below gives user CPU seconds of one run at tt (``signoff sim ... --corner tt --samples 0``): the tree before the change (commit b8d4a29) and the tree with both cuts, run as pairs started together, two pairs at a time on the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - 326-device trim DAC, 64-device preamp
+     - 188-device trim DAC, 44-device preamp
+     - Change
+   * - trip
+     - 162.9
+     - 104.6
+     - -36%
+   * - classify
+     - 228.2
+     - 149.3
+     - -35%
+   * - drift
+     - 221.9
+     - 136.6
+     - -38%
+   * - trim
+     - 64.5
+     - 39.6
+     - -39%
+   * - delay, 0 and 70 C
+     - 99.2
+     - 68.9
+     - -31%
+   * - noise
+     - 5.6
+     - 5.2
+     - -6%
+
+The trip run gave the same figures on both netlists (trip points at codes 0, 8 and 15 of -0.3375, -32.263 and -60.188 mV, final code 31), and the delay moved by 2.4 ps at most. The delay bench's trip points, taken before calibration, moved by 0.015 mV at 0 C and 0.059 mV at 70 C, as the nominal offset before calibration did in the trim bench (0.004 to 0.044 mV). Classify kept 0 errors and 43 cycles; its power rose from 77.54 to 78.15 uW.
+
+The DAC's wider fingers were taken back. Bits 0 and 1 kept narrower fingers than the rest, so the bits no longer shift alike, and the channel's 31 to 32 step at ss_cold_rc_low went from 1.08 to 1.37 mean steps, at sf_cold from 1.51 to 1.72 and at sf_hot from 1.65 to 1.85 (``make crossed`` on both netlists). With the outputs held the DAC's own step was still within 0.0034 of a mean step, so the error comes with the latch's kick (see Major carry at sf). The preamp's fingers stay: with them alone the trim range at tt is 29.33 mV where it was 29.70 mV, and the power {POWER_TT} uW where it was 77.54 uW.
 
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in this CI run a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
@@ -170,7 +211,53 @@ Switch gates kicked by the latch
    At sf_hot, code 31 and 0.6 mV in, the outputs were 0.79 mV apart before the edge, and the latch decided no spike. The minimum complement inverters let the latch's kick bounce the steering switch gates. Inverters as strong as the kit buffers on the true side (nf=2, n 1.68 um and p 3.36 um) fixed that case and brought the 31 to 32 step at sf_cold from 1.43 to 1.26 mean steps.
 
 Major carry at sf, open
-   With the drawn core the 31 to 32 step is still 1.65 mean steps at sf_hot and 1.51 at sf_cold (1.61 and 1.26 on the schematic), against the plan's 1 +- 0.3; every other crossed corner lies between 0.93 and 1.08 on the drawn core. The trip point at code 31 sits 0.28 mV above its DC null and the one at code 32 0.22 mV below its own, a dead zone at the carry that reltol=1e-5 leaves unchanged and minimum switches do not clear. The DAC's own step with its outputs held is exact (major_carry_error under 1e-5 LSB at the three locked corners). The cause is not isolated; the row stays open in ``signoff/pending``.
+   With the drawn core the 31 to 32 step is 1.68 mean steps at sf_hot and 1.51 at sf_cold (1.64 and 1.31 on the schematic), against the plan's 1 +- 0.3; every other crossed corner lies between 0.94 and 1.09 on the drawn core. The trip point at code 31 sits 0.28 mV above its DC null and the one at code 32 0.22 mV below its own, a dead zone at the carry that reltol=1e-5 leaves unchanged and minimum switches do not clear. The DAC's own step with its outputs held is exact (major_carry_error under 1e-5 LSB at the three locked corners).
+
+   The dead zone carries no memory of earlier decisions: at sf_hot, with every bisection decision preceded by one at -30 mV, at +30 mV or at the same level, the trip points at codes 31 and 32 came out the same to the last bit (0.6665 and -1.0327 mV, a trim bench variant run once on the extracted core with the 1.68 um fingers above). It follows the MSB switch gates instead. The latch's kick reaches them through the switches' gate-drain capacitance; bit 5's lines carry 32 units of switch on one buffer or inverter each, and bounce more for each unit than the small bits' lines, whose own wiring holds them. At code 31 bit 5 is on the outp side and at code 32 on the outm side, so its bounce gives errors of opposite sign at the two codes. On the schematic with the 1.68 um fingers, an ideal 2 pF on both of bit 5's gate lines brought the step at sf_hot from 1.75 to 0.95 mean steps and 300 fF to 1.06, while 150 fF more on bit 4's lines made it worse (1.26). On the schematic with 0.42 um fingers, 300 fF brought sf_hot from 1.64 to 1.02, sf_cold from 1.31 to 1.12 and ss_cold from 1.06 to 0.99.
+
+   Drawn as two MOS capacitors (nfet w=6 l=6, about 300 fF each in inversion) beside bit 5's inverter, the fix did less on the extracted core than on the schematic, and it made each time point dearer: the trip run at tt took 232 s of user CPU against 163 s. The capacitors were taken out again. The cause of the remaining extracted-only error at sf_cold is not isolated, and the row stays open in ``signoff/pending``.
+
+Attempts on the major carry (trim bench on the extracted core, 31 to 32 step over the mean step of codes 0 to 63; each variant passed the trim DAC's DRC and LVS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch and cascode fingers, bit 5 gate capacitors
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - sf_hot
+   * - 0.42 um, none (as built)
+     - 1.01
+     - {F_SS}
+     - {F_FF}
+     - 1.51
+     - 1.68
+   * - up to 1.68 um, none
+     - 1.05
+     - 1.37 (ss_cold_rc_low)
+     - 0.98 (ff_hot_rc_high)
+     - 1.72
+     - 1.85
+   * - up to 1.68 um, 300 fF
+     - 0.93
+     - 1.35
+     - 0.93
+     - 1.64
+     - 1.44
+   * - up to 0.84 um, 300 fF
+     - 0.97
+     - 1.27
+     - 0.95
+     - 1.57
+     - 1.36
+   * - 0.42 um, 300 fF
+     - 0.97
+     - 1.11
+     - 0.95
+     - 1.46
+     - 1.30
 
 Attempts on the trim range (schematic trim bench, range, 31 to 32 step and mean step in mV):
 
@@ -201,9 +288,9 @@ The mean step now spans 0.80 mV (cold) to 1.08 mV (ff_hot), the ratio of the the
 Crossed corners
 ---------------
 
-``make crossed`` runs trim, delay, noise and classify at eight crossed corners (``crossed/empac_crossed.toml``), with the passives at the extreme opposite to the transistors. Its first run, on the extracted core, was stopped part of the way because it shared the machine with the CI run, so the table below holds what finished. The trim bench completed at every corner. Delay finished at ff_cold (1.43 ns at 0 C, 1.42 ns at 70 C, source shift 0.008 mV). Noise, classify and delay at the other seven corners have not been run on this tree, and they stay open in ``signoff/pending``.
+``make crossed`` runs trim, delay, noise and classify at eight crossed corners (``crossed/empac_crossed.toml``), with the passives at the extreme opposite to the transistors, and prints a table. The table below is from its run on this tree, on the extracted core (preamp, latch and trim DAC), with 4 runs at a time; it took 4,380 s of user CPU. Classify found 0 errors and 43 calibration cycles at every crossed corner.
 
-.. list-table:: Trim bench at the crossed corners, extracted core, before calibration
+.. list-table:: The crossed corners on the extracted core: trim range and steps before calibration, classify after calibration at code 8
    :header-rows: 1
 
    * - Corner
@@ -211,57 +298,78 @@ Crossed corners
      - 31 to 32 step (mV)
      - Mean step (mV)
      - Step / mean
-     - Output common mode (V)
+     - Delay, worse of 0 and 70 C (ns)
+     - Noise (uVrms)
+     - Power (uW)
    * - ff_cold (ff, 0 C, 1.62 V, R and C high)
-     - 28.85
+     - 28.75
      - 0.938
-     - 0.924
-     - 1.01
-     - 0.891
-   * - ss_hot (ss, 70 C, 1.98 V, R and C low)
-     - 30.59
-     - 0.981
-     - 0.979
-     - 1.00
-     - 1.177
-   * - sf_cold (sf, 0 C, 1.62 V, R and C high)
-     - 25.76
-     - 1.245
-     - 0.825
-     - 1.51
-     - 0.692
-   * - sf_hot (sf, 70 C, 1.98 V, R and C low)
-     - 28.70
-     - 1.523
      - 0.921
-     - 1.65
-     - 1.136
+     - 1.02
+     - 1.43
+     - 376.6
+     - 65.8
+   * - ss_hot (ss, 70 C, 1.98 V, R and C low)
+     - 30.01
+     - 0.952
+     - 0.960
+     - 0.99
+     - 1.37
+     - 437.3
+     - 91.0
+   * - sf_cold (sf, 0 C, 1.62 V, R and C high)
+     - 25.67
+     - 1.245
+     - 0.822
+     - 1.51
+     - 2.08
+     - 379.8
+     - 66.0
+   * - sf_hot (sf, 70 C, 1.98 V, R and C low)
+     - 28.60
+     - 1.538
+     - 0.917
+     - 1.68
+     - 1.16
+     - 447.4
+     - 86.8
    * - fs_cold (fs, 0 C, 1.62 V, R and C high)
-     - 27.96
-     - 0.835
-     - 0.895
-     - 0.93
-     - 0.934
+     - 27.34
+     - 0.820
+     - 0.875
+     - 0.94
+     - 1.71
+     - 366.2
+     - 69.2
    * - fs_hot (fs, 70 C, 1.98 V, R and C low)
-     - 31.82
-     - 0.967
-     - 1.017
+     - 31.22
+     - 0.952
+     - 0.998
      - 0.95
-     - 1.375
+     - 1.20
+     - 432.6
+     - 91.2
    * - ss_cold_rc_low (ss, 0 C, 1.62 V, R and C low)
-     - 25.89
-     - 0.894
-     - 0.829
-     - 1.08
-     - 0.735
+     - 25.30
+     - 0.879
+     - 0.810
+     - 1.09
+     - 2.49
+     - 370.0
+     - 69.5
    * - ff_hot_rc_high (ff, 70 C, 1.98 V, R and C high)
-     - 33.33
-     - 1.040
-     - 1.065
-     - 0.98
-     - 1.333
+     - 33.26
+     - 1.055
+     - 1.062
+     - 0.99
+     - 1.01
+     - 442.0
+     - 87.9
 
-Every crossed corner keeps a trim range of at least 25.76 mV (sf_cold), where the landed schematic gave 18.7 mV at sf_cold. The 31 to 32 step is 1.51 and 1.65 mean steps at sf_cold and sf_hot, outside the plan's 0.3, and within 0.08 of the mean elsewhere.
+Every crossed corner keeps a trim range of at least 25.30 mV (ss_cold_rc_low), where the landed schematic gave 18.7 mV at sf_cold, and every delay, noise and classify figure meets its row. What failed:
+
+* The 31 to 32 step is 1.51 and 1.68 mean steps at sf_cold and sf_hot, outside the plan's 0.3; it is within 0.09 of the mean elsewhere (see Major carry at sf, open in ``signoff/pending``).
+* Power reaches 91.2 uW at fs_hot and 91.0 uW at ss_hot, both at 1.98 V and 70 C. The specification sets its 90 uW at the typical corner alone, where the channel draws {POWER_TT} uW, so this is no miss of a row; ``signoff sim`` judges the power row at every corner that it is given, and ``make crossed`` therefore ends with an error after printing its table.
 
 Drift of mismatched channels
 ----------------------------
@@ -307,4 +415,22 @@ The worst drift is 0.31 mV against the stretch limit of 1 mV, so the trim curren
 Mismatch beyond the locked samples
 ----------------------------------
 
-``make mismatch`` runs the trip bench on 16 samples at ss_cold and 16 at ff_hot with ``--seed 7``, a draw other than the locked one. It has not been run on this tree: 32 trip runs on the extracted core cost about 4 CPU-hours, which did not fit beside the CI run. It stays open in ``signoff/pending``.
+``make mismatch`` runs the trip bench on 16 samples at ss_cold and 16 at ff_hot with ``--seed 7``, a draw other than the locked one, on the extracted core. Its run on this tree took 7,583 s of user CPU, 4 runs at a time. Every figure is taken after calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trip_error, worst of codes 0, 8 and 15 (mV)
+     - offset_after_cal (mV)
+     - Final trim codes
+   * - ss_cold, 16 samples
+     - 0.04 to 0.49
+     - 0.03 to 0.47
+     - 25 to 34
+   * - ff_hot, 16 samples
+     - 0.11 to 0.56 (sample 70001)
+     - 0.05 to 0.52 (sample 70002)
+     - 27 to 36
+
+Every sample meets trip_error (2 mV) and the stretch row offset_after_cal (0.75 mV). The final codes stay within five of the middle, so these samples do not test the ends of the trim range.

@@ -108,11 +108,11 @@ The landed schematic channel was reviewed as a design review would, with the net
      - The 31 to 32 step reaches 1.45 mV at sf_hot against a mean step of 0.70 mV, because the kit scales its corner shift with each instance's total width.
      - medium
      - Every bit is built from separate unit instances of one width, and the bias diode from the same units.
-     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step with its outputs held. In the channel the step is still 1.5 to 1.65 mean steps at sf, an open item in ``signoff/pending``.
+     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step with its outputs held. In the channel the step is still 1.51 (sf_cold) and 1.68 (sf_hot) mean steps, an open item in ``signoff/pending``. The error follows the latch's kick on bit 5's switch gates (design notes, Major carry at sf); capacitors on those gates nearly cleared it at sf_hot on the schematic (1.64 to 1.02 mean steps) but did much less on the extracted core, and were not kept.
    * - R3
      - ``.ci/run`` took 190 CPU-minutes on a slower machine, too much for 2 cores under the 120-minute cut.
      - high
-     - Trip and drift searches by bisection inside one transient in place of staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, and the circuit fault moved from the channel's trim bench to the trim_dac's operating-point bench.
+     - Trip and drift searches by bisection inside one transient in place of staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, the circuit fault moved from the channel's trim bench to the trim DAC's LVS, and the preamp drawn with half as many fingers (44 devices where it had 64). Wider fingers in the trim DAC cut each bench's CPU time by a third but put the bits out of step at cold corners, and were taken back.
      - The user CPU time of ``.ci/run``, in the design notes. The aim of two thirds of the landed tree is missed (open in ``signoff/pending``).
    * - R4
      - The drift bench ran the nominal netlist, whose drift is zero by construction.

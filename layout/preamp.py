@@ -7,8 +7,8 @@ from mosfet import LVTN_ENCLOSE, SDM_ENCLOSE, Canvas, Mosfet, tap, via_stack
 # DEVICES
 # Sizes follow spice/preamp.spice. The bias diode is drawn one finger a row, so a new w or nf
 # only changes the number of rows.
-PAIR = {"w": 128, "l": 0.25, "nf": 16}          # XM1 and XM2
-TAIL = {"w": 57.6, "l": 2, "nf": 8}             # XMT
+PAIR = {"w": 128, "l": 0.25, "nf": 8}          # XM1 and XM2
+TAIL = {"w": 57.6, "l": 2, "nf": 4}             # XMT
 BIAS = {"w": 24, "l": 16, "nf": 12}             # XMB, twelve unit instances
 LOAD = {"w": 17, "l": 2, "nf": 2}               # XM3 and XM4
 

@@ -47,7 +47,7 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 
 | block | area | matching | row of its configuration, extracted, tt / ss_cold / ff_hot |
 | --- | --- | --- | --- |
-| preamp | 1758 um2 | pair in ABBA units with a dummy at each end, loads as a cross-coupled quad with dummies, outputs routed as mirror images | preamp_gain 2.56 / 2.52 / 2.57 (at least 1.8) |
+| preamp | 1714 um2 | pair in ABBA units of two 16 um fingers with a dummy at each end, loads as a cross-coupled quad with dummies, outputs routed as mirror images | preamp_gain 2.57 / 2.55 / 2.58 (at least 1.8) |
 | latch | 358 um2 | StrongARM mirrored about its axis, clock brought to both sides at mirrored places | latch_delay 1.39 / 2.66 / 1.05 ns at 2 mV (at most 10 ns) |
 | trim_dac | 8689 um2 | 5 by 13 unit array, every bit point-symmetric about the centre, ring of dummy units | major_carry_error under 1e-5 LSB at every corner (at most 0.3) |
 
