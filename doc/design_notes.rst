@@ -104,9 +104,13 @@ The table below gives user CPU seconds of one run at tt (``signoff sim ... --cor
 
 The trip run gave the same figures on both netlists (trip points at codes 0, 8 and 15 of -0.3375, -32.263 and -60.188 mV, final code 31), and the delay moved by 2.4 ps at most. The delay bench's trip points, taken before calibration, moved by 0.015 mV at 0 C and 0.059 mV at 70 C, as the nominal offset before calibration did in the trim bench (0.004 to 0.044 mV). Classify kept 0 errors and 43 cycles; its power rose from 77.54 to 78.15 uW.
 
-The DAC's wider fingers were taken back. Bits 0 and 1 kept narrower fingers than the rest, so the bits no longer shift alike, and the channel's 31 to 32 step at ss_cold_rc_low went from 1.08 to 1.37 mean steps, at sf_cold from 1.51 to 1.72 and at sf_hot from 1.65 to 1.85 (``make crossed`` on both netlists). With the outputs held the DAC's own step was still within 0.0034 of a mean step, so the error comes with the latch's kick (see Major carry at sf). The preamp's fingers stay: with them alone the trim range at tt is 29.33 mV where it was 29.70 mV, and the power {POWER_TT} uW where it was 77.54 uW.
+The DAC's wider fingers were taken back. Bits 0 and 1 kept narrower fingers than the rest, so the bits no longer shift alike, and the channel's 31 to 32 step at ss_cold_rc_low went from 1.08 to 1.37 mean steps, at sf_cold from 1.51 to 1.72 and at sf_hot from 1.65 to 1.85 (``make crossed`` on both netlists). With the outputs held the DAC's own step was still within 0.0034 of a mean step, so the error comes with the latch's kick (see Major carry at sf). The preamp's fingers stay: with them alone (commit a9cf274) the trim range at tt is 29.33 mV where it was 29.70 mV, and the power 78.13 uW where it was 77.54 uW.
 
-Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in this CI run a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
+The preamp's fewer fingers alone saved little: in one batch of three trip runs at tt started together, the tree before the change took 256.8 s of user CPU, this tree 246.0 s (-4%) and the landed schematic tree, with its 151-cycle staircase, 135.5 s. The same trip run of the tree before the change took 162.9 s earlier the same day, so a figure on this machine can move by half from one hour to the next, and only runs started together are compared here. With the extracted core each cycle of the trip run costs about 3.3 times as much as on the landed schematic (246.0 s for 82 cycles against 135.5 s for 151).
+
+The whole ``.ci/run`` of this tree (commit a9cf274, fresh clone, HOME unset, the machine otherwise idle) passed in 21 minutes 48 seconds of wall time and 9,661 s of user CPU (161 CPU-minutes), against 11,676 s (195 CPU-minutes) for the landed tree on a shared machine. The aim of two thirds of the landed tree (7,784 s, 130 CPU-minutes) is missed by 24%, after three recorded attempts: the benches cut in decisions, the trim DAC's wider fingers (taken back), and the preamp's fewer fingers. The same run would take about 81 minutes on 2 cores, inside the 120-minute cut; it stays open in ``signoff/pending``. The earlier figure of 400 CPU-minutes for commit 9750ec8 came from a machine shared with other runs, and shows how far user CPU time grows when the cores are shared.
+
+Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
 Failures and fixes
 ------------------
@@ -210,12 +214,14 @@ Unit current against the corner
 Switch gates kicked by the latch
    At sf_hot, code 31 and 0.6 mV in, the outputs were 0.79 mV apart before the edge, and the latch decided no spike. The minimum complement inverters let the latch's kick bounce the steering switch gates. Inverters as strong as the kit buffers on the true side (nf=2, n 1.68 um and p 3.36 um) fixed that case and brought the 31 to 32 step at sf_cold from 1.43 to 1.26 mean steps.
 
-Major carry at sf, open
-   With the drawn core the 31 to 32 step is 1.68 mean steps at sf_hot and 1.51 at sf_cold (1.64 and 1.31 on the schematic), against the plan's 1 +- 0.3; every other crossed corner lies between 0.94 and 1.09 on the drawn core. The trip point at code 31 sits 0.28 mV above its DC null and the one at code 32 0.22 mV below its own, a dead zone at the carry that reltol=1e-5 leaves unchanged and minimum switches do not clear. The DAC's own step with its outputs held is exact (major_carry_error under 1e-5 LSB at the three locked corners).
+Major carry at sf, open at sf_cold
+   With the drawn core of commit a9cf274 the 31 to 32 step was 1.68 mean steps at sf_hot and 1.51 at sf_cold (1.64 and 1.31 on the schematic), against the plan's 1 +- 0.3; every other crossed corner lay between 0.94 and 1.09. The trip point at code 31 sat 0.28 mV above its DC null and the one at code 32 0.22 mV below its own, a dead zone at the carry that reltol=1e-5 left unchanged and minimum switches did not clear. The DAC's own step with its outputs held is exact (major_carry_error under 1e-5 LSB at the three locked corners).
 
    The dead zone carries no memory of earlier decisions: at sf_hot, with every bisection decision preceded by one at -30 mV, at +30 mV or at the same level, the trip points at codes 31 and 32 came out the same to the last bit (0.6665 and -1.0327 mV, a trim bench variant run once on the extracted core with the 1.68 um fingers above). It follows the MSB switch gates instead. The latch's kick reaches them through the switches' gate-drain capacitance; bit 5's lines carry 32 units of switch on one buffer or inverter each, and bounce more for each unit than the small bits' lines, whose own wiring holds them. At code 31 bit 5 is on the outp side and at code 32 on the outm side, so its bounce gives errors of opposite sign at the two codes. On the schematic with the 1.68 um fingers, an ideal 2 pF on both of bit 5's gate lines brought the step at sf_hot from 1.75 to 0.95 mean steps and 300 fF to 1.06, while 150 fF more on bit 4's lines made it worse (1.26). On the schematic with 0.42 um fingers, 300 fF brought sf_hot from 1.64 to 1.02, sf_cold from 1.31 to 1.12 and ss_cold from 1.06 to 0.99.
 
-   Drawn as two MOS capacitors (nfet w=6 l=6, about 300 fF each in inversion) beside bit 5's inverter, the fix did less on the extracted core than on the schematic, and it made each time point dearer: the trip run at tt took 232 s of user CPU against 163 s. The capacitors were taken out again. The cause of the remaining extracted-only error at sf_cold is not isolated, and the row stays open in ``signoff/pending``.
+   The DAC now has two MOS capacitors (nfet w=5 l=7, about 300 fF each in inversion), one on each of bit 5's gate lines, to the right of the switch rows. On the extracted core they bring the step at sf_hot to 1.24 and at sf_cold to 1.44 mean steps. They cost no simulation time that could be seen: a trip run at tt took 203.0 s of user CPU with them and 218.7 s without, started together. A first drawing with 6 by 6 um capacitors, on rows spaced for the 1.68 um fingers, did less (1.30 and 1.46).
+
+   Which drawn block adds the rest at sf_cold was found on the netlist of commit a9cf274, without the capacitors, by running the trim bench at sf_cold and sf_hot with one block at a time as its schematic and the other two extracted (configurations written for this run only, not kept): all three extracted give 1.51 and 1.68 mean steps, the DAC as schematic 1.19 and 1.49, the latch as schematic 1.55 and 1.54, and the preamp as schematic 1.62 and 1.88; all three as schematics give 1.31 and 1.64. The drawn DAC's own wiring adds about 0.3 of a step at sf_cold, and the drawn latch about 0.15 at sf_hot. Which wires of the DAC do it is not isolated, and sf_cold stays open in ``signoff/pending``.
 
 Attempts on the major carry (trim bench on the extracted core, 31 to 32 step over the mean step of codes 0 to 63; each variant passed the trim DAC's DRC and LVS):
 
@@ -228,10 +234,10 @@ Attempts on the major carry (trim bench on the extracted core, 31 to 32 step ove
      - ff_hot
      - sf_cold
      - sf_hot
-   * - 0.42 um, none (as built)
+   * - 0.42 um, none (commit a9cf274)
      - 1.01
-     - {F_SS}
-     - {F_FF}
+     - 1.09
+     - 0.99
      - 1.51
      - 1.68
    * - up to 1.68 um, none
@@ -240,24 +246,30 @@ Attempts on the major carry (trim bench on the extracted core, 31 to 32 step ove
      - 0.98 (ff_hot_rc_high)
      - 1.72
      - 1.85
-   * - up to 1.68 um, 300 fF
+   * - up to 1.68 um, 6 by 6 um
      - 0.93
      - 1.35
      - 0.93
      - 1.64
      - 1.44
-   * - up to 0.84 um, 300 fF
+   * - up to 0.84 um, 6 by 6 um
      - 0.97
      - 1.27
      - 0.95
      - 1.57
      - 1.36
-   * - 0.42 um, 300 fF
+   * - 0.42 um, 6 by 6 um, rows spaced for 1.68 um
      - 0.97
      - 1.11
      - 0.95
      - 1.46
      - 1.30
+   * - 0.42 um, 5 by 7 um (as built)
+     - 0.95
+     - 1.07
+     - 0.95
+     - 1.44
+     - 1.24
 
 Attempts on the trim range (schematic trim bench, range, 31 to 32 step and mean step in mV):
 
@@ -288,7 +300,7 @@ The mean step now spans 0.80 mV (cold) to 1.08 mV (ff_hot), the ratio of the the
 Crossed corners
 ---------------
 
-``make crossed`` runs trim, delay, noise and classify at eight crossed corners (``crossed/empac_crossed.toml``), with the passives at the extreme opposite to the transistors, and prints a table. The table below is from its run on this tree, on the extracted core (preamp, latch and trim DAC), with 4 runs at a time; it took 4,380 s of user CPU. Classify found 0 errors and 43 calibration cycles at every crossed corner.
+``make crossed`` runs trim, delay, noise and classify at eight crossed corners (``crossed/empac_crossed.toml``), with the passives at the extreme opposite to the transistors, and prints a table. The table below is from its run on this tree, on the extracted core (preamp, latch and trim DAC), with 4 runs at a time; it took 3,724 s of user CPU. Classify found 0 errors and 43 calibration cycles at every crossed corner.
 
 .. list-table:: The crossed corners on the extracted core: trim range and steps before calibration, classify after calibration at code 8
    :header-rows: 1
@@ -302,79 +314,79 @@ Crossed corners
      - Noise (uVrms)
      - Power (uW)
    * - ff_cold (ff, 0 C, 1.62 V, R and C high)
-     - 28.75
-     - 0.938
-     - 0.921
-     - 1.02
+     - 28.69
+     - 0.894
+     - 0.920
+     - 0.97
      - 1.43
-     - 376.6
+     - 376.1
      - 65.8
    * - ss_hot (ss, 70 C, 1.98 V, R and C low)
-     - 30.01
-     - 0.952
+     - 29.93
+     - 0.923
      - 0.960
-     - 0.99
+     - 0.96
      - 1.37
-     - 437.3
+     - 436.4
      - 91.0
    * - sf_cold (sf, 0 C, 1.62 V, R and C high)
-     - 25.67
-     - 1.245
+     - 25.64
+     - 1.187
      - 0.822
-     - 1.51
+     - 1.44
      - 2.08
-     - 379.8
+     - 379.0
      - 66.0
    * - sf_hot (sf, 70 C, 1.98 V, R and C low)
-     - 28.60
-     - 1.538
-     - 0.917
-     - 1.68
+     - 28.43
+     - 1.128
+     - 0.912
+     - 1.24
      - 1.16
-     - 447.4
+     - 446.7
      - 86.8
    * - fs_cold (fs, 0 C, 1.62 V, R and C high)
-     - 27.34
-     - 0.820
+     - 27.30
+     - 0.835
      - 0.875
-     - 0.94
+     - 0.95
      - 1.71
-     - 366.2
+     - 365.2
      - 69.2
    * - fs_hot (fs, 70 C, 1.98 V, R and C low)
-     - 31.22
+     - 31.16
      - 0.952
      - 0.998
      - 0.95
      - 1.20
-     - 432.6
+     - 431.6
      - 91.2
    * - ss_cold_rc_low (ss, 0 C, 1.62 V, R and C low)
-     - 25.30
-     - 0.879
+     - 25.28
+     - 0.864
      - 0.810
-     - 1.09
+     - 1.07
      - 2.49
-     - 370.0
+     - 369.7
      - 69.5
    * - ff_hot_rc_high (ff, 70 C, 1.98 V, R and C high)
-     - 33.26
-     - 1.055
-     - 1.062
-     - 0.99
-     - 1.01
-     - 442.0
+     - 33.16
+     - 1.011
+     - 1.061
+     - 0.95
+     - 1.02
+     - 441.2
      - 87.9
 
-Every crossed corner keeps a trim range of at least 25.30 mV (ss_cold_rc_low), where the landed schematic gave 18.7 mV at sf_cold, and every delay, noise and classify figure meets its row. What failed:
+Every crossed corner keeps a trim range of at least 25.28 mV (ss_cold_rc_low), where the landed schematic gave 18.7 mV at sf_cold, and every delay, noise and classify figure meets its row. What failed:
 
-* The 31 to 32 step is 1.51 and 1.68 mean steps at sf_cold and sf_hot, outside the plan's 0.3; it is within 0.09 of the mean elsewhere (see Major carry at sf, open in ``signoff/pending``).
+* The 31 to 32 step is 1.44 mean steps at sf_cold, outside the plan's 0.3 (see Major carry at sf, open in ``signoff/pending``); at sf_hot it is 1.24, and within 0.07 of the mean elsewhere. The run of commit a9cf274, before bit 5's gate capacitors, gave 1.51 and 1.68 at sf_cold and sf_hot, with every other figure of the table within 0.2 mV, 0.01 ns or 1 uVrms of these.
 * Power reaches 91.2 uW at fs_hot and 91.0 uW at ss_hot, both at 1.98 V and 70 C. The specification sets its 90 uW at the typical corner alone, where the channel draws {POWER_TT} uW, so this is no miss of a row; ``signoff sim`` judges the power row at every corner that it is given, and ``make crossed`` therefore ends with an error after printing its table.
 
 Drift of mismatched channels
 ----------------------------
 
-The drift row runs 4 mismatch samples, which signoff places at tt. Each sample is calibrated at 37 C, and its trip point at code 8 is searched with the code held at 37, 0 and 70 C (CI run, extracted core).
+The drift row runs 4 mismatch samples, which signoff places at tt. Each sample is calibrated at 37 C, and its trip point at code 8 is searched with the code held at 37, 0 and 70 C (CI run of commit a9cf274, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -386,36 +398,36 @@ The drift row runs 4 mismatch samples, which signoff places at tt. Each sample i
      - At 70 C (mV)
      - Drift (mV)
    * - 1
-     - 34
+     - 37
+     - -31.97
+     - -32.22
+     - -31.84
+     - 0.25
+   * - 2
+     - 32
      - -31.59
      - -31.72
      - -31.53
      - 0.13
-   * - 2
-     - 34
-     - -31.84
-     - -31.91
-     - -31.78
-     - 0.06
    * - 3
-     - 32
-     - -32.41
-     - -32.16
-     - -32.72
+     - 25
+     - -32.28
+     - -31.97
+     - -32.59
      - 0.31
    * - 4
-     - 30
-     - -32.22
-     - -32.28
-     - -32.09
-     - 0.13
+     - 28
+     - -31.72
+     - -31.41
+     - -32.03
+     - 0.31
 
-The worst drift is 0.31 mV against the stretch limit of 1 mV, so the trim current was not made to track the pair's gm. The codes span only 30 to 34, so these samples do not test a channel that calibrated a large offset.
+The worst drift is 0.31 mV against the stretch limit of 1 mV, so the trim current was not made to track the pair's gm. The samples ended at codes 25 to 37. The two below the middle code (25 and 28) drift most, 0.31 mV each, with the trip point falling as the temperature rises; the two at or above it (32 and 37) drift 0.13 and 0.25 mV the other way. The sign follows the side of the middle code on which the channel calibrated, as a trim current that follows temperature unlike the pair's gm would give.
 
 Mismatch beyond the locked samples
 ----------------------------------
 
-``make mismatch`` runs the trip bench on 16 samples at ss_cold and 16 at ff_hot with ``--seed 7``, a draw other than the locked one, on the extracted core. Its run on this tree took 7,583 s of user CPU, 4 runs at a time. Every figure is taken after calibration.
+``make mismatch`` runs the trip bench on 16 samples at ss_cold and 16 at ff_hot with ``--seed 7``, a draw other than the locked one, on the extracted core. Its run on this tree took 6,113 s of user CPU, 4 runs at a time. Every figure is taken after calibration.
 
 .. list-table::
    :header-rows: 1
@@ -425,12 +437,12 @@ Mismatch beyond the locked samples
      - offset_after_cal (mV)
      - Final trim codes
    * - ss_cold, 16 samples
-     - 0.04 to 0.49
-     - 0.03 to 0.47
-     - 25 to 34
+     - 0.11 to 0.56 (sample 70009)
+     - 0.05 to 0.49
+     - 27 to 38
    * - ff_hot, 16 samples
-     - 0.11 to 0.56 (sample 70001)
-     - 0.05 to 0.52 (sample 70002)
-     - 27 to 36
+     - 0.11 to 0.56
+     - 0.03 to 0.50 (sample 70001)
+     - 28 to 36
 
-Every sample meets trip_error (2 mV) and the stretch row offset_after_cal (0.75 mV). The final codes stay within five of the middle, so these samples do not test the ends of the trim range.
+Every sample meets trip_error (2 mV) and the stretch row offset_after_cal (0.75 mV). The run of commit a9cf274, before bit 5's gate capacitors, gave at most 0.56 mV and 0.52 mV. The final codes stay within seven of the middle, so these samples do not test the ends of the trim range.

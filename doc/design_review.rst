@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The locked rows cost about 132 CPU-minutes, and a fault aimed at trip_error would rerun 24 trip runs on a quarter of the cores.
      - high
      - Faults aim at short benches, the trim bench bisects, the trip staircase covers +-3 mV at 0.2 mV, and the first channel deck measures CPU time per cycle.
-     - Now: the planted faults aim at the trim_dac's operating-point bench and the preamp's LVS; the user CPU time of ``.ci/run`` is in the design notes.
+     - Now: the two planted faults are caught by the trim DAC's and the preamp's LVS, and no fault reruns a channel bench; the user CPU time of ``.ci/run`` is in the design notes.
    * - DR11
      - At ss_cold standard transmission gates at 0.84 to 0.9 V are nearly off, so the tap cannot settle.
      - high
@@ -102,23 +102,23 @@ The landed schematic channel was reviewed as a design review would, with the net
    * - R1
      - The trim bench at sf, 0 C, 1.62 V with high passives gives a trim range of 18.7 mV, below the 20 mV limit, and ss_cold leaves 0.5 mV of margin.
      - high
-     - The bias diode is built of twelve DAC units, so the unit current (10.5 uA in all) no longer drifts against the units over corners, and an lvt cascode on each bit keeps the unit drains off the outputs, where the latch's kick had turned their capacitance into a code-dependent error. The trim range is now 25.8 mV or more at every locked and crossed corner on the extracted core.
+     - The bias diode is built of twelve DAC units, so the unit current (10.5 uA in all) no longer drifts against the units over corners, and an lvt cascode on each bit keeps the unit drains off the outputs, where the latch's kick had turned their capacitance into a code-dependent error. The trim range is now 25.29 mV or more at every locked and crossed corner on the extracted core (ss_cold in CI, 25.30 mV at ss_cold_rc_low in ``make crossed``).
      - trim_range at every locked corner in CI, and at every crossed corner in ``make crossed``.
    * - R2
      - The 31 to 32 step reaches 1.45 mV at sf_hot against a mean step of 0.70 mV, because the kit scales its corner shift with each instance's total width.
      - medium
-     - Every bit is built from separate unit instances of one width, and the bias diode from the same units.
-     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step with its outputs held. In the channel the step is still 1.51 (sf_cold) and 1.68 (sf_hot) mean steps, an open item in ``signoff/pending``. The error follows the latch's kick on bit 5's switch gates (design notes, Major carry at sf); capacitors on those gates nearly cleared it at sf_hot on the schematic (1.64 to 1.02 mean steps) but did much less on the extracted core, and were not kept.
+     - Every bit is built from separate unit instances of one width, and the bias diode from the same units. A MOS capacitor on each of bit 5's gate lines holds them against the latch's kick, which had made the step too large at sf.
+     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step with its outputs held. In the channel the step is {R2_SFC} mean steps at sf_cold and {R2_SFH} at sf_hot; sf_cold is an open item in ``signoff/pending`` (design notes, Major carry at sf).
    * - R3
      - ``.ci/run`` took 190 CPU-minutes on a slower machine, too much for 2 cores under the 120-minute cut.
      - high
      - Trip and drift searches by bisection inside one transient in place of staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, the circuit fault moved from the channel's trim bench to the trim DAC's LVS, and the preamp drawn with half as many fingers (44 devices where it had 64). Wider fingers in the trim DAC cut each bench's CPU time by a third but put the bits out of step at cold corners, and were taken back.
-     - The user CPU time of ``.ci/run``, in the design notes. The aim of two thirds of the landed tree is missed (open in ``signoff/pending``).
+     - The user CPU time of ``.ci/run``, in the design notes: 161 CPU-minutes for this tree in a fresh clone on an otherwise idle machine, against the aim of 130 (two thirds of the landed tree's 195). Missed after three attempts, and open in ``signoff/pending``.
    * - R4
      - The drift bench ran the nominal netlist, whose drift is zero by construction.
      - medium
      - The drift bench calibrates each mismatch sample at 37 C and finds the trip point with the code held at 37, 0 and 70 C.
-     - drift (stretch), 4 mismatch samples at tt, with the trip point at each temperature printed (0.06 to 0.31 mV in CI).
+     - drift (stretch), 4 mismatch samples at tt, with the trip point at each temperature printed (0.13 to 0.31 mV in CI).
    * - R5
      - The trip shift between sig sources of 2 kOhm and 100 Ohm was never printed.
      - low

@@ -11,8 +11,10 @@ from mosfet import CONTACT, LICON_SPACE, Canvas, Mosfet, cut_column, tap, via_st
 # drain leaves on a met1 jog into the channel to the right of its column, where every net has a
 # vertical met2 track. The tracks drop to horizontal met1 buses under the array. Below the buses
 # sit a row of cascodes, a row of steering switches, the output lines (outm on met2, outp on met3)
-# and a row of complement inverters. The unit that biases the cascodes takes one place of the
-# bottom dummy row, under the nbias channel. Lengths are in nm.
+# and a row of complement inverters, with two MOS capacitors on bit 5's gate lines to the right of
+# the rows. Each row of cascodes and switches has its diffusion tops in line, so that the cascode
+# gate bars meet one vc line. The unit that biases the cascodes takes one place of the bottom dummy
+# row, under the nbias channel. Lengths are in nm.
 COLUMNS, ROWS = 5, 13
 UNIT_WIDTH = 16580
 ROW_PITCH = 3200
@@ -33,8 +35,9 @@ GATE_MIDDLE = 2335
 NETS = ["unit0", "unit1", "unit2", "unit3", "unit4", "unit5", "half_unit", "half_mid", "nbias", "vc"]
 BUS_TOP, BUS_PITCH = -1900, 460
 
-CASCODE_Y = -6400           # bottom of the cascode diffusions
-SWITCH_Y = -8500            # bottom of the switch diffusions
+FINGER = 0.42               # one finger a unit for switches and cascodes, so that every bit shifts alike
+CASCODE_TOP = -5980         # top of the cascode diffusions; their gate bars line up on the vc line
+SWITCH_TOP = -8080          # top of the switch diffusions, under the cascode source lines
 SWITCH_GAP = 2500
 SOURCE_LINE = (-700, -470)  # under each cascode and switch, from its diffusion bottom
 OUTM_LINE = (-9700, -9440)  # met2
@@ -44,6 +47,9 @@ BIAS_PFET_X = 9000          # the cascode bias pfet, under the left dummy column
 VSS_RAIL = (-1900, -1670)   # from the inverter row
 VDD_RAIL = (-2600, -2340)   # met2, from the inverter row
 EDGE_BAR = 500              # width of the vss bars at both sides
+DECAP = (5, 7)              # w and l of the MOS capacitor on each MSB switch gate line, in um
+DECAP_GAP = 800             # between the last switch pair's reach and each capacitor
+TAP_TO_DECAP = 270          # the inverter row's tap strip to the capacitors' diffusion
 
 
 def ruler(index):
@@ -205,8 +211,8 @@ class TrimDac:
                 continue
             if net == "vc":
                 self.vc_x = x
-                via_stack(self.top, x, CASCODE_Y + 755)
-                self.box("met2", x - TRACK // 2, CASCODE_Y + 755, x + TRACK // 2, high)
+                via_stack(self.top, x, CASCODE_TOP + 335)
+                self.box("met2", x - TRACK // 2, CASCODE_TOP + 335, x + TRACK // 2, high)
                 continue
             bus = self.bus_y(net)
             self.box("met2", x - TRACK // 2, bus, x + TRACK // 2, high)
@@ -228,8 +234,8 @@ class TrimDac:
         # (bus, width, fingers, then name, drain and gate of each switch); a pair shares a cascode and an inverter
         pairs = [("half_unit", 0.42, 1, ("half_a", "outp", "cal"), ("half_b", "outm", "cal_n"))]
         for bit in range(6):
-            fingers = 2 ** bit
-            width = round(0.42 * fingers, 2)
+            width = round(0.42 * 2 ** bit, 2)
+            fingers = max(1, round(width / FINGER))
             pairs.append((f"unit{bit}", width, fingers, (f"a{bit}", "outm", f"trim{bit}"), (f"b{bit}", "outp", f"trim{bit}_n")))
         channels = [(x - 700, x + 700) for x in self.tracks.values()]
 
@@ -245,18 +251,21 @@ class TrimDac:
             device = Mosfet(self.layout, f"switch_{first[0]}", "nfet", width, 0.15, fingers)
             cursor = clear(cursor, (700, 1300))
             first_left = cursor
-            first_gate = self.switch(device, cursor, first[1])
+            drain_line = CASCODE_TOP - cascode.height + 210
+            first_gate = self.switch(device, cursor, first[1], drain_line)
             cursor += device.width + SWITCH_GAP
             cursor = max(cursor, first_gate + 4500 - device.width - 500)
             cursor = clear(cursor, (700,))
             device = Mosfet(self.layout, f"switch_{second[0]}", "nfet", width, 0.15, fingers)
-            second_gate = self.switch(device, cursor, second[1])
+            second_gate = self.switch(device, cursor, second[1], drain_line)
             self.cascode(cascode, first_left, bus, cursor - 700)
             self.inverter(first_gate, second_gate, first[2])
+            if bus == "unit5":
+                msb_gates = (first_gate, second_gate)
             cursor += device.width + SWITCH_GAP
 
         # cascode gates and their bias
-        self.box("met1", BIAS_PFET_X + 1000, CASCODE_Y + 640, cursor, CASCODE_Y + 870)
+        self.box("met1", BIAS_PFET_X + 1000, CASCODE_TOP + 220, cursor, CASCODE_TOP + 450)
         self.bias_pfet()
 
         # output lines, vss rail of the inverters and the vdd rail
@@ -267,6 +276,7 @@ class TrimDac:
         self.top.label("met3", "outp", left + 200, (OUTP_LINE[0] + OUTP_LINE[1]) // 2)
         self.box("met1", -1400, INVERTER_Y + VSS_RAIL[0], self.array_right + 1400, INVERTER_Y + VSS_RAIL[1])
         self.tap_strip("ptap", left, INVERTER_Y + VSS_RAIL[0] - 90, right - left)
+        self.decouple(*msb_gates, right)
         self.box("met2", BIAS_PFET_X - 2000, INVERTER_Y + VDD_RAIL[0], right, INVERTER_Y + VDD_RAIL[1])
         self.top.label("met2", "vdd", left + 200, INVERTER_Y + (VDD_RAIL[0] + VDD_RAIL[1]) // 2)
 
@@ -278,7 +288,7 @@ class TrimDac:
 
     def cascode(self, device, x, bus, second_riser):
         """Cascode over the first switch of a pair: source up to its bus, drain to both switch risers."""
-        y = CASCODE_Y
+        y = CASCODE_TOP - device.height
         self.top.place(device, x, y)
         riser = x - 1300
         for strip in device.sources:
@@ -292,9 +302,10 @@ class TrimDac:
             via_stack(self.top, x + (strip.left + strip.right) // 2, y + 210)
         self.box("met2", x - 700 - 160, y + 80, second_riser + 160, y + 340)
 
-    def switch(self, device, x, drain):
-        """Places one switch with its diffusion's left edge at x; returns the x of its gate riser."""
-        y = SWITCH_Y
+    def switch(self, device, x, drain, drain_line):
+        """Places one switch with its diffusion's left edge at x and its source riser up to the cascode
+        drain line at drain_line; returns the x of its gate riser."""
+        y = SWITCH_TOP - device.height
         self.top.place(device, x, y)
 
         # sources to a line underneath and up a met2 riser to the cascode drain
@@ -305,8 +316,8 @@ class TrimDac:
         self.box("met1", riser - 130, y + SOURCE_LINE[0], right, y + SOURCE_LINE[1])
         middle = y + (SOURCE_LINE[0] + SOURCE_LINE[1]) // 2
         via_stack(self.top, riser, middle)
-        via_stack(self.top, riser, CASCODE_Y + 210)
-        self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, CASCODE_Y + 210)
+        via_stack(self.top, riser, drain_line)
+        self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, drain_line)
 
         # drains on a met2 line through the diffusion, then down to their output line
         centres = [x + (strip.left + strip.right) // 2 for strip in device.drains]
@@ -338,13 +349,46 @@ class TrimDac:
         # gate to drain, and up to the cascode gate line
         gate, drain, source = pfet.gates[0], pfet.drains[0], pfet.sources[0]
         self.box("met1", x + gate.right - 230, y + drain.top - 300, x + drain.right, y + gate.top)
-        self.box("met1", x + drain.left, y + gate.bottom, x + drain.right, CASCODE_Y + 870)
-        self.box("met1", x + drain.left, CASCODE_Y + 640, BIAS_PFET_X + 1100, CASCODE_Y + 870)
+        self.box("met1", x + drain.left, y + gate.bottom, x + drain.right, CASCODE_TOP + 450)
+        self.box("met1", x + drain.left, CASCODE_TOP + 220, BIAS_PFET_X + 1100, CASCODE_TOP + 450)
 
         # source and well tap to the vdd rail
         self.box("met1", tap_left + 90, y + 300, x + source.right, y + 530)
         via_stack(self.top, tap_left + 205, y + 415)
         self.box("met2", tap_left + 105, INVERTER_Y + VDD_RAIL[0], tap_left + 305, y + 415)
+
+    def decouple(self, true_x, complement_x, right):
+        """MOS capacitors from the MSB switch gate lines to vss, right of the switch rows.
+
+        The complement line reaches the nearer one on met1 at its pad height; the true line runs on met3
+        under the outp line and then up to the farther one. Both sit above the vss rail, which takes their
+        sources and drains, over a tap strip that continues the rail's own.
+        """
+        y = INVERTER_Y
+        device = Mosfet(self.layout, "gate_decap", "nfet", *DECAP, 1)
+        gate = device.gates[0]
+        tap_bottom = y + VSS_RAIL[0] - 90
+        bottom = tap_bottom + 410 + TAP_TO_DECAP
+        pad_y = bottom + (gate.bottom + gate.top) // 2
+        lefts = [right + DECAP_GAP, right + 2 * DECAP_GAP + device.width]
+        for x in lefts:
+            self.top.place(device, x, bottom)
+            for strip in device.sources + device.drains:
+                self.box("met1", x + strip.left, y + VSS_RAIL[1] - 10, x + strip.right, bottom + strip.bottom + 10)
+        # the tap strip's psdm meets the capacitors' nsdm, with no gap between them
+        self.box("psdm", right, tap_bottom + 410 + 125, lefts[1] + device.width + 125, bottom - 125)
+        self.tap_strip("ptap", right, tap_bottom, lefts[1] + device.width + 300 - right)
+
+        # complement line: met1 from its riser to the nearer pad
+        self.box("met1", complement_x - 115, pad_y - 115, lefts[0] + gate.right, pad_y + 115)
+
+        # true line: met3 from its input line, under the outp line, then up to the farther pad
+        true_y = y + 1175
+        far_x = lefts[1] + (gate.left + gate.right) // 2
+        via_stack(self.top, true_x, true_y, "met3")
+        via_stack(self.top, far_x, pad_y, "met3")
+        self.box("met3", true_x - 150, true_y - 150, far_x + 150, true_y + 150)
+        self.box("met3", far_x - 150, true_y - 150, far_x + 150, pad_y + 150)
 
     def inverter(self, input_x, output_x, net):
         """Complement inverter between two gate risers: input from the first, output to the second."""

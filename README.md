@@ -24,7 +24,7 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 | cal_switch | `spice/cal_switch.spice` | four lvt transmission gates (vcm to both inputs while cal is high), a 0.5 pF MIM capacitor on each input |
 | preamp | `spice/preamp.spice` | nfet_01v8 pair (32 um2 a side), 30 uA tail mirrored from a bias diode of twelve DAC units, pfet_01v8_lvt diode loads |
 | latch | `spice/latch.spice` | clock buffer, StrongARM with an nfet_01v8_lvt pair, decision buffers, NAND SR latch, output inverters |
-| trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits, an lvt cascode on each bit, steering switches to outp or outm, a half unit steered by cal |
+| trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits, an lvt cascode on each bit, steering switches to outp or outm, a half unit steered by cal, a MOS capacitor on each of bit 5's gate lines |
 | empac_cal | `rtl/empac_cal.sv` | SAR search over trim, 7 votes a bit, done and cal released after bit 0 (43 cycles) |
 
 ## Ports
@@ -49,7 +49,7 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 | --- | --- | --- | --- |
 | preamp | 1714 um2 | pair in ABBA units of two 16 um fingers with a dummy at each end, loads as a cross-coupled quad with dummies, outputs routed as mirror images | preamp_gain 2.57 / 2.55 / 2.58 (at least 1.8) |
 | latch | 358 um2 | StrongARM mirrored about its axis, clock brought to both sides at mirrored places | latch_delay 1.39 / 2.66 / 1.05 ns at 2 mV (at most 10 ns) |
-| trim_dac | 8689 um2 | 5 by 13 unit array, every bit point-symmetric about the centre, ring of dummy units | major_carry_error under 1e-5 LSB at every corner (at most 0.3) |
+| trim_dac | 8689 um2 | 5 by 13 unit array, every bit point-symmetric about the centre, ring of dummy units; bit 5's gate capacitors beside the switch rows | major_carry_error under 1e-5 LSB at every corner (at most 0.3) |
 
 ![preamp](doc/preamp_layout.png) ![latch](doc/latch_layout.png) ![trim_dac](doc/trim_dac_layout.png)
 
@@ -57,20 +57,20 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on this tree, run on 2026-12-20 through `.ci/run` in a fresh clone. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
+Every figure below comes from `signoff run` of each configuration on commit a9cf274, run on 2026-12-20 through `.ci/run` in a fresh clone. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
 
 | row | limit | worst | where | bench | netlist |
 | --- | --- | --- | --- | --- | --- |
-| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | ff_hot, samples 1 and 5 of 8 (24 samples over three corners) | trip | extracted core |
-| offset_after_cal (stretch), after calibration | 0.75 mV | 0.49 mV | ff_hot, sample 1 of 8 | trip | extracted core |
-| trim_range, before calibration | at least 20 mV | 25.88 mV | ss_cold | trim | extracted core |
+| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | tt sample 7 and ss_cold sample 5 of 8 (24 samples over three corners) | trip | extracted core |
+| offset_after_cal (stretch), after calibration | 0.75 mV | 0.57 mV | ss_cold, sample 5 of 8 | trip | extracted core |
+| trim_range, before calibration | at least 20 mV | 25.29 mV | ss_cold | trim | extracted core |
 | cal_cycles | 120 cycles | 43 cycles | every corner | classify | extracted core and logic |
 | classify_typical | 0 errors | 0 | tt | classify | extracted core and logic |
 | classify | 0 errors | 0 | every corner | classify | extracted core and logic |
-| delay, 1 mV overdrive | 10 ns | 2.48 ns | ss_cold at 0 C | delay | extracted core |
+| delay, 1 mV overdrive | 10 ns | 2.49 ns | ss_cold at 0 C | delay | extracted core |
 | noise_estimate, an estimate from .noise | 500 uVrms | 442 uVrms | ff_hot | noise | extracted preamp, trim DAC and latch |
-| power | 90 uW | 77.5 uW | tt | classify | extracted core and logic |
-| drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, sample 3 of 4 (signoff runs the samples at tt) | drift | extracted core |
+| power | 90 uW | 78.1 uW | tt | classify | extracted core and logic |
+| drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, samples 3 and 4 of 4 (signoff runs the samples at tt) | drift | extracted core |
 | trip_error_model | 2 mV | not run | | model (not built) | model |
 | model_agreement | 0.5 mV | not run | | model (not built) | model and transistors |
 | logic_bench, logic_reset | 0 | not run | | not built | |
@@ -78,13 +78,17 @@ Every figure below comes from `signoff run` of each configuration on this tree, 
 
 Other figures from the same runs:
 
-- Offset before calibration, nominal extracted core: 0.004 to 0.07 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 29 to 35, so the raw offset before calibration spans about 3 mV either way.
-- Trim steps, before calibration: 0.89 to 1.04 mV for the 31 to 32 step and 0.83 mV (ss_cold) to 1.07 mV (ff_hot) averaged over codes 0 to 63. At the crossed sf corners the 31 to 32 step is 1.5 to 1.65 mean steps, which stays open (design notes).
-- Preamplifier output common mode 0.735 V and tail VDS 0.240 V at ss_cold, with the input common mode at 0.9 V (trim bench).
+- Offset before calibration, nominal extracted core: 0.02 to 0.08 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 24 to 37, so the raw offset before calibration spans about 5 to 6 mV either way.
+- Trim steps, before calibration: 0.88 to 1.05 mV for the 31 to 32 step (1.01, 1.09 and 0.99 mean steps at tt, ss_cold and ff_hot) and 0.81 mV (ss_cold) to 1.06 mV (ff_hot) averaged over codes 0 to 63. At the crossed sf corners the 31 to 32 step is 1.51 and 1.68 mean steps, which stays open (design notes).
+- Preamplifier output common mode 0.733 V and tail VDS 0.241 V at ss_cold, with the input common mode at 0.9 V (trim bench).
 - Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 to 0.023 mV (delay bench, every corner and temperature).
-- Trim range at the eight crossed corners: 25.76 mV (sf, 0 C, 1.62 V) or more (trim bench, extracted core, outside CI; design notes).
 
-Not run yet: the model and the logic's own benches, delay, noise and classify at most crossed corners, and the 16-sample mismatch runs. These stand in `signoff/pending`.
+Outside CI, on the same netlist (design notes):
+
+- `make crossed`: at the eight crossed corners the trim range is 25.30 mV or more, delay at most 2.49 ns, noise at most 447 uVrms, and classify finds 0 errors in 43 calibration cycles. The 31 to 32 step is 1.51 and 1.68 mean steps at sf_cold and sf_hot. Power reaches 91.2 uW at 1.98 V and 70 C, where the specification sets its 90 uW at the typical corner alone.
+- `make mismatch`: 16 more samples at ss_cold and 16 at ff_hot give trip_error of at most 0.56 mV and offset_after_cal of at most 0.50 mV, after calibration.
+
+Not run yet: the model and the logic's own benches. These stand in `signoff/pending`, with the major-carry step at sf and the CPU time of CI.
 
 ## Tools and set-up
 
