@@ -108,7 +108,7 @@ The DAC's wider fingers were taken back. Bits 0 and 1 kept narrower fingers than
 
 The preamp's fewer fingers alone saved little: in one batch of three trip runs at tt started together, the tree before the change took 256.8 s of user CPU, this tree 246.0 s (-4%) and the landed schematic tree, with its 151-cycle staircase, 135.5 s. The same trip run of the tree before the change took 162.9 s earlier the same day, so a figure on this machine can move by half from one hour to the next, and only runs started together are compared here. With the extracted core each cycle of the trip run costs about 3.3 times as much as on the landed schematic (246.0 s for 82 cycles against 135.5 s for 151).
 
-The whole ``.ci/run`` of this tree (commit a9cf274, fresh clone, HOME unset, the machine otherwise idle) passed in 21 minutes 48 seconds of wall time and 9,661 s of user CPU (161 CPU-minutes), against 11,676 s (195 CPU-minutes) for the landed tree on a shared machine. The aim of two thirds of the landed tree (7,784 s, 130 CPU-minutes) is missed by 24%, after three recorded attempts: the benches cut in decisions, the trim DAC's wider fingers (taken back), and the preamp's fewer fingers. The same run would take about 81 minutes on 2 cores, inside the 120-minute cut; it stays open in ``signoff/pending``. The earlier figure of 400 CPU-minutes for commit 9750ec8 came from a machine shared with other runs, and shows how far user CPU time grows when the cores are shared.
+The whole ``.ci/run`` was timed twice in a fresh clone with HOME unset and the machine otherwise idle. Commit a9cf274 passed in 21 minutes 48 seconds of wall time and 9,661 s of user CPU (161 CPU-minutes). Commit adc5eb8, which adds only bit 5's two gate capacitors, passed an hour later in 17 minutes 58 seconds and 7,756 s (129 CPU-minutes); started together, the trip runs of the two trees cost the same within 8%. The aim of two thirds of the landed tree's 11,676 s (7,784 s, 130 CPU-minutes) is met by the second run by 0.4% and missed by the first by 24%, so it is not held with any margin; the two runs differ by what the machine itself does from one hour to the next, and the landed tree's own figure came from a shared machine. Three attempts are recorded: the benches cut in decisions, the trim DAC's wider fingers (taken back), and the preamp's fewer fingers. The larger figure would take about 81 minutes on 2 cores, inside the 120-minute cut. The item stays open in ``signoff/pending``. The earlier figure of 400 CPU-minutes for commit 9750ec8 came from a machine shared with other runs, and shows how far user CPU time grows when the cores are shared.
 
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
@@ -167,7 +167,7 @@ Trim mismatch
    A second review of the plan showed that at 6% sigma a unit, the 31 to 32 step would leave up to 1.75 mV at 3 sigma. The unit was sized from that case. Runs at tt_mm with seeds 1 to 30 and many instances a run gave 1.01% sigma for one unit (480 draws), 0.16% for the MSB source, and 0.075 units for the major-carry step of whole DACs (300 draws), so 3 sigma is 0.22 units, 0.18 mV at tt. The model's own draws of the steps are not built yet.
 
 Open margins
-   The landed schematic met trim_range with 0.5 mV of margin at ss_cold (20.53 mV) and missed 20 mV at sf_cold (18.7 mV); both now exceed 25 mV (see Trim range and steps over corners). The noise estimate at ff_hot is 442 uVrms on the extracted core against 500 uVrms; the pair alone gives about 356 uV, so the plan's 400 uV budget cannot be met with a 30 uA tail.
+   The landed schematic met trim_range with 0.5 mV of margin at ss_cold (20.53 mV) and missed 20 mV at sf_cold (18.7 mV); both now exceed 25 mV (see Trim range and steps over corners). The noise estimate at ff_hot is 441 uVrms on the extracted core (447 uVrms at sf_hot in ``make crossed``) against 500 uVrms; the pair alone gives about 356 uV, so the plan's 400 uV budget cannot be met with a 30 uA tail.
 
 Layout and extraction
 ---------------------
@@ -182,7 +182,10 @@ Clock beside latch_a
    The first latch layout passed DRC and LVS, but its extracted netlist decided the wrong way at +20 mV at tt and ff_hot. The clock track ran 11 um beside latch_a (1.48 fF against 0.38 fF to latch_b), and set_b coupled 1.35 fF to latch_b against 0.23 fF to latch_a. The clock now runs above the pfets and drops on met3 to the gates at mirrored places, with a dummy end so that its track is symmetric, and latch_a and latch_b each sit between two nets of the same kind. The extracted latch_a and latch_b now differ by 18 aF (0.2%), which leaves a latch trip point of +0.13 to +0.45 mV at outp and outm, about 0.1 to 0.2 mV at the comparator input, before calibration.
 
 Latch wiring load
-   Extraction gives latch_a 9.0 fF against the 2 fF estimated, node_a 5.2 fF against 1 fF and outp 2.8 fF against 1 fF, 87.5 fF of wiring in all. The latch's own delay bench roughly doubles from the schematic (0.76 ns at tt) to the extracted cell (1.39 ns), and the channel's delay at ss_cold and 0 C goes from 1.52 ns to 2.46 ns with the latch alone extracted (2.48 ns with the whole core extracted, in CI).
+   Extraction gives latch_a 9.0 fF against the 2 fF estimated, node_a 5.2 fF against 1 fF and outp 2.8 fF against 1 fF, 87.5 fF of wiring in all. The latch's own delay bench roughly doubles from the schematic (0.76 ns at tt) to the extracted cell (1.39 ns), and the channel's delay at ss_cold and 0 C goes from 1.52 ns to 2.46 ns with the latch alone extracted (2.49 ns with the whole core extracted, in CI).
+
+Gate capacitors placed past the cell
+   The first drawing of bit 5's gate capacitors (w=3 l=14 each, side by side) fit beside the switch rows with 1.68 um fingers, but with one 0.42 um finger a unit the rows reach 118 um of the array's 135 um, the second capacitor ran into the vss bar at the cell's edge, and LVS found trim5 shorted to the substrate. Taller capacitors (w=8.4 l=5) put the complement line's pad above the top of its gate riser, which left that capacitor's gate open. The capacitors are now w=5 l=7, their pads sit below the riser tops, and both fit inside the array's width.
 
 Bench and run failures
 ----------------------
@@ -381,12 +384,12 @@ Crossed corners
 Every crossed corner keeps a trim range of at least 25.28 mV (ss_cold_rc_low), where the landed schematic gave 18.7 mV at sf_cold, and every delay, noise and classify figure meets its row. What failed:
 
 * The 31 to 32 step is 1.44 mean steps at sf_cold, outside the plan's 0.3 (see Major carry at sf, open in ``signoff/pending``); at sf_hot it is 1.24, and within 0.07 of the mean elsewhere. The run of commit a9cf274, before bit 5's gate capacitors, gave 1.51 and 1.68 at sf_cold and sf_hot, with every other figure of the table within 0.2 mV, 0.01 ns or 1 uVrms of these.
-* Power reaches 91.2 uW at fs_hot and 91.0 uW at ss_hot, both at 1.98 V and 70 C. The specification sets its 90 uW at the typical corner alone, where the channel draws {POWER_TT} uW, so this is no miss of a row; ``signoff sim`` judges the power row at every corner that it is given, and ``make crossed`` therefore ends with an error after printing its table.
+* Power reaches 91.2 uW at fs_hot and 91.0 uW at ss_hot, both at 1.98 V and 70 C. The specification sets its 90 uW at the typical corner alone, where the channel draws 78.1 uW, so this is no miss of a row; ``signoff sim`` judges the power row at every corner that it is given, and ``make crossed`` therefore ends with an error after printing its table.
 
 Drift of mismatched channels
 ----------------------------
 
-The drift row runs 4 mismatch samples, which signoff places at tt. Each sample is calibrated at 37 C, and its trip point at code 8 is searched with the code held at 37, 0 and 70 C (CI run of commit a9cf274, extracted core).
+The drift row runs 4 mismatch samples, which signoff places at tt. Each sample is calibrated at 37 C, and its trip point at code 8 is searched with the code held at 37, 0 and 70 C (CI run of commit adc5eb8, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -398,31 +401,31 @@ The drift row runs 4 mismatch samples, which signoff places at tt. Each sample i
      - At 70 C (mV)
      - Drift (mV)
    * - 1
-     - 37
-     - -31.97
-     - -32.22
-     - -31.84
-     - 0.25
+     - 35
+     - -32.47
+     - -32.53
+     - -32.41
+     - 0.06
    * - 2
-     - 32
-     - -31.59
+     - 34
      - -31.72
-     - -31.53
+     - -31.84
+     - -31.59
      - 0.13
    * - 3
-     - 25
-     - -32.28
-     - -31.97
-     - -32.59
+     - 28
+     - -32.53
+     - -32.22
+     - -32.78
      - 0.31
    * - 4
-     - 28
-     - -31.72
-     - -31.41
-     - -32.03
-     - 0.31
+     - 32
+     - -31.78
+     - -31.91
+     - -31.66
+     - 0.13
 
-The worst drift is 0.31 mV against the stretch limit of 1 mV, so the trim current was not made to track the pair's gm. The samples ended at codes 25 to 37. The two below the middle code (25 and 28) drift most, 0.31 mV each, with the trip point falling as the temperature rises; the two at or above it (32 and 37) drift 0.13 and 0.25 mV the other way. The sign follows the side of the middle code on which the channel calibrated, as a trim current that follows temperature unlike the pair's gm would give.
+The worst drift is 0.31 mV against the stretch limit of 1 mV, so the trim current was not made to track the pair's gm. The samples ended at codes 28 to 35. The one below the middle code (28) drifts most, 0.31 mV, with the trip point falling as the temperature rises; the three above it (32, 34 and 35) drift 0.06 to 0.13 mV the other way. The run of commit a9cf274 drew other samples (codes 25 to 37) and showed the same pattern: 0.31 mV at codes 25 and 28, and 0.13 and 0.25 mV the other way at 32 and 37. The sign follows the side of the middle code on which the channel calibrated, as a trim current that follows temperature unlike the pair's gm would give.
 
 Mismatch beyond the locked samples
 ----------------------------------

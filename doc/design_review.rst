@@ -108,12 +108,12 @@ The landed schematic channel was reviewed as a design review would, with the net
      - The 31 to 32 step reaches 1.45 mV at sf_hot against a mean step of 0.70 mV, because the kit scales its corner shift with each instance's total width.
      - medium
      - Every bit is built from separate unit instances of one width, and the bias diode from the same units. A MOS capacitor on each of bit 5's gate lines holds them against the latch's kick, which had made the step too large at sf.
-     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step with its outputs held. In the channel the step is {R2_SFC} mean steps at sf_cold and {R2_SFH} at sf_hot; sf_cold is an open item in ``signoff/pending`` (design notes, Major carry at sf).
+     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step with its outputs held. In the channel the step is 1.44 mean steps at sf_cold and 1.24 at sf_hot; sf_cold is an open item in ``signoff/pending`` (design notes, Major carry at sf).
    * - R3
      - ``.ci/run`` took 190 CPU-minutes on a slower machine, too much for 2 cores under the 120-minute cut.
      - high
      - Trip and drift searches by bisection inside one transient in place of staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, the circuit fault moved from the channel's trim bench to the trim DAC's LVS, and the preamp drawn with half as many fingers (44 devices where it had 64). Wider fingers in the trim DAC cut each bench's CPU time by a third but put the bits out of step at cold corners, and were taken back.
-     - The user CPU time of ``.ci/run``, in the design notes: 161 CPU-minutes for this tree in a fresh clone on an otherwise idle machine, against the aim of 130 (two thirds of the landed tree's 195). Missed after three attempts, and open in ``signoff/pending``.
+     - The user CPU time of ``.ci/run``, in the design notes: 129 and 161 CPU-minutes in two runs in a fresh clone on an otherwise idle machine, against the aim of 130 (two thirds of the landed tree's 195). Not held with margin after three attempts, and open in ``signoff/pending``.
    * - R4
      - The drift bench ran the nominal netlist, whose drift is zero by construction.
      - medium

@@ -57,20 +57,20 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on commit a9cf274, run on 2026-12-20 through `.ci/run` in a fresh clone. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
+Every figure below comes from `signoff run` of each configuration on commit adc5eb8, run on 2026-12-20 through `.ci/run` in a fresh clone. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
 
 | row | limit | worst | where | bench | netlist |
 | --- | --- | --- | --- | --- | --- |
-| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | tt sample 7 and ss_cold sample 5 of 8 (24 samples over three corners) | trip | extracted core |
-| offset_after_cal (stretch), after calibration | 0.75 mV | 0.57 mV | ss_cold, sample 5 of 8 | trip | extracted core |
-| trim_range, before calibration | at least 20 mV | 25.29 mV | ss_cold | trim | extracted core |
+| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | tt sample 3, ff_hot samples 2 and 6 (24 samples over three corners) | trip | extracted core |
+| offset_after_cal (stretch), after calibration | 0.75 mV | 0.54 mV | tt, sample 3 of 8 | trip | extracted core |
+| trim_range, before calibration | at least 20 mV | 25.26 mV | ss_cold | trim | extracted core |
 | cal_cycles | 120 cycles | 43 cycles | every corner | classify | extracted core and logic |
 | classify_typical | 0 errors | 0 | tt | classify | extracted core and logic |
 | classify | 0 errors | 0 | every corner | classify | extracted core and logic |
 | delay, 1 mV overdrive | 10 ns | 2.49 ns | ss_cold at 0 C | delay | extracted core |
-| noise_estimate, an estimate from .noise | 500 uVrms | 442 uVrms | ff_hot | noise | extracted preamp, trim DAC and latch |
+| noise_estimate, an estimate from .noise | 500 uVrms | 441 uVrms | ff_hot | noise | extracted preamp, trim DAC and latch |
 | power | 90 uW | 78.1 uW | tt | classify | extracted core and logic |
-| drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, samples 3 and 4 of 4 (signoff runs the samples at tt) | drift | extracted core |
+| drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, sample 3 of 4 (signoff runs the samples at tt) | drift | extracted core |
 | trip_error_model | 2 mV | not run | | model (not built) | model |
 | model_agreement | 0.5 mV | not run | | model (not built) | model and transistors |
 | logic_bench, logic_reset | 0 | not run | | not built | |
@@ -78,17 +78,17 @@ Every figure below comes from `signoff run` of each configuration on commit a9cf
 
 Other figures from the same runs:
 
-- Offset before calibration, nominal extracted core: 0.02 to 0.08 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 24 to 37, so the raw offset before calibration spans about 5 to 6 mV either way.
-- Trim steps, before calibration: 0.88 to 1.05 mV for the 31 to 32 step (1.01, 1.09 and 0.99 mean steps at tt, ss_cold and ff_hot) and 0.81 mV (ss_cold) to 1.06 mV (ff_hot) averaged over codes 0 to 63. At the crossed sf corners the 31 to 32 step is 1.51 and 1.68 mean steps, which stays open (design notes).
+- Offset before calibration, nominal extracted core: 0.004 to 0.04 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 27 to 36, so the raw offset before calibration spans about 4 to 5 mV either way.
+- Trim steps, before calibration: 0.86 to 1.01 mV for the 31 to 32 step (0.95, 1.07 and 0.95 mean steps at tt, ss_cold and ff_hot) and 0.81 mV (ss_cold) to 1.06 mV (ff_hot) averaged over codes 0 to 63. At the crossed corner sf_cold the 31 to 32 step is 1.44 mean steps, which stays open (design notes).
 - Preamplifier output common mode 0.733 V and tail VDS 0.241 V at ss_cold, with the input common mode at 0.9 V (trim bench).
-- Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 to 0.023 mV (delay bench, every corner and temperature).
+- Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 mV (delay bench, every corner and temperature).
 
 Outside CI, on the same netlist (design notes):
 
-- `make crossed`: at the eight crossed corners the trim range is 25.30 mV or more, delay at most 2.49 ns, noise at most 447 uVrms, and classify finds 0 errors in 43 calibration cycles. The 31 to 32 step is 1.51 and 1.68 mean steps at sf_cold and sf_hot. Power reaches 91.2 uW at 1.98 V and 70 C, where the specification sets its 90 uW at the typical corner alone.
+- `make crossed`: at the eight crossed corners the trim range is 25.28 mV or more, delay at most 2.49 ns, noise at most 447 uVrms, and classify finds 0 errors in 43 calibration cycles. The 31 to 32 step is 1.44 mean steps at sf_cold and 1.24 at sf_hot. Power reaches 91.2 uW at 1.98 V and 70 C, where the specification sets its 90 uW at the typical corner alone.
 - `make mismatch`: 16 more samples at ss_cold and 16 at ff_hot give trip_error of at most 0.56 mV and offset_after_cal of at most 0.50 mV, after calibration.
 
-Not run yet: the model and the logic's own benches. These stand in `signoff/pending`, with the major-carry step at sf and the CPU time of CI.
+Not run yet: the model and the logic's own benches. These stand in `signoff/pending`, with the major-carry step at sf_cold and the CPU time of CI.
 
 ## Tools and set-up
 
