@@ -118,7 +118,7 @@ The landed schematic channel was reviewed as a design review would, with the net
      - The drift bench ran the nominal netlist, whose drift is zero by construction.
      - medium
      - The drift bench calibrates each mismatch sample at 37 C and finds the trip point with the code held at 37, 0 and 70 C.
-     - drift (stretch), 4 mismatch samples at tt, with the trip point at each temperature printed (0.13 to 0.31 mV in CI).
+     - drift (stretch), 4 mismatch samples at tt, with the trip point at each temperature printed (0.06 to 0.31 mV in the CI run of commit adc5eb8).
    * - R5
      - The trip shift between sig sources of 2 kOhm and 100 Ohm was never printed.
      - low

@@ -12,9 +12,8 @@ from mosfet import CONTACT, LICON_SPACE, Canvas, Mosfet, cut_column, tap, via_st
 # vertical met2 track. The tracks drop to horizontal met1 buses under the array. Below the buses
 # sit a row of cascodes, a row of steering switches, the output lines (outm on met2, outp on met3)
 # and a row of complement inverters, with two MOS capacitors on bit 5's gate lines to the right of
-# the rows. Each row of cascodes and switches has its diffusion tops in line, so that the cascode
-# gate bars meet one vc line. The unit that biases the cascodes takes one place of the bottom dummy
-# row, under the nbias channel. Lengths are in nm.
+# the rows. The unit that biases the cascodes takes one place of the bottom dummy row, under the
+# nbias channel. Lengths are in nm.
 COLUMNS, ROWS = 5, 13
 UNIT_WIDTH = 16580
 ROW_PITCH = 3200
@@ -35,9 +34,8 @@ GATE_MIDDLE = 2335
 NETS = ["unit0", "unit1", "unit2", "unit3", "unit4", "unit5", "half_unit", "half_mid", "nbias", "vc"]
 BUS_TOP, BUS_PITCH = -1900, 460
 
-FINGER = 0.42               # one finger a unit for switches and cascodes, so that every bit shifts alike
-CASCODE_TOP = -5980         # top of the cascode diffusions; their gate bars line up on the vc line
-SWITCH_TOP = -8080          # top of the switch diffusions, under the cascode source lines
+CASCODE_Y = -6400           # bottom of the cascode diffusions
+SWITCH_Y = -8500            # bottom of the switch diffusions
 SWITCH_GAP = 2500
 SOURCE_LINE = (-700, -470)  # under each cascode and switch, from its diffusion bottom
 OUTM_LINE = (-9700, -9440)  # met2
@@ -211,8 +209,8 @@ class TrimDac:
                 continue
             if net == "vc":
                 self.vc_x = x
-                via_stack(self.top, x, CASCODE_TOP + 335)
-                self.box("met2", x - TRACK // 2, CASCODE_TOP + 335, x + TRACK // 2, high)
+                via_stack(self.top, x, CASCODE_Y + 755)
+                self.box("met2", x - TRACK // 2, CASCODE_Y + 755, x + TRACK // 2, high)
                 continue
             bus = self.bus_y(net)
             self.box("met2", x - TRACK // 2, bus, x + TRACK // 2, high)
@@ -234,8 +232,8 @@ class TrimDac:
         # (bus, width, fingers, then name, drain and gate of each switch); a pair shares a cascode and an inverter
         pairs = [("half_unit", 0.42, 1, ("half_a", "outp", "cal"), ("half_b", "outm", "cal_n"))]
         for bit in range(6):
-            width = round(0.42 * 2 ** bit, 2)
-            fingers = max(1, round(width / FINGER))
+            fingers = 2 ** bit
+            width = round(0.42 * fingers, 2)
             pairs.append((f"unit{bit}", width, fingers, (f"a{bit}", "outm", f"trim{bit}"), (f"b{bit}", "outp", f"trim{bit}_n")))
         channels = [(x - 700, x + 700) for x in self.tracks.values()]
 
@@ -251,13 +249,12 @@ class TrimDac:
             device = Mosfet(self.layout, f"switch_{first[0]}", "nfet", width, 0.15, fingers)
             cursor = clear(cursor, (700, 1300))
             first_left = cursor
-            drain_line = CASCODE_TOP - cascode.height + 210
-            first_gate = self.switch(device, cursor, first[1], drain_line)
+            first_gate = self.switch(device, cursor, first[1])
             cursor += device.width + SWITCH_GAP
             cursor = max(cursor, first_gate + 4500 - device.width - 500)
             cursor = clear(cursor, (700,))
             device = Mosfet(self.layout, f"switch_{second[0]}", "nfet", width, 0.15, fingers)
-            second_gate = self.switch(device, cursor, second[1], drain_line)
+            second_gate = self.switch(device, cursor, second[1])
             self.cascode(cascode, first_left, bus, cursor - 700)
             self.inverter(first_gate, second_gate, first[2])
             if bus == "unit5":
@@ -265,7 +262,7 @@ class TrimDac:
             cursor += device.width + SWITCH_GAP
 
         # cascode gates and their bias
-        self.box("met1", BIAS_PFET_X + 1000, CASCODE_TOP + 220, cursor, CASCODE_TOP + 450)
+        self.box("met1", BIAS_PFET_X + 1000, CASCODE_Y + 640, cursor, CASCODE_Y + 870)
         self.bias_pfet()
 
         # output lines, vss rail of the inverters and the vdd rail
@@ -288,7 +285,7 @@ class TrimDac:
 
     def cascode(self, device, x, bus, second_riser):
         """Cascode over the first switch of a pair: source up to its bus, drain to both switch risers."""
-        y = CASCODE_TOP - device.height
+        y = CASCODE_Y
         self.top.place(device, x, y)
         riser = x - 1300
         for strip in device.sources:
@@ -302,10 +299,9 @@ class TrimDac:
             via_stack(self.top, x + (strip.left + strip.right) // 2, y + 210)
         self.box("met2", x - 700 - 160, y + 80, second_riser + 160, y + 340)
 
-    def switch(self, device, x, drain, drain_line):
-        """Places one switch with its diffusion's left edge at x and its source riser up to the cascode
-        drain line at drain_line; returns the x of its gate riser."""
-        y = SWITCH_TOP - device.height
+    def switch(self, device, x, drain):
+        """Places one switch with its diffusion's left edge at x; returns the x of its gate riser."""
+        y = SWITCH_Y
         self.top.place(device, x, y)
 
         # sources to a line underneath and up a met2 riser to the cascode drain
@@ -316,8 +312,8 @@ class TrimDac:
         self.box("met1", riser - 130, y + SOURCE_LINE[0], right, y + SOURCE_LINE[1])
         middle = y + (SOURCE_LINE[0] + SOURCE_LINE[1]) // 2
         via_stack(self.top, riser, middle)
-        via_stack(self.top, riser, drain_line)
-        self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, drain_line)
+        via_stack(self.top, riser, CASCODE_Y + 210)
+        self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, CASCODE_Y + 210)
 
         # drains on a met2 line through the diffusion, then down to their output line
         centres = [x + (strip.left + strip.right) // 2 for strip in device.drains]
@@ -349,8 +345,8 @@ class TrimDac:
         # gate to drain, and up to the cascode gate line
         gate, drain, source = pfet.gates[0], pfet.drains[0], pfet.sources[0]
         self.box("met1", x + gate.right - 230, y + drain.top - 300, x + drain.right, y + gate.top)
-        self.box("met1", x + drain.left, y + gate.bottom, x + drain.right, CASCODE_TOP + 450)
-        self.box("met1", x + drain.left, CASCODE_TOP + 220, BIAS_PFET_X + 1100, CASCODE_TOP + 450)
+        self.box("met1", x + drain.left, y + gate.bottom, x + drain.right, CASCODE_Y + 870)
+        self.box("met1", x + drain.left, CASCODE_Y + 640, BIAS_PFET_X + 1100, CASCODE_Y + 870)
 
         # source and well tap to the vdd rail
         self.box("met1", tap_left + 90, y + 300, x + source.right, y + 530)

@@ -22,7 +22,7 @@ XP_cal cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as
 * The latch's kick reaches the MSB switch gates through their gate-drain capacitance. Bit 5's lines
 * carry 32 units of switch and bounced more for each unit than the small bits' lines, which turned
 * the kick into an error of opposite sign at codes 31 and 32. About 300 fF on each line brings
-* the 31 to 32 step at sf and 70 C from 1.75 to 1.06 mean steps in the schematic trim bench.
+* the 31 to 32 step at sf and 70 C from 1.68 to 1.24 mean steps in the trim bench on the extracted core.
 XD5 vss trim5 vss vss sky130_fd_pr__nfet_01v8 w=5 l=7 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 35 um2, about 300 fF in inversion while bit 5 is on
 XD5N vss trim5_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=7 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the same on the complement line
 
