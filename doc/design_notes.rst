@@ -108,7 +108,7 @@ The DAC's wider fingers were taken back. Bits 0 and 1 kept narrower fingers than
 
 The preamp's fewer fingers alone saved little: in one batch of three trip runs at tt started together, the tree before the change took 256.8 s of user CPU, this tree 246.0 s (-4%) and the landed schematic tree, with its 151-cycle staircase, 135.5 s. The same trip run of the tree before the change took 162.9 s earlier the same day, so a figure on this machine can move by half from one hour to the next, and only runs started together are compared here. With the extracted core each cycle of the trip run costs about 3.3 times as much as on the landed schematic (246.0 s for 82 cycles against 135.5 s for 151).
 
-The whole ``.ci/run`` was timed twice in a fresh clone with HOME unset and the machine otherwise idle. Commit a9cf274 passed in 21 minutes 48 seconds of wall time and 9,661 s of user CPU (161 CPU-minutes). Commit adc5eb8, which adds only bit 5's two gate capacitors, passed an hour later in 17 minutes 58 seconds and 7,756 s (129 CPU-minutes); started together, the trip runs of the two trees cost the same within 8%. The aim of two thirds of the landed tree's 11,676 s (7,784 s, 130 CPU-minutes) is met by the second run by 0.4% and missed by the first by 24%, so it is not held with any margin; the two runs differ by what the machine itself does from one hour to the next, and the landed tree's own figure came from a shared machine. Three attempts are recorded: the benches cut in decisions, the trim DAC's wider fingers (taken back), and the preamp's fewer fingers. The larger figure would take about 81 minutes on 2 cores, inside the 120-minute cut. The item stays open in ``signoff/pending``. The earlier figure of 400 CPU-minutes for commit 9750ec8 came from a machine shared with other runs, and shows how far user CPU time grows when the cores are shared.
+The whole ``.ci/run`` was timed twice in a fresh clone with HOME unset and the machine otherwise idle. Commit a9cf274 passed in 21 minutes 48 seconds of wall time and 9,661 s of user CPU (161 CPU-minutes). Commit adc5eb8, which adds only bit 5's two gate capacitors, passed an hour later in 17 minutes 58 seconds and 7,756 s (129 CPU-minutes); started together, the trip runs of the two trees cost the same within 8%. A third run, of commit 4738fac, whose trim DAC script draws the same GDS, took 18 minutes 0 seconds and 7,858 s in a fresh temporary clone. The aim of two thirds of the landed tree's 11,676 s (7,784 s, 130 CPU-minutes) is met by the second run by 0.4% and missed by the first by 24% and by the third by 1%, so it is not held; the two runs differ by what the machine itself does from one hour to the next, and the landed tree's own figure came from a shared machine. Three attempts are recorded: the benches cut in decisions, the trim DAC's wider fingers (taken back), and the preamp's fewer fingers. The larger figure would take about 81 minutes on 2 cores, inside the 120-minute cut. The item stays open in ``signoff/pending``. The earlier figure of 400 CPU-minutes for commit 9750ec8 came from a machine shared with other runs, and shows how far user CPU time grows when the cores are shared.
 
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 

@@ -57,7 +57,7 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on commit adc5eb8, run on 2026-12-20 through `.ci/run` in a fresh clone. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
+Every figure below comes from `signoff run` of each configuration on commit adc5eb8, run on 2026-12-20 through `.ci/run` in a fresh clone; the run of commit 4738fac, whose trim DAC script draws the same GDS, gave the same figures. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
 
 | row | limit | worst | where | bench | netlist |
 | --- | --- | --- | --- | --- | --- |
