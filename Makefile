@@ -4,7 +4,7 @@ SHELL := /bin/bash
 COSIM_DIR := $(ROOT)/build/cosim
 COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
 
-.PHONY: all deps cosim layout stimuli test channel crossed mismatch pictures clean
+.PHONY: all deps cosim layout stimuli test channel crossed mismatch pictures clean logic reset flow
 
 BLOCKS := preamp latch trim_dac
 LAYOUT_DIR := $(ROOT)/build/layout
@@ -25,6 +25,11 @@ test: deps all
 # CHANNEL AT TT
 channel: deps all
 	signoff sim signoff/empac.toml classify --corner tt
+
+# CALIBRATION LOGIC
+# The logic bench, the reset test and the flow each build from the tree in their own run folder.
+logic reset flow: deps
+	signoff sim signoff/empac.toml $@ --corner tt --out build/$@
 
 # RUNS OUTSIDE CI
 # Each bench's shortest run at the crossed corners, and the trip bench on 16 more mismatch
