@@ -449,3 +449,92 @@ Mismatch beyond the locked samples
      - 28 to 36
 
 Every sample meets trip_error (2 mV) and the stretch row offset_after_cal (0.75 mV). The run of commit a9cf274, before bit 5's gate capacitors, gave at most 0.56 mV and 0.52 mV. The final codes stay within seven of the middle, so these samples do not test the ends of the trim range.
+
+Calibration logic benches
+-------------------------
+
+The logic has three command benches in ``signoff/empac.toml``, each built from the tree in its own run folder, so that a planted fault in ``rtl/empac_cal.sv`` reaches it. Their rows sit at tt alone. The figures below come from ``make logic``, ``make reset`` and ``make flow`` (``signoff sim signoff/empac.toml NAME --corner tt --out build/NAME``) on commit c26c212, with the RTL unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Figure
+     - User CPU (s)
+   * - logic
+     - ``tb/empac_logic_tb.sv`` around the real-number model, Verilator 5.046
+     - failures = 0
+     - 27.7 (the Verilator build is most of it)
+   * - reset
+     - ``tb/empac_reset_tb.sv``, ten copies of empac_cal in Icarus
+     - unknown_outputs = 0
+     - 2.5
+   * - flow
+     - ``flow/run.sh``: ORFS on sky130hd, then OpenSTA on the final database, one corner at a time
+     - route_violations = 0, slack_slow_ns = 0.7929, slack_fast_ns = 0.2384
+     - 82.6 (and 11.1 system)
+
+The model tests in ``tests/test_model.py`` build a small top (``tb/empac_model_top.sv``) once a pytest session and add about 11 s of user CPU to ``make test``.
+
+Bit steps of the logic bench
+   The bench types in the trim bench's trip points at tt on the extracted core (``signoff sim signoff/empac.toml trim --corner tt``, commit a2986ba, before calibration): 29.275, 0.1831, -0.71045 and -29.861 mV at trim codes 0, 31, 32 and 63, a trim range of 29.275 mV. Bits 0 to 4 are taken as binary multiples of a unit, and the unit (0.9394 mV) and bit 5 (30.0148 mV) are solved from the mean step and the 31 to 32 step. The half unit is half a unit (0.4697 mV). With these steps the nominal offset that the trim bench implies is 0.03 to 0.06 mV, close to its own offset_before_cal of 0.04 mV. The model tests use the same figures.
+
+Expected codes
+   Each expected code is found by a linear search over the 64 codes, outside the logic: the highest code whose decision level in calibration (half unit on the no-spike side) is not above zero, or code 0. For codes inside the range the residual after calibration then lies within half a unit. With the tt steps, +10 and -10 mV end at codes 21 and 42; the review's even 0.8 mV unit gives 19 and 44, and a model test checks both. Offsets of +-30 mV lie beyond the tt range by 0.2 mV once the half unit is counted, so they end at codes 0 and 63, as do +-45 mV.
+
+.. list-table:: Logic bench cases (commit c26c212, model, noise-free)
+   :header-rows: 1
+
+   * - Case
+     - Final code (expected)
+     - Cycles from release
+   * - offset +10 mV, -10 mV
+     - 21 (21), 42 (42)
+     - 43
+   * - offset +30 mV, -30 mV
+     - 0 (0), 63 (63)
+     - 43
+   * - offset +0.05 mV, -0.3 mV, 0
+     - 31 (31), 32 (32), 31 (31)
+     - 43
+   * - offset +45 mV, -45 mV (beyond the range)
+     - 0 (0), 63 (63)
+     - 43
+   * - reset pulse of 100 ns at cycle 20, then -10 mV
+     - 42 (42)
+     - 43
+   * - reset held through five cycles, then +4 mV
+     - 27 (27)
+     - 43
+   * - clock stopped 30 cycles low and 30 cycles high, -7.3 mV
+     - 39 (39)
+     - 43
+   * - release 1 ns before a falling edge, +2.5 mV
+     - 29 (29)
+     - 43
+   * - split votes, 4 or 3 spikes in 7 a bit
+     - 21 (21), 42 (42)
+     - 43
+
+Every case also checks the reset values at once after rst_n falls, that cal falls with done, that trim and done hold for eight cycles after done, the model's trip_error at code 8 against the computed residual, and the decision 3 mV either side of the tap at code 8. Every wait is bounded at 200 cycles.
+
+Vote counts of the reset test
+   The RTL takes any VOTES of 1 or more. The test covers the odd counts from 1 to 19, because an even count lets a tie keep the bit, and 21 votes take 6 x 21 + 1 = 127 cycles, past the specification's 120. It asserts reset with clk, spike and rst_n unknown, moves clk from 1 to x and from 0 to z in reset, releases reset 0.1 ns before, at, and 0.1 ns after a falling edge with spike unknown until the first rising edge, and resets once during the search. It samples all 80 output bits 10 ns after every edge (938 samples) and stops with an error if a design does not finish within 200 cycles or leaves reset at other values. With the reset of ``spikes`` removed from a copy of the RTL it counted 2,130 unknown bits.
+
+Flow
+   ``flow/config.mk`` runs the stock ORFS flow on sky130hd with CORNERS = slow fast, the kit's ss_100C_1v60 and ff_n40C_1v95 libraries (they bracket 1.62 to 1.98 V and 0 to 70 C), a hold margin of 0.1 ns, and the repair after the clock tree moved to ``flow/post_cts.tcl`` so that it sees the SDC again. ``flow/empac_cal.sdc`` holds the 1 MHz clock, spike arriving 1 to 10 ns after the rising edge, 400 ns of the half cycle left to the trim DAC after the falling edge, rst_n as a false path (the first falling edge after release only arms the search), and the 5% derate (early 0.95, late 1.05). The figures are read by ``empac/flow.py`` from the router's metrics and DRC report and from OpenSTA run by ``flow/slack.tcl`` on ``6_final.odb`` with OpenRCX parasitics and one library loaded at a time.
+
+   The worst hold paths are register to register on the falling edge: 0.79 ns at slow and 0.24 ns at fast. The worst setup path is a trim output against its 400 ns budget (97.9 and 99.3 ns). The flow's own multi-corner report gives 0.253 ns of hold slack, 15 ps from the one-corner figure at fast. The router ended with 0 violations after 14 in its first iteration, and no antenna violation.
+
+Planted logic fault
+   ``tests/faults/majority_threshold_off_by_one.patch`` takes the majority as (VOTES + 1) / 2 and keeps the "greater than" comparison, so a bit is cleared only after 5 spikes in 7. Decisions that agree give the same codes, and every noise-free offset case still passes. Applied to a copy of the tree, the logic bench gave failures = 2: both split-vote cases ended at code 63 against 21 and 42 (27.1 s of user CPU).
+
+Failures and fixes of the logic benches
+   * The first logic bench counted 44 cycles where the logic takes 43. Its wait woke at the falling edge before the logic's non-blocking update of done, and waited one edge more. Every check now samples 1 ns after the edge.
+   * With noise-free decisions all 7 votes of a bit agree, so the first cases could not see the majority rule at all, and the off-by-one majority passed them. The split-vote cases move the model's offset before each decision, so that each bit gets 4 or 3 spikes in 7.
+   * ``before`` and ``design`` are SystemVerilog keywords and stopped Verilator and Icarus as names of a variable and a generate block.
+   * The flow's antenna report is empty when no net breaks the rule, so the first reader failed on a clean run. The antenna count now comes from the router's metrics, and the DRC report must list as many violations as the metrics count.
+
+Open item on the model
+   The model adds its noise draw to every decision, after calibration too, while its own comment and the architecture put v_n in the calibration votes only. With noise_rms at 1 mV, seed 5 and v_sig 0.5 mV above the noise-free trip point at code 8 (tt steps above), 64 of 200 decisions after calibration were spikes, where a model with noise in the votes alone gives none. trip_point and trip_error are noise-free, so trip_error_model and model_agreement are not moved; a bench that classifies with the model would be.
