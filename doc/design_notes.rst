@@ -525,10 +525,10 @@ Vote counts of the reset test
 Flow
    ``flow/config.mk`` runs the stock ORFS flow on sky130hd with CORNERS = slow fast, the kit's ss_100C_1v60 and ff_n40C_1v95 libraries (they bracket 1.62 to 1.98 V and 0 to 70 C), a hold margin of 0.1 ns, and the repair after the clock tree moved to ``flow/post_cts.tcl`` so that it sees the SDC again. ``flow/empac_cal.sdc`` holds the 1 MHz clock, spike arriving 1 to 10 ns after the rising edge, 400 ns of the half cycle left to the trim DAC after the falling edge, rst_n as a false path (the first falling edge after release only arms the search), and the 5% derate (early 0.95, late 1.05). The figures are read by ``empac/flow.py`` from the router's metrics and DRC report and from OpenSTA run by ``flow/slack.tcl`` on ``6_final.odb`` with OpenRCX parasitics and one library loaded at a time.
 
-   The worst hold paths are register to register on the falling edge: 0.79 ns at slow and 0.24 ns at fast. The worst setup path is a trim output against its 400 ns budget (97.9 and 99.3 ns). The flow's own multi-corner report gives 0.253 ns of hold slack, 15 ps from the one-corner figure at fast. The router ended with 0 violations after 14 in its first iteration, and no antenna violation.
+   The worst hold paths are register to register on the falling edge: 0.79 ns at slow and 0.24 ns at fast. The worst setup path is a trim output against its 400 ns budget (97.9 and 99.3 ns). The flow's own multi-corner report gives 0.253 ns of hold slack, 15 ps from the one-corner figure at fast. Without the derate the fast corner's hold slack is 0.254 ns, so the derate is applied. The router ended with 0 violations after 14 in its first iteration, and no antenna violation.
 
 Planted logic fault
-   ``tests/faults/majority_threshold_off_by_one.patch`` takes the majority as (VOTES + 1) / 2 and keeps the "greater than" comparison, so a bit is cleared only after 5 spikes in 7. Decisions that agree give the same codes, and every noise-free offset case still passes. Applied to a copy of the tree, the logic bench gave failures = 2: both split-vote cases ended at code 63 against 21 and 42 (27.1 s of user CPU).
+   ``tests/faults/majority_threshold_off_by_one.patch`` takes the majority as (VOTES + 1) / 2 and keeps the "greater than" comparison, so a bit is cleared only after 5 spikes in 7. Decisions that agree give the same codes, and every noise-free offset case still passes. Applied with ``patch -p1`` to a copy of commit 6cf5717, ``signoff sim signoff/empac.toml logic --corner tt`` gave failures = 2 and missed logic_bench: both split-vote cases ended at code 63 against 21 and 42 (35.0 s of user CPU). The faults check of ``signoff run`` itself was not run, because it starts with a clean run of every bench of the configuration.
 
 Failures and fixes of the logic benches
    * The first logic bench counted 44 cycles where the logic takes 43. Its wait woke at the falling edge before the logic's non-blocking update of done, and waited one edge more. Every check now samples 1 ns after the edge.

@@ -73,8 +73,10 @@ Every figure below comes from `signoff run` of each configuration on commit adc5
 | drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, sample 3 of 4 (signoff runs the samples at tt) | drift | extracted core |
 | trip_error_model | 2 mV | not run | | model (not built) | model |
 | model_agreement | 0.5 mV | not run | | model (not built) | model and transistors |
-| logic_bench, logic_reset | 0 | not run | | not built | |
-| flow_route, flow_slack_slow, flow_slack_fast | 0 violations, 0 ns | not run | | not built | |
+| logic_bench | 0 failures | 0 | `signoff sim` at tt, commit c26c212 | logic | model and logic |
+| logic_reset | 0 unknown outputs | 0 | `signoff sim` at tt, commit c26c212 | reset | logic in Icarus |
+| flow_route | 0 violations | 0 | `signoff sim` at tt, commit c26c212 | flow | logic routed by the stock flow |
+| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.79 ns (slow), 0.24 ns (fast), both hold | `signoff sim` at tt, commit c26c212 | flow | logic routed by the stock flow |
 
 Other figures from the same runs:
 
@@ -88,7 +90,9 @@ Outside CI, on the same netlist (design notes):
 - `make crossed`: at the eight crossed corners the trim range is 25.28 mV or more, delay at most 2.49 ns, noise at most 447 uVrms, and classify finds 0 errors in 43 calibration cycles. The 31 to 32 step is 1.44 mean steps at sf_cold and 1.24 at sf_hot. Power reaches 91.2 uW at 1.98 V and 70 C, where the specification sets its 90 uW at the typical corner alone.
 - `make mismatch`: 16 more samples at ss_cold and 16 at ff_hot give trip_error of at most 0.56 mV and offset_after_cal of at most 0.50 mV, after calibration.
 
-Not run yet: the model and the logic's own benches. These stand in `signoff/pending`, with the major-carry step at sf_cold and the CPU time of CI.
+The logic's own benches have been run one at a time with `signoff sim`, not yet in a whole `signoff run`. The logic bench checks the calibration of the unchanged logic against the model for offsets of +-10, +-30 and +-45 mV and near zero, resets during the search, a stopped clock and split votes; every case ends at its computed code in 43 cycles. The design notes give the cases, the bit steps and the flow's constraints.
+
+Not run yet: the model's own bench. It stands in `signoff/pending`, with the major-carry step at sf_cold and the CPU time of CI.
 
 ## Tools and set-up
 
@@ -104,6 +108,12 @@ Longer runs stay out of CI:
     make crossed    # trim, delay, noise and classify at the crossed corners, with a table
     make mismatch   # the trip bench on 16 more samples at ss_cold and at ff_hot
     make pictures   # the layout pictures in doc/
+
+The calibration logic's benches run one at a time at tt:
+
+    make logic      # Verilator testbench around the model (tb/empac_logic_tb.sv)
+    make reset      # Icarus reset test of empac_cal for odd VOTES from 1 to 19
+    make flow       # stock OpenROAD flow on sky130hd, slack at the slow and fast corners
 
 `.ci/run` installs the Python packages, builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. One bench at one corner runs with `signoff sim signoff/empac.toml BENCH --corner tt`.
 
