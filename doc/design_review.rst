@@ -16,17 +16,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - A model trim term ``- t(c)`` with ``t(0) = 0`` sends a +5 mV offset to code 63, 45 mV from the tap; with the sign flipped and the origin kept, every positive draw ends at code 0.
      - high
      - The model sums ``s_j (b_j - 1/2)`` with measured steps ``s_j > 0`` towards a spike, centred like the steering DAC.
-     - Later: logic_bench cases at +-10 mV, a model test at +-10 and +-30 mV, trip_error_model. Now on transistors: the trim bench shows trip(0) above zero and trip(63) below it.
+     - Now: logic_bench cases at +-10 and +-30 mV (codes 21, 42, 0 and 63 for the tt steps), and model tests at +-10 and +-30 mV and with the review's 0.8 mV unit (codes 19 and 44). On transistors the trim bench shows trip(0) above zero and trip(63) below it. Later: trip_error_model.
    * - DR2
      - One trim code (0.72 to 0.91 mV) is more than the 0.5 mV agreement limit, so an offset 0.1 mV off or noise on the last vote puts the model one code away in 25 to 50% of corners.
      - high
      - The agreement case runs noise-free, with the transistor channel's own offset before calibration and bit steps bisected to 0.02 mV; both final codes are printed.
-     - Later: model_agreement at every corner and a model test 0.1 mV either side of a code boundary.
+     - Now: a model test 0.1 mV either side of the boundary between codes 31 and 32 (codes 32 and 31, residuals within half a step). Later: model_agreement at every corner.
    * - DR3
      - With the ideal tap in the model all 16 codes give one number, and noise on the staircase gives early crossings beyond 2 mV.
      - high
      - The model trip point is the noise-free 50% point, with a per-code tap term and the common-mode shift from calibration to code k.
-     - Later: trip_error_model and a model test with one planted tap error. Now: the trip bench prints the measured tap and the trip point at codes 0, 8 and 15.
+     - Now: a model test with 1.5 mV planted at code 5, which moves trip_error at code 5 alone; the trip bench prints the measured tap and the trip point at codes 0, 8 and 15. Later: trip_error_model.
    * - DR4
      - The search leaves the comparator 0 to 1 LSB away from a spike, always the same sign, up to 0.91 mV at ff_hot.
      - medium
