@@ -57,13 +57,15 @@ module empac_model #(
   endfunction
 
   // DECISION
-  // Noise is drawn in nanovolts because $dist_normal returns an integer.
+  // Noise acts in the calibration votes alone, because the trip point is the noise-free 50% point.
+  // It is drawn in nanovolts because $dist_normal returns an integer.
   function automatic real noise_draw();
     if (noise_rms <= 0.0) return 0.0;
     return 1.0e-9 * real'($dist_normal(seed, 0, int'(noise_rms * 1.0e9)));
   endfunction
 
-  always_ff @(posedge clk) spike <= decision_level(code, v_sig, trim, cal) + noise_draw() > 0.0;
+  always_ff @(posedge clk)
+    spike <= decision_level(code, v_sig, trim, cal) + (cal ? noise_draw() : 0.0) > 0.0;
 
   // CALIBRATION LOGIC
   empac_cal #(.VOTES(VOTES)) calibration (
