@@ -5,6 +5,7 @@ COSIM_DIR := $(ROOT)/build/cosim
 COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
 
 .PHONY: all deps cosim layout stimuli test channel crossed mismatch pictures clean
+.PHONY: datasheet datasheet-plots datasheet-trip datasheet-trim datasheet-delay datasheet-noise datasheet-model
 
 BLOCKS := preamp latch trim_dac
 LAYOUT_DIR := $(ROOT)/build/layout
@@ -40,6 +41,45 @@ crossed: deps all
 
 mismatch: deps all
 	signoff sim signoff/empac.toml trip --corner ss_cold,ff_hot --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch | tee build/mismatch.log
+
+# DATASHEET
+# Runs for the datasheet's curves, outside CI, then the pictures in doc/. Each run leaves its
+# command, commit and date in NAME.run beside its folder and its CPU time in NAME.time, and the
+# pictures name them. Every run is tried, and the target fails if any run or picture failed.
+SHEET := build/datasheet
+SHEET_CONFIG := datasheet/empac_datasheet.toml
+SHEET_CORNERS := tt,ss_cold,ff_hot
+
+define sheet_run
+rm -rf $(SHEET)/$(1) $(SHEET)/$(1).run $(SHEET)/$(1).time
+mkdir -p $(SHEET)
+printf 'command = %s\ncommit = %s\ndate = %s\n' '$(2)' "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')" "$$(date -u '+%Y-%m-%d %H:%M UTC')" > $(SHEET)/$(1).run
+/usr/bin/time -f '%U user %S sys %e wall' -o $(SHEET)/$(1).time $(2) 2>&1 | tee $(SHEET)/$(1).log
+endef
+
+datasheet: deps all
+	status=0; \
+	for run in trip trim delay noise model; do $(MAKE) --no-print-directory datasheet-$$run || status=1; done; \
+	$(MAKE) --no-print-directory datasheet-plots || status=1; \
+	exit $$status
+
+datasheet-plots:
+	python3 -m empac.datasheet $(SHEET) doc
+
+datasheet-trip:
+	$(call sheet_run,trip,signoff sim signoff/empac.toml trip --corner tt --samples 0 --out $(SHEET)/trip)
+
+datasheet-trim:
+	$(call sheet_run,trim_sweep,signoff sim $(SHEET_CONFIG) trim_sweep --corner $(SHEET_CORNERS) -j $(JOBS) --out $(SHEET)/trim_sweep)
+
+datasheet-delay:
+	$(call sheet_run,delay_sweep,signoff sim $(SHEET_CONFIG) delay_sweep --corner $(SHEET_CORNERS) -j $(JOBS) --out $(SHEET)/delay_sweep)
+
+datasheet-noise:
+	$(call sheet_run,noise,signoff sim signoff/empac.toml noise --corner $(SHEET_CORNERS) -j $(JOBS) --out $(SHEET)/noise)
+
+datasheet-model:
+	$(call sheet_run,model,signoff sim signoff/empac.toml model --corner $(SHEET_CORNERS) -j $(JOBS) --out $(SHEET)/model)
 
 # STIMULI
 # The PWL sources of the channel benches are generated and committed.
