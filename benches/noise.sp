@@ -24,6 +24,14 @@ Xamp vdd 0 ibias inp inm clk cal_b trim_low trim_low trim_low trim_low trim_low 
 
 .control
 run
+
+* SPECTRUM
+* The input-referred density is kept in the run folder for the datasheet's curve.
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise.dat inoise_spectrum onoise_spectrum
+
 setplot noise2
 let noise_estimate_uvrms = inoise_total * 1e6
 let output_noise_uvrms = onoise_total * 1e6
