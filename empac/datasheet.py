@@ -18,7 +18,6 @@ DRAWN = ("preamp", "latch", "trim_dac")
 SIZE = (6.4, 4.0)       # inches at 100 dpi, 640 x 400 pixels
 DPI = 100
 TRIP_LIMIT_MV = 2.0
-DELAY_LIMIT_NS = 10.0
 MODEL_ERRORS = ("draw", "code", "final_trim", "trip_error_mv")
 MODEL_CODES = ("code", "trip_error_mv")
 THRESHOLD_CODES = 16
@@ -191,6 +190,13 @@ def run_note(runs, name):
             note[key.strip()] = value.strip()
     if set(note) != {"command", "commit", "date"}:
         raise DatasheetError(f"{path} does not hold a command, a commit and a date")
+
+    # /usr/bin/time writes its line only when the run ends, and names a failed run's status first
+    timing = Path(runs) / f"{name}.time"
+    if not timing.is_file() or "user" not in timing.read_text():
+        raise DatasheetError(f"the run {name} did not finish: {timing} holds no CPU time")
+    if "non-zero status" in timing.read_text():
+        raise DatasheetError(f"the run {name} failed: {timing.read_text().splitlines()[0]}")
     return note
 
 
@@ -208,12 +214,14 @@ def netlist(folder):
         raise DatasheetError(f"{cells} is missing")
     text = cells.read_text()
     if all(f"* {cell}, extracted by Magic" in text for cell in DRAWN):
-        return "extracted core (preamp, latch, trim DAC extracted; ladder, cal switch schematic)"
+        return "extracted core (preamp, latch, trim DAC by Magic)"
     return "schematic"
 
 
-def source_line(note, corners, netlist_name):
-    return f"{note['command']}  |  {corners}  |  {netlist_name}  |  commit {note['commit']}, {note['date']}"
+def source_lines(note, corners, netlist_name):
+    """Two caption lines naming a run: its command, then its corners, netlist, commit and date."""
+    where = f"{'corners' if ',' in corners else 'corner'} {corners}"
+    return [note["command"], f"    {where}; {netlist_name}; commit {note['commit']}, run {note['date']}"]
 
 
 # PICTURES
@@ -289,35 +297,43 @@ def plot_trim(sweeps, sources, path):
 
 
 def calibration_sequence(table, vdd):
-    """(cycles after reset release, trim code at each decision edge, cycles to done)."""
+    """(cycles after reset release, trim code and decision at each rising clock edge, cycles to done)."""
     time = measure.column(table, "time")
     done = measure.cal_cycles(time, measure.column(table, "v(done_d)"), vdd)
     first = int(np.ceil((stimulus.RELEASE - stimulus.FIRST_EDGE) / stimulus.PERIOD))
     edges = np.arange(first - 1, first + done + 4)
-    edges = edges[stimulus.edge(edges) <= time[-1]]
+    edges = edges[stimulus.edge(edges) + stimulus.READ <= time[-1]]
     when = stimulus.edge(edges)
     codes = np.zeros(len(edges), dtype=int)
     for bit in range(6):
         codes += measure.logic_at(time, measure.column(table, f"v(trim{bit}_d)"), when, vdd) << bit
+    decisions = measure.logic_at(time, measure.column(table, "v(spike)"), when + stimulus.READ, vdd)
     cycles = np.ceil((when - stimulus.RELEASE) / stimulus.PERIOD - 1e-6).astype(int)
-    return cycles, codes, done
+    return cycles, codes, decisions, done
 
 
 def plot_calibration(sequence, sources, path):
-    cycles, codes, done = sequence
-    drawing, bottom = figure("Calibration: trim code at each decision after reset release, tt", sources)
-    axes = drawing.add_axes([0.1, bottom, 0.86, 0.88 - bottom])
+    cycles, codes, decisions, done = sequence
+    drawing, bottom = figure("Calibration: trim code and decision at each clock edge after reset release, tt", sources)
+    height = 0.88 - bottom
+    axes = drawing.add_axes([0.1, bottom + 0.22 * height, 0.86, 0.78 * height])
+    strip = drawing.add_axes([0.1, bottom, 0.86, 0.14 * height], sharex=axes)
     axes.step(cycles, codes, where="post", color="tab:blue")
     axes.plot(cycles, codes, ".", color="tab:blue", markersize=3)
-    axes.axvline(done, color="black", linestyle="--", linewidth=0.8)
+    for panel in (axes, strip):
+        panel.axvline(done, color="black", linestyle="--", linewidth=0.8)
+        panel.tick_params(labelsize=7)
+        panel.grid(alpha=0.3)
     axes.annotate(f"done after {done} cycles, final code {codes[-1]}", (done, codes[-1]),
                   xytext=(-8, 12), textcoords="offset points", ha="right", fontsize=7)
-    axes.set_xlabel("clock cycle after reset release", fontsize=8)
     axes.set_ylabel("trim code", fontsize=8)
     axes.set_ylim(-2, 65)
     axes.set_yticks(range(0, 65, 8))
-    axes.tick_params(labelsize=7)
-    axes.grid(alpha=0.3)
+    axes.tick_params(labelbottom=False)
+    strip.plot(cycles, decisions, "|", color="tab:red", markersize=6)
+    strip.set_ylim(-0.5, 1.5)
+    strip.set_yticks([0, 1], ["quiet", "spike"])
+    strip.set_xlabel("clock cycle after reset release", fontsize=8)
     return save(drawing, path)
 
 
@@ -328,8 +344,8 @@ def plot_delay(sweeps, sources, path):
     for corner, (overdrive, rise, fall) in sweeps.items():
         axes.plot(overdrive, rise, "o-", color=COLOURS.get(corner), markersize=3, label=f"{corner}, spike rising")
         axes.plot(overdrive, fall, "s--", color=COLOURS.get(corner), markersize=3, label=f"{corner}, spike falling")
-    axes.axhline(DELAY_LIMIT_NS, color="black", linestyle="--", linewidth=0.8)
     axes.axvline(1.0, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_ylim(0, None)
     axes.set_xscale("log")
     axes.set_xlabel("overdrive beyond the trip point (mV)", fontsize=8)
     axes.set_ylabel("delay (ns)", fontsize=8)
@@ -388,8 +404,7 @@ def curve_trip(runs, out):
     model_run = bench_folder(runs, "model", "model", "tt")
     codes = read_model_codes(model_run / "model_codes.csv")
     _, draw_codes, _, draw_errors = read_model_errors(model_run / "model_errors.csv")
-    sources = [source_line(model_note, "tt", "model"),
-               source_line(trip_note, "tt", netlist(trip_run) + ", after calibration")]
+    sources = source_lines(model_note, "tt", "model") + source_lines(trip_note, "tt", netlist(trip_run))
     return plot_trip(codes, (draw_codes, draw_errors), trip_points(trip_run, corner_vdd("tt")), sources,
                      Path(out) / "datasheet_trip_code.png")
 
@@ -398,7 +413,7 @@ def curve_trim(runs, out):
     note = run_note(runs, "trim_sweep")
     folders = {corner: bench_folder(runs, "trim_sweep", "trim_sweep", corner) for corner in CORNERS}
     sweeps = {corner: read_trim_sweep(folder / "trim_sweep.dat") for corner, folder in folders.items()}
-    sources = [source_line(note, ", ".join(CORNERS), netlist(folders["tt"]))]
+    sources = source_lines(note, ", ".join(CORNERS), netlist(folders["tt"]))
     return plot_trim(sweeps, sources, Path(out) / "datasheet_trim_transfer.png")
 
 
@@ -406,7 +421,7 @@ def curve_calibration(runs, out):
     note = run_note(runs, "trip")
     folder = bench_folder(runs, "trip", "trip", "tt")
     sequence = calibration_sequence(measure.read_table(folder / "trip.dat"), corner_vdd("tt"))
-    sources = [source_line(note, "tt", netlist(folder) + " and logic")]
+    sources = source_lines(note, "tt", netlist(folder) + " and logic")
     return plot_calibration(sequence, sources, Path(out) / "datasheet_calibration.png")
 
 
@@ -414,7 +429,7 @@ def curve_delay(runs, out):
     note = run_note(runs, "delay_sweep")
     folders = {corner: bench_folder(runs, "delay_sweep", "delay_sweep", corner) for corner in CORNERS}
     sweeps = {corner: read_delay_sweep(folder / "delay_sweep.dat") for corner, folder in folders.items()}
-    sources = [source_line(note, ", ".join(CORNERS), netlist(folders["tt"]))]
+    sources = source_lines(note, ", ".join(CORNERS), netlist(folders["tt"]))
     return plot_delay(sweeps, sources, Path(out) / "datasheet_delay.png")
 
 
@@ -425,7 +440,7 @@ def curve_noise(runs, out):
     for corner, folder in folders.items():
         frequency, density = read_noise(folder / "noise.dat")
         spectra[corner] = frequency, density, printed_figure(folder / "run.log", "noise_estimate_uvrms")
-    sources = [source_line(note, ", ".join(CORNERS), "extracted preamp, trim DAC and latch")]
+    sources = source_lines(note, ", ".join(CORNERS), "extracted preamp, trim DAC and latch by Magic")
     return plot_noise(spectra, sources, Path(out) / "datasheet_noise.png")
 
 
@@ -435,7 +450,7 @@ def curve_residual(runs, out):
     for corner in CORNERS:
         folder = bench_folder(runs, "model", "model", corner)
         errors[corner] = read_model_errors(folder / "model_errors.csv")[3]
-    sources = [source_line(note, ", ".join(CORNERS), "model")]
+    sources = source_lines(note, ", ".join(CORNERS), "model")
     return plot_residual(errors, sources, Path(out) / "datasheet_model_residual.png")
 
 
@@ -455,6 +470,7 @@ def main(argv=None):
     parser.add_argument("out", help="folder for the pictures (doc)")
     parser.add_argument("--only", nargs="+", choices=sorted(CURVES), help="draw these curves alone")
     args = parser.parse_args(argv)
+    Path(args.out).mkdir(parents=True, exist_ok=True)
     failed = []
     for name in args.only or CURVES:
         try:

@@ -130,6 +130,12 @@ def test_run_note(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.run_note(tmp_path, "trip")
     (tmp_path / "trip.run").write_text("command = signoff sim x trip\ncommit = abc1234\ndate = 2026-01-01 10:00 UTC\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_note(tmp_path, "trip")
+    (tmp_path / "trip.time").write_text("Command exited with non-zero status 1\n180.1 user 1.2 sys 181.0 wall\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_note(tmp_path, "trip")
+    (tmp_path / "trip.time").write_text("180.1 user 1.2 sys 181.0 wall\n")
     assert datasheet.run_note(tmp_path, "trip")["commit"] == "abc1234"
 
 
@@ -150,16 +156,18 @@ def calibration_run(path, schedule, done_cycles):
         for bit in range(6):
             changes[bit].append((when, code >> bit & 1))
     done_at = stimulus.RELEASE + (done_cycles - 0.25) * stimulus.PERIOD
-    columns = {"time": time, "v(done_d)": logic_wave(time, [(0, 0), (done_at, 1)])}
+    spikes = [(0, 0)] + [(stimulus.RELEASE + (cycle - 0.75) * stimulus.PERIOD, cycle % 3 == 0) for cycle in range(1, done_cycles + 6)]
+    columns = {"time": time, "v(done_d)": logic_wave(time, [(0, 0), (done_at, 1)]), "v(spike)": logic_wave(time, spikes)}
     columns |= {f"v(trim{bit}_d)": logic_wave(time, changes[bit]) for bit in range(6)}
     write_table(path, columns)
 
 
 def test_calibration_sequence(tmp_path):
     calibration_run(tmp_path / "trip.dat", [(8, 48), (15, 40), (22, 44), (43, 45)], 43)
-    cycles, codes, done = datasheet.calibration_sequence(measure.read_table(tmp_path / "trip.dat"), VDD)
+    cycles, codes, decisions, done = datasheet.calibration_sequence(measure.read_table(tmp_path / "trip.dat"), VDD)
     assert done == 43
     code_at = dict(zip(cycles.tolist(), codes.tolist()))
+    assert dict(zip(cycles.tolist(), decisions.tolist()))[9] == 1 and decisions[cycles == 10][0] == 0
     assert code_at[0] == 32 and code_at[7] == 32 and code_at[8] == 48
     assert code_at[14] == 48 and code_at[15] == 40 and code_at[22] == 44 and code_at[43] == 45
     assert cycles[-1] >= 46
@@ -186,6 +194,7 @@ def fake_runs(path):
     for name, command in (("model", "signoff sim signoff/empac.toml model --corner tt,ss_cold,ff_hot"),
                           ("trip", "signoff sim signoff/empac.toml trip --corner tt --samples 0")):
         (path / f"{name}.run").write_text(f"command = {command}\ncommit = abc1234\ndate = 2026-01-01 10:00 UTC\n")
+        (path / f"{name}.time").write_text("100.0 user 1.0 sys 101.0 wall\n")
 
 
 def test_model_curves_drawn_small(tmp_path):

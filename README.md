@@ -104,12 +104,14 @@ Longer runs stay out of CI:
     make crossed    # trim, delay, noise and classify at the crossed corners, with a table
     make mismatch   # the trip bench on 16 more samples at ss_cold and at ff_hot
     make pictures   # the layout pictures in doc/
+    make datasheet  # runs for the datasheet's curves, then their pictures in doc/
 
 `.ci/run` installs the Python packages, builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. One bench at one corner runs with `signoff sim signoff/empac.toml BENCH --corner tt`.
 
-Generated files are committed with their generator: `benches/*_stimulus.inc` come from `python3 -m empac.stimulus` (`make stimuli`), and a test checks that they match it. The layout pictures come from `layout/plot.py`.
+Generated files are committed with their generator: `benches/*_stimulus.inc` come from `python3 -m empac.stimulus` (`make stimuli`), and a test checks that they match it. The layout pictures come from `layout/plot.py`, and the datasheet's curves (`doc/datasheet_*.png`) from `empac/datasheet.py` (`make datasheet`).
 
 ## Documents
 
+- `doc/datasheet.rst`: ports, operating conditions, results and curves of the channel.
 - `doc/design_review.rst`: findings against the plan and the test or run that covers each.
 - `doc/design_notes.rst`: simulation cost and each design failure met, with its cause and fix.
