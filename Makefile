@@ -78,8 +78,9 @@ datasheet-delay:
 datasheet-noise:
 	$(call sheet_run,noise,signoff sim signoff/empac.toml noise --corner $(SHEET_CORNERS) -j $(JOBS) --out $(SHEET)/noise)
 
+# The model bench runs three transistor decks side by side in each run, so its corners go one at a time.
 datasheet-model:
-	$(call sheet_run,model,signoff sim signoff/empac.toml model --corner $(SHEET_CORNERS) -j $(JOBS) --out $(SHEET)/model)
+	$(call sheet_run,model,signoff sim signoff/empac.toml model --corner $(SHEET_CORNERS) -j 1 --out $(SHEET)/model)
 
 # STIMULI
 # The PWL sources of the channel benches are generated and committed.

@@ -252,8 +252,9 @@ def plot_trip(model_codes, model_draws, transistor, sources, path):
     codes, noise_free = model_codes
     draw_codes, draw_errors = model_draws
     drawing, bottom = figure("Trip point after calibration against threshold code, tt", sources)
-    upper = drawing.add_axes([0.1, bottom + 0.47 * (0.9 - bottom), 0.86, 0.4 * (0.9 - bottom)])
-    lower = drawing.add_axes([0.1, bottom, 0.86, 0.45 * (0.9 - bottom)], sharex=upper)
+    height = 0.88 - bottom
+    upper = drawing.add_axes([0.1, bottom + 0.57 * height, 0.86, 0.43 * height])
+    lower = drawing.add_axes([0.1, bottom, 0.86, 0.53 * height], sharex=upper)
     upper.plot(codes, stimulus.tap_mv(codes) + noise_free, "-", color="tab:blue", label="model, noise-free case")
     upper.plot(codes, stimulus.tap_mv(codes), ":", color="grey", label="ideal tap")
     upper.plot(transistor[0], stimulus.tap_mv(transistor[0]) + transistor[1], "o", color="tab:red",
