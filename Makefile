@@ -3,17 +3,21 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 COSIM_DIR := $(ROOT)/build/cosim
 COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
+MODEL_DIR := $(ROOT)/build/model
+MODEL_SOURCES := $(ROOT)/model/empac_model_bench.sv $(ROOT)/model/empac_model.sv $(ROOT)/rtl/empac_cal.sv
 
-.PHONY: all deps cosim layout stimuli test channel crossed mismatch pictures clean
+.PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws pictures clean
 
 BLOCKS := preamp latch trim_dac
 LAYOUT_DIR := $(ROOT)/build/layout
 
-all: cosim layout
+all: cosim model layout
 
 layout: $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/$(block).gds)
 
 cosim: $(COSIM_DIR)/empac_cal_cosim.so
+
+model: $(MODEL_DIR)/empac_model_bench
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -57,6 +61,13 @@ $(COSIM_DIR)/empac_cal_cosim.so: $(COSIM_RTL)
 	cd $(COSIM_DIR) && ngspice -- vlnggen --x-initial-edge --top-module empac_cal_cosim $(COSIM_RTL) </dev/null >vlnggen.log 2>&1
 	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
 
+# MODEL BENCH
+# The Verilator bench reads its parameters at run time, so one build serves every corner.
+$(MODEL_DIR)/empac_model_bench: $(MODEL_SOURCES)
+	rm -rf $(MODEL_DIR)/obj
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing --top-module empac_model_bench --Mdir $(MODEL_DIR)/obj -o ../empac_model_bench $(MODEL_SOURCES) >$(MODEL_DIR)/verilator.log 2>&1 || { cat $(MODEL_DIR)/verilator.log; exit 1; }
+
 # LAYOUT
 # Each block's script writes its GDS; nothing under build/ is committed.
 $(LAYOUT_DIR)/%.gds: layout/%.py layout/mosfet.py
@@ -68,4 +79,4 @@ pictures: layout
 	for block in $(BLOCKS); do python3 layout/plot.py $(LAYOUT_DIR)/$$block.gds doc/$${block}_layout.png; done
 
 clean:
-	rm -rf $(COSIM_DIR) $(LAYOUT_DIR)
+	rm -rf $(COSIM_DIR) $(MODEL_DIR) $(LAYOUT_DIR)
