@@ -45,6 +45,11 @@ crossed: deps all
 mismatch: deps all
 	signoff sim signoff/empac.toml trip --corner ss_cold,ff_hot --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch | tee build/mismatch.log
 
+# The model bench with 10,000 draws at each locked corner. Each run keeps three ngspice
+# processes busy, so the corners run one at a time.
+model-draws: deps all
+	signoff sim model/empac_model_draws.toml model_draws --corner tt,ss_cold,ff_hot -j 1 --out build/model-draws | tee build/model-draws.log
+
 # STIMULI
 # The PWL sources of the channel benches are generated and committed.
 stimuli:

@@ -104,6 +104,8 @@ def offset_sigma(roles, gm, gain, kit):
     """
     pair_gm = {side: sum(gm[d["path"]] for d in roles["pair"] if d["gate"] == side) for side in ("inp", "inm")}
     pair_out = {out: sum(gm[d["path"]] for d in roles["pair"] if d["output"] == out) for out in ("outp", "outm")}
+    if min(pair_gm.values()) <= 0 or min(pair_out.values()) <= 0 or gain <= 0:
+        raise ModelError("the operating point gives no gm in the input pair or no gain")
     variance = {"pair": 0.0, "load": 0.0, "latch": 0.0}
     for device in roles["pair"]:
         variance["pair"] += (gm[device["path"]] / pair_gm[device["gate"]] * kit.vth_sigma(device["model"], device["w"], device["l"])) ** 2
@@ -112,8 +114,6 @@ def offset_sigma(roles, gm, gain, kit):
     for side in ("outp", "outm"):
         latch = [d for d in roles["latch"] if d["gate"] == side]
         variance["latch"] += sum(kit.vth_sigma(d["model"], d["w"], d["l"]) ** 2 for d in latch) / len(latch) ** 2 / gain ** 2
-    if min(pair_gm.values()) <= 0 or min(pair_out.values()) <= 0 or gain <= 0:
-        raise ModelError("the operating point gives no gm in the input pair or no gain")
     return math.sqrt(sum(variance.values())), {role: math.sqrt(value) for role, value in variance.items()}
 
 
