@@ -449,3 +449,138 @@ Mismatch beyond the locked samples
      - 28 to 36
 
 Every sample meets trip_error (2 mV) and the stretch row offset_after_cal (0.75 mV). The run of commit a9cf274, before bit 5's gate capacitors, gave at most 0.56 mV and 0.52 mV. The final codes stay within seven of the middle, so these samples do not test the ends of the trim range.
+
+Model bench
+-----------
+
+The model bench (``signoff/empac.toml``, bench ``model``) is one command, ``python3 -m empac.model``, that signoff runs at each corner with the ladder, cal switch, preamp, latch and trim DAC in ``$SIGNOFF_NETLIST`` (the drawn three as Magic extracts them, the ladder and cal switch as schematics). ``$SIGNOFF_HEADER`` holds the corner's model files, ``.temp``, ``vdd`` and ``reltol=1e-4``. The netlist holds those five cells only, so the bench copies ``sky130_fd_sc_hd__buf_2`` from the kit's standard-cell library into its run folder, and it writes the channel's own subcircuits (top, comparator, amplifier) from ``spice/empac.spice`` and ``spice/comparator.spice`` at every run. It runs three ngspice decks side by side and then the Verilator model.
+
+* Split core (``core/core.sp``). The ladder and the comparator in one transient, with sig moved by bisection at each clock edge as in the trim bench. The half-unit source follows cal, and cal also shorts both inputs, so this deck takes a copy of the comparator in which the trim DAC's cal line has a kit buffer of its own; the switch stays in use. Ten searches to 0.02 mV or finer: code 31 and 32, code 31 with the half unit on the no-spike side, codes 30, 29, 27, 23 and 15 for bits 0 to 4, and code 31 at ladder codes 8 and 15. Bit 5 follows from the measured 31 to 32 step, so the six steps add up to it. Each window is centred on a value predicted from the searches before it, and a search that ends at the edge of its window fails the run.
+* Channel (``channel/channel.sp``). The whole channel with the d_cosim logic, as in the trip bench, at code 8 from power-up: calibration, then eight decisions of bisection in a +-2.56 mV window about the ideal tap, and the final trim code.
+* Amplifier (``amplifier/amplifier.sp``). Operating point, gain at 1 kHz and ``.noise`` of the amplifier at code 32, gates driven through 100 Ohm as in the noise bench.
+
+The model's terms come from these runs as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+   * - s_0 to s_5, s_h
+     - Split core, as above.
+   * - v_os, nominal
+     - Trip point at code 31 less the measured tap at code 0 and the model's trim term at code 31. This is the channel's offset before calibration, and the agreement case uses it.
+   * - cm_shift(k)
+     - Trip point less the measured tap at codes 8 and 15, against the same at code 0, interpolated linearly over the codes.
+   * - tap_error(k)
+     - Design values: 16 segments of the kit's res_high_po at w=1.41 l=20.5 with body and head resistance from the kit, and the drop of the string current in the 100 Ohm vcm and vrefn sources. Nothing of the simulated ladder enters it.
+   * - sigma of v_os
+     - Threshold mismatch of every pair finger, load and latch input finger in the netlist, with the kit's matching constants (``models_global.spice``) and the nfet_01v8 size factor. A pair finger counts by its share of its side's gm, a load by its gm over the pair gm on its output, the latch pair by equal shares over the preamplifier's gain. The kit's continuous models draw the threshold alone. The latch's cross-coupled pair is not counted.
+   * - unit and half-unit sigma
+     - gm/ID of the DAC's unit devices at the operating point times the unit's threshold sigma (w=2 l=16); the half unit is two units in series and counts as one unit of twice the length.
+   * - v_n
+     - The .noise estimate (an estimate, 1 kHz to 1 GHz) plus sqrt(2kT/C) of the two 0.5 pF input capacitors.
+
+The Verilator bench (``model/empac_model_bench.sv``, built by ``make model``) reads these values from a file, calibrates draw 0 without mismatch or noise (the agreement case) and then 1000 draws, each with v_os, every unit source, the half unit and every ladder segment drawn with ``$dist_normal`` in nanovolts or parts per million, and noise in the votes. It writes the trip error after calibration of every code. The bench writes ``model_errors.csv`` (draws 1 to 1000, 16 codes) and ``model_codes.csv`` (the agreement case) in its run folder; every figure in both files is taken after calibration.
+
+Results at the locked corners (``signoff sim signoff/empac.toml model --corner CORNER``, one corner at a time, on this tree; transistor figures on the extracted core with the schematic ladder and cal switch). Every error and trip point is after calibration; the offset is before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trip_error_mv, model, 1000 draws, 16 codes (limit 2 mV)
+     - 1.051
+     - 0.936
+     - 1.078
+   * - Yield within 2 mV, model
+     - 100%
+     - 100%
+     - 100%
+   * - Residual sigma, model, all draws and codes (mV)
+     - 0.327
+     - 0.298
+     - 0.369
+   * - Trip point at code 8, model agreement case (mV from vcm)
+     - -32.201
+     - -32.246
+     - -32.269
+   * - Trip point at code 8, calibrated channel (mV from vcm)
+     - -32.19
+     - -32.23
+     - -32.25
+   * - Final code, model / channel
+     - 31 / 31
+     - 31 / 31
+     - 31 / 31
+   * - agreement_mv (limit 0.5 mV)
+     - 0.011
+     - 0.016
+     - 0.019
+   * - Model error at codes 0, 8, 15 (mV)
+     - 0.270, 0.201, 0.111
+     - 0.316, 0.246, 0.176
+     - 0.339, 0.269, 0.200
+   * - v_os before calibration, nominal (mV)
+     - +0.062
+     - +0.027
+     - +0.008
+   * - sigma of v_os before calibration (pair, loads, latch) (mV)
+     - 1.88 (1.04, 0.98, 1.22)
+     - 1.89 (1.04, 0.98, 1.24)
+     - 1.88 (1.04, 0.97, 1.22)
+   * - Steps s_0 to s_5 (mV)
+     - 0.90, 1.79, 3.61, 7.25, 14.63, 29.09
+     - 0.78, 1.55, 3.13, 6.27, 12.67, 25.27
+     - 1.02, 2.03, 4.09, 8.19, 16.53, 32.87
+   * - Half unit s_h, 31 to 32 step (mV)
+     - 0.405, 0.91
+     - 0.345, 0.87
+     - 0.475, 1.01
+   * - cm_shift at codes 8 and 15 (mV)
+     - -0.01, +0.01
+     - -0.01, -0.01
+     - -0.01, -0.01
+   * - Unit current sigma (gm/ID)
+     - 0.98% (15.2 /V)
+     - 1.05% (16.4 /V)
+     - 0.92% (14.3 /V)
+   * - Noise estimate, model noise (uVrms)
+     - 409, 429
+     - 370, 390
+     - 441, 462
+   * - Preamplifier gain
+     - 2.57
+     - 2.55
+     - 2.58
+   * - User CPU of the run (s)
+     - 247
+     - 260
+     - 251
+
+The segment sigma is 0.43% at every corner. The CPU time is that of ``/usr/bin/time`` around ``signoff sim``, so it includes signoff's own extraction of the three drawn cells. Within it the split core took 142 s and the channel 120 s at tt when run alone; the Verilator bench takes under a second for 1000 draws. The three decks run side by side, so a run takes about 150 s of wall time on three cores. The bench's ``minutes`` is 20, about four times its CPU time.
+
+The model's errors at codes 0, 8 and 15 fall by 0.16 mV from code 0 to code 15 at tt, about as the trip bench's did (-0.3375, -32.263 and -60.188 mV at tt, an earlier run recorded under Simulation cost). Almost all of that slope is the ladder's source drop (-0.08 mV at code 0, +0.07 mV at code 15); the measured common-mode shift is within one step of the search (0.01 mV) at both codes. Every corner calibrated to code 31 in the model and in the channel. The nominal offset lies 0.28 to 0.32 mV above the offset at which the search would end at 32 instead (v_os = -0.25 to -0.27 mV), so an error of a tenth of that in the model's offset or steps would not move the final code. The residual after calibration is at most half a step plus the tap terms and noise, so the worst draw stays near 1 mV.
+
+Failures met while building the model bench:
+
+Half unit tied to the input switch
+   The first plan for the bench measured s_h on the comparator itself, but its cal pin moves the half unit and shorts both inputs to vcm at once, so no input can be searched with the half unit on the no-spike side. The core deck now uses a copy of the comparator, made from ``spice/comparator.spice`` at each run, whose trim DAC takes cal from a buffer of its own.
+
+Kit buffers missing from a command bench's netlist
+   ``$SIGNOFF_NETLIST`` of a command bench holds the cells listed in its ``cell`` key and nothing else, and ``sky130_fd_sc_hd__buf_2`` cannot be listed there (signoff looks for its schematic under ``spice/``). The bench copies the buffer's subcircuit from the kit's standard-cell SPICE file into its run folder.
+
+Vectors printed with their plot
+   The first tt run failed to read the tap at code 0: a vector made with ``let`` before the transient lives in the ``const`` plot, and ngspice prints it as ``const.tap0``. The bench's reader accepts a plot prefix.
+
+Messages inside printed lines
+   ngspice writes its gmin-stepping notes to stderr unbuffered and its printed values to stdout buffered, and with both in one file a note split ``gm75 = ...`` in two. The bench keeps stderr in a file of its own and checks both for errors.
+
+Reserved word in the Verilator bench
+   A parameter table named ``table`` stopped Verilator's lexer, because ``table`` opens a UDP table in Verilog. It is now named ``found``.
+
+Planted fault
+   ``tests/faults/ladder_segment_narrow.patch`` writes one ladder segment (XR5) at w=1 instead of 1.41. The model's taps come from the design values, so the model does not follow it. The model bench run on a patched copy at tt (``signoff sim signoff/empac.toml model --corner tt`` in a copy of this tree) gave agreement_mv = 0.767 mV against the limit of 0.5 mV: the channel's trip point at code 8 moved to -32.97 mV while the model stayed at -32.20 mV, both at code 31. The channel's error at code 8 is then 0.97 mV, inside the trip row's 2 mV, so only the agreement row catches this slip. The fault was run at tt alone here; signoff reruns it at every corner.

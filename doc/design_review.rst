@@ -16,17 +16,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - A model trim term ``- t(c)`` with ``t(0) = 0`` sends a +5 mV offset to code 63, 45 mV from the tap; with the sign flipped and the origin kept, every positive draw ends at code 0.
      - high
      - The model sums ``s_j (b_j - 1/2)`` with measured steps ``s_j > 0`` towards a spike, centred like the steering DAC.
-     - Later: logic_bench cases at +-10 mV, a model test at +-10 and +-30 mV, trip_error_model. Now on transistors: the trim bench shows trip(0) above zero and trip(63) below it.
+     - Now: a model test at +-10 and +-30 mV against an independent search (``tests/test_model.py``), trip_error_model, and on transistors the trim bench (trip(0) above zero, trip(63) below it). Later: logic_bench cases at +-10 mV.
    * - DR2
      - One trim code (0.72 to 0.91 mV) is more than the 0.5 mV agreement limit, so an offset 0.1 mV off or noise on the last vote puts the model one code away in 25 to 50% of corners.
      - high
      - The agreement case runs noise-free, with the transistor channel's own offset before calibration and bit steps bisected to 0.02 mV; both final codes are printed.
-     - Later: model_agreement at every corner and a model test 0.1 mV either side of a code boundary.
+     - Now: model_agreement at every corner, with both final codes printed, and a model test 0.1 mV either side of a code boundary.
    * - DR3
      - With the ideal tap in the model all 16 codes give one number, and noise on the staircase gives early crossings beyond 2 mV.
      - high
      - The model trip point is the noise-free 50% point, with a per-code tap term and the common-mode shift from calibration to code k.
-     - Later: trip_error_model and a model test with one planted tap error. Now: the trip bench prints the measured tap and the trip point at codes 0, 8 and 15.
+     - Now: trip_error_model over 16 codes, a model test with one planted per-code error that shows at that code alone, the model's errors at codes 0, 8 and 15 printed by the model bench, and the trip bench's measured tap and trip point at the same codes.
    * - DR4
      - The search leaves the comparator 0 to 1 LSB away from a spike, always the same sign, up to 0.91 mV at ff_hot.
      - medium
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The string current through the 100 Ohm reference sources moves codes 0 and 15 by about 0.2 mV; minimum-width segments add 0.19 mV of tap sigma.
      - low
      - Segments of about 5 kOhm at w = 1.41 um (0.8 uA, drop under 0.1 mV).
-     - Now: trip bench at codes 0 and 15 (tap_code0_mv, tap_code15_mv). Later: the drop in the model's tap term.
+     - Now: trip bench at codes 0 and 15 (tap_code0_mv, tap_code15_mv), and the drop in the model's tap term with a model test of its sign at codes 0 and 15.
    * - DR6
      - Kind models runs no DRC, LVS or extraction, so a broken latch layout would pass CI.
      - high
@@ -83,7 +83,7 @@ A second review of the plan added one case.
      - At 6% sigma per unit source, the 31 to 32 step has a sigma of 0.48 LSB, so at 3 sigma an offset near zero can be left up to 1.75 mV off, and the model, whose steps are fixed, would not show it.
      - high
      - The unit sources are sized from the major-carry error (trim_dac). The model must draw every s_j and s_h from the kit's mismatch coefficients and the unit's size, and the budget carries the major-carry term.
-     - Now: the trim bench prints the 31 to 32 step (lsb_mv) and the trip bench runs 8 mismatch samples at every corner. Later: the model draws (pending as model-trim-mismatch).
+     - Now: the trim bench prints the 31 to 32 step (lsb_mv), the trip bench runs 8 mismatch samples at every corner, and the model bench draws each unit source and the half unit in 1000 channels at every corner (trip_error_model).
 
 Review of the schematic channel
 -------------------------------

@@ -27,6 +27,8 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 | trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits, an lvt cascode on each bit, steering switches to outp or outm, a half unit steered by cal, a MOS capacitor on each of bit 5's gate lines |
 | empac_cal | `rtl/empac_cal.sv` | SAR search over trim, 7 votes a bit, done and cal released after bit 0 (43 cycles) |
 
+The real-number model `model/empac_model.sv` wraps the unchanged `empac_cal` around the decision equation of the plan, with public per-channel parameters. The model bench (`python3 -m empac.model`) measures those parameters on the extracted core at its corner, calibrates 1000 mismatched model channels in Verilator (`model/empac_model_bench.sv`) and compares the nominal model's trip point at code 8 with the calibrated channel's. It writes `model_errors.csv` (`draw,code,final_trim,trip_error_mv`) and `model_codes.csv` (`code,trip_error_mv`, the nominal case) in its run folder, every error taken after calibration.
+
 ## Ports
 
 | port | direction | meaning |
@@ -71,8 +73,8 @@ Every figure below comes from `signoff run` of each configuration on commit adc5
 | noise_estimate, an estimate from .noise | 500 uVrms | 441 uVrms | ff_hot | noise | extracted preamp, trim DAC and latch |
 | power | 90 uW | 78.1 uW | tt | classify | extracted core and logic |
 | drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, sample 3 of 4 (signoff runs the samples at tt) | drift | extracted core |
-| trip_error_model | 2 mV | not run | | model (not built) | model |
-| model_agreement | 0.5 mV | not run | | model (not built) | model and transistors |
+| trip_error_model, after calibration, 16 codes | 2 mV | 1.08 mV | ff_hot, worst of 1000 draws (100% within 2 mV at every corner) | model | model, parameters from the extracted core |
+| model_agreement, after calibration, code 8 | 0.5 mV | 0.019 mV | ff_hot (final code 31 in model and channel at every corner) | model | model against the extracted core and logic |
 | logic_bench, logic_reset | 0 | not run | | not built | |
 | flow_route, flow_slack_slow, flow_slack_fast | 0 violations, 0 ns | not run | | not built | |
 
@@ -88,7 +90,7 @@ Outside CI, on the same netlist (design notes):
 - `make crossed`: at the eight crossed corners the trim range is 25.28 mV or more, delay at most 2.49 ns, noise at most 447 uVrms, and classify finds 0 errors in 43 calibration cycles. The 31 to 32 step is 1.44 mean steps at sf_cold and 1.24 at sf_hot. Power reaches 91.2 uW at 1.98 V and 70 C, where the specification sets its 90 uW at the typical corner alone.
 - `make mismatch`: 16 more samples at ss_cold and 16 at ff_hot give trip_error of at most 0.56 mV and offset_after_cal of at most 0.50 mV, after calibration.
 
-Not run yet: the model and the logic's own benches. These stand in `signoff/pending`, with the major-carry step at sf_cold and the CPU time of CI.
+The two model rows come from `signoff sim signoff/empac.toml model` at each locked corner on the tree that added the model bench, not from the CI run above (design notes, Model bench). Not run yet: the logic's own benches. These stand in `signoff/pending`, with the major-carry step at sf_cold and the CPU time of CI.
 
 ## Tools and set-up
 
@@ -103,6 +105,7 @@ Longer runs stay out of CI:
 
     make crossed    # trim, delay, noise and classify at the crossed corners, with a table
     make mismatch   # the trip bench on 16 more samples at ss_cold and at ff_hot
+    make model-draws  # the model bench with 10,000 draws at each locked corner
     make pictures   # the layout pictures in doc/
 
 `.ci/run` installs the Python packages, builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. One bench at one corner runs with `signoff sim signoff/empac.toml BENCH --corner tt`.
