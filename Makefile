@@ -6,7 +6,7 @@ COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
 MODEL_DIR := $(ROOT)/build/model
 MODEL_SOURCES := $(ROOT)/model/empac_model_bench.sv $(ROOT)/model/empac_model.sv $(ROOT)/rtl/empac_cal.sv
 
-.PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws pictures clean
+.PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws model-codes pictures clean
 
 BLOCKS := preamp latch trim_dac
 LAYOUT_DIR := $(ROOT)/build/layout
@@ -45,10 +45,16 @@ crossed: deps all
 mismatch: deps all
 	signoff sim signoff/empac.toml trip --corner ss_cold,ff_hot --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch | tee build/mismatch.log
 
-# The model bench with 10,000 draws at each locked corner. Each run keeps three ngspice
-# processes busy, so the corners run one at a time.
+# The model bench with 10,000 draws, and with the calibrated channel searched at all 16 codes,
+# at each locked corner. Each run keeps three ngspice processes busy, so the corners run one
+# at a time.
+MODEL_CORNERS ?= tt,ss_cold,ff_hot
+
 model-draws: deps all
-	signoff sim model/empac_model_draws.toml model_draws --corner tt,ss_cold,ff_hot -j 1 --out build/model-draws | tee build/model-draws.log
+	signoff sim model/empac_model_records.toml model_draws --corner $(MODEL_CORNERS) -j 1 --out build/model-draws | tee build/model-draws.log
+
+model-codes: deps all
+	signoff sim model/empac_model_records.toml model_codes --corner $(MODEL_CORNERS) -j 1 --out build/model-codes | tee build/model-codes.log
 
 # STIMULI
 # The PWL sources of the channel benches are generated and committed.

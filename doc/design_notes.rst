@@ -565,6 +565,38 @@ The segment sigma is 0.43% at every corner. The CPU time is that of ``/usr/bin/t
 
 The model's errors at codes 0, 8 and 15 fall by 0.16 mV from code 0 to code 15 at tt, about as the trip bench's did (-0.3375, -32.263 and -60.188 mV at tt, an earlier run recorded under Simulation cost). Almost all of that slope is the ladder's source drop (-0.08 mV at code 0, +0.07 mV at code 15); the measured common-mode shift is within one step of the search (0.01 mV) at both codes. Every corner calibrated to code 31 in the model and in the channel. The nominal offset lies 0.28 to 0.32 mV above the offset at which the search would end at 32 instead (v_os = -0.25 to -0.27 mV), so an error of a tenth of that in the model's offset or steps would not move the final code. The residual after calibration is at most half a step plus the tap terms and noise, so the worst draw stays near 1 mV.
 
+``make model-draws`` runs the same bench with 10,000 draws at each locked corner (``model/empac_model_records.toml``). Its run on this tree took 855 s of user CPU for the three corners, one at a time. The transistor runs are the CI bench's own, so the nominal figures and the agreement are the same as above. Every error is after calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst trip error, 16 codes (mV)
+     - 99.9th percentile of a draw's worst code (mV)
+     - Residual sigma (mV)
+     - Yield within 2 mV
+     - Final codes
+   * - tt
+     - 1.184
+     - 1.003
+     - 0.330
+     - 100%
+     - 22 to 40
+   * - ss_cold
+     - 1.107
+     - 0.923
+     - 0.297
+     - 100%
+     - 21 to 41
+   * - ff_hot
+     - 1.310
+     - 1.152
+     - 0.369
+     - 100%
+     - 23 to 39
+
+No draw of the 30,000 comes within 0.69 mV of the limit. At ff_hot the ten worst draws each end one code from the code that a noise-free search of the same draw gives, with about a step of residual: noise on the votes turned a decision taken close to its boundary, at bit 0, 1 or 5. Of all 10,000 draws at ff_hot, 1,664 end one code from the noise-free code.
+
 Failures met while building the model bench:
 
 Half unit tied to the input switch

@@ -167,41 +167,60 @@ CHANNEL_HALF = 2.56e-3
 
 
 def channel_deck(title, header, netlist, kit_cells, subckts, vdd, root=spice.ROOT,
-                 code=CHANNEL_CODE, decisions=CHANNEL_DECISIONS, half=CHANNEL_HALF):
-    """The whole channel with its logic: calibration from power-up, then a bisection at one code."""
+                 codes=(CHANNEL_CODE,), decisions=CHANNEL_DECISIONS, half=CHANNEL_HALF):
+    """The whole channel with its logic: calibration from power-up, then a bisection at each code.
+
+    The code pins ramp to the first code; a series source on each moves them two edges ahead of
+    the next code's first decision, as in the trip bench.
+    """
     root = Path(root)
     bench = (root / "benches/channel.inc").read_text().replace("$ROOT", str(root))
     bench = "\n".join(line for line in bench.splitlines() if not line.lower().startswith((".include", ".inc ")))
     cosim = (root / "benches/cosim.inc").read_text().replace("$ROOT", str(root))
-    tap = -STEP_MV * code * 1e-3
-    first = stimulus.edge(CHANNEL_EDGE)
-    stop = stimulus.edge(CHANNEL_EDGE + decisions - 1) + stimulus.SEARCH_READ + 0.1e-6
+    stride = decisions + stimulus.TRIP_SETTLE_EDGES
+    starts = [CHANNEL_EDGE + index * stride for index in range(len(codes))]
+    stop = stimulus.edge(starts[-1] + decisions - 1) + stimulus.SEARCH_READ + 0.1e-6
     trims = " ".join(f"v(trim{bit}_d)" for bit in range(6))
     lines = [title] + header_lines(header, netlist, kit_cells) + [f".include {subckts}", "", bench, cosim, ""]
     lines += ["Xdut vdd 0 vcm vrefn sig ibias clk code0 code1 code2 code3 cal_d trim0_d trim1_d trim2_d trim3_d"
               " trim4_d trim5_d spike spike_b empac"]
-    for bit, level in enumerate(bits(code, 4)):
-        lines.append(f"Vcode{bit} code{bit}_src 0 pwl(0 0 5u {{vdd*{level}}})")
+    for bit, level in enumerate(bits(codes[0], 4)):
+        lines += [f"Vcode{bit}_ramp code{bit}_r 0 pwl(0 0 5u {{vdd*{level}}})", f"Vcode{bit} code{bit}_src code{bit}_r dc 0"]
+    tap = -STEP_MV * codes[0] * 1e-3
     lines += [f"Vsig sig_src vcm_src dc {tap:.6g}", "",
               f".save v(spike) v(spike_b) v(cal_d) v(done_d) {trims}", "",
               ".control", "set noaskquit"]
-    lines += [f"stop when time = {first + step * 1e-6 + stimulus.SEARCH_READ:.9g}" for step in range(decisions)]
-    lines += [f"let low = {-half:.6g}", f"let high = {half:.6g}", "let level = 0", f"alter vsig dc = {tap:.6g}",
+    lines += [f"stop when time = {stimulus.edge(first + step) + stimulus.SEARCH_READ:.9g}"
+              for first in starts for step in range(decisions)]
+    lines += [f"let low = {-half:.6g}", f"let high = {half:.6g}", "let level = 0", "let failures = 0",
               f"tran 5n {stop:.9g}", "let last = length(v(spike)) - 1",
               f"let calibrating = v(cal_d)[last] gt {vdd / 2:.6g}", f"let done = v(done_d)[last] gt {vdd / 2:.6g}",
-              "if calibrating or (done lt 0.5)", "  echo Error: calibration had not finished at the first decision", "end"]
-    for step in range(decisions):
-        lines += [f"* decision {step + 1}", "let last = length(v(spike)) - 1",
-                  "if v(spike)[last] gt v(spike_b)[last]", "  let low = level", "else", "  let high = level", "end"]
-        if step < decisions - 1:
-            lines += ["let level = (low + high) / 2", f"let sig_level = level + {tap:.6g}", "alter vsig dc = $&sig_level", "resume"]
-    lines += ["let channel_trip = (low + high) / 2", "let failures = 0",
-              f"if (high gt {half - half / 2 ** decisions:.6g}) or (low lt {-half + half / 2 ** decisions:.6g})",
-              "  echo Error: the channel's trip point lies outside its window", "  let failures = 1", "end",
-              "let channel_code = 0"]
+              "if calibrating or (done lt 0.5)", "  echo Error: calibration had not finished at the first decision",
+              "  let failures = failures + 1", "end"]
+    for index, code in enumerate(codes):
+        tap = -STEP_MV * code * 1e-3
+        for step in range(decisions):
+            lines += [f"* code {code}: decision {step + 1}", "let last = length(v(spike)) - 1",
+                      "if v(spike)[last] gt v(spike_b)[last]", "  let low = level", "else", "  let high = level", "end"]
+            if step < decisions - 1:
+                lines += ["let level = (low + high) / 2", f"let sig_level = level + {tap:.6g}", "alter vsig dc = $&sig_level",
+                          "resume"]
+        lines += [f"let channel_trip{code} = (low + high) / 2",
+                  f"if (high gt {half - half / 2 ** decisions:.6g}) or (low lt {-half + half / 2 ** decisions:.6g})",
+                  f"  echo Error: the channel's trip point at code {code} lies outside its window",
+                  "  let failures = failures + 1", "end"]
+        if index + 1 < len(codes):
+            following = codes[index + 1]
+            for bit, (old, new, ramp) in enumerate(zip(bits(code, 4), bits(following, 4), bits(codes[0], 4))):
+                if old != new:
+                    lines.append(f"alter vcode{bit} dc = {(new - ramp) * vdd:.6g}")
+            lines += [f"let low = {-half:.6g}", f"let high = {half:.6g}", "let level = 0",
+                      f"alter vsig dc = {-STEP_MV * following * 1e-3:.6g}", "resume"]
+    lines.append("let channel_code = 0")
     for bit in range(6):
         lines += [f"if v(trim{bit}_d)[last] gt {vdd / 2:.6g}", f"  let channel_code = channel_code + {1 << bit}", "end"]
-    lines += ["print channel_trip channel_code failures", ".endc", ".end"]
+    names = " ".join(f"channel_trip{code}" for code in codes)
+    lines += [f"print {names}", "print channel_code failures", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -215,7 +215,7 @@ def write_csvs(folder, results):
 
 
 # BENCH
-def simulate(folder, header, netlist, vdd, pdk_root, root):
+def simulate(folder, header, netlist, vdd, pdk_root, root, channel_codes=(decks.CHANNEL_CODE,)):
     """The three transistor runs, side by side: split core, channel, amplifier."""
     folder = Path(folder)
     kit_cells = folder / "kit_cells.spice"
@@ -231,8 +231,8 @@ def simulate(folder, header, netlist, vdd, pdk_root, root):
         if name == "core":
             text = decks.core_deck("Empac model bench: trip-point searches of the split core", header, netlist, kit_cells, subckts, vdd)
         elif name == "channel":
-            text = decks.channel_deck("Empac model bench: channel calibrated, then searched at code 8", header, netlist,
-                                      kit_cells, subckts, vdd, root=root)
+            text = decks.channel_deck("Empac model bench: channel calibrated, then searched at each code", header, netlist,
+                                      kit_cells, subckts, vdd, root=root, codes=channel_codes)
         else:
             text = decks.amplifier_deck("Empac model bench: amplifier operating point, gain and noise", header, netlist,
                                         kit_cells, subckts, paths)
@@ -244,7 +244,7 @@ def simulate(folder, header, netlist, vdd, pdk_root, root):
 
     core_names = [search.name for search in decks.CORE_SEARCHES] + [f"tap{code}" for code in decks.CM_CODES]
     trips = spice.printed(logs["core"], core_names + ["failures"])
-    channel = spice.printed(logs["channel"], ["channel_trip", "channel_code", "failures"])
+    channel = spice.printed(logs["channel"], [f"channel_trip{code}" for code in channel_codes] + ["channel_code", "failures"])
     if trips.pop("failures") or channel.pop("failures"):
         raise ModelError("a trip point lies outside its search window (see core/core.log and channel/channel.log)")
     gm_names = [f"gm{index}" for index in range(len(paths))] + [f"id{index}" for index in range(len(paths))]
@@ -276,9 +276,15 @@ def parameters(roles, trips, amplifier, gm, current, kit, temp_c):
 
 def figures(values, extra, amplifier, results, channel):
     model_final, model_errors = results[0]
-    channel_error = channel["channel_trip"] * 1e3
+    channel_error = channel[f"channel_trip{decks.CHANNEL_CODE}"] * 1e3
     printed = yield_figures(results)
     printed["agreement_mv"] = agreement(model_errors[decks.CHANNEL_CODE], channel_error)
+    codes = sorted(int(name[len("channel_trip"):]) for name in channel if name.startswith("channel_trip"))
+    if codes != [decks.CHANNEL_CODE]:
+        for code in codes:
+            printed[f"channel_error{code}_after_cal_mv"] = channel[f"channel_trip{code}"] * 1e3
+            printed[f"agreement_code{code}_mv"] = agreement(model_errors[code], channel[f"channel_trip{code}"] * 1e3)
+        printed["agreement_all_codes_mv"] = max(printed[f"agreement_code{code}_mv"] for code in codes)
     printed.update({
         "model_trip8_after_cal_mv": -decks.STEP_MV * decks.CHANNEL_CODE + model_errors[decks.CHANNEL_CODE],
         "channel_trip8_after_cal_mv": -decks.STEP_MV * decks.CHANNEL_CODE + channel_error,
@@ -309,10 +315,23 @@ def figures(values, extra, amplifier, results, channel):
     return printed
 
 
+def channel_codes(text):
+    """Codes for the channel's searches; code 8, which the agreement row needs, is always among them."""
+    try:
+        codes = list(range(16)) if text == "all" else [int(word) for word in text.split(",")]
+    except ValueError:
+        raise ModelError(f"unreadable codes: {text}") from None
+    if decks.CHANNEL_CODE not in codes or any(not 0 <= code < 16 for code in codes) or len(set(codes)) != len(codes):
+        raise ModelError(f"codes {text} must be distinct, within 0 to 15 and include {decks.CHANNEL_CODE}")
+    return tuple(codes)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draws", type=int, default=DRAWS)
     parser.add_argument("--bench", default=BENCH)
+    parser.add_argument("--channel-codes", default=str(decks.CHANNEL_CODE),
+                        help="codes searched on the channel after calibration, comma-separated, or all")
     args = parser.parse_args(argv)
     try:
         env = {name: os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
@@ -322,8 +341,9 @@ def main(argv=None):
             raise ModelError(f"{', '.join(missing)} not set")
         folder, root = Path(env["SIGNOFF_DIR"]), Path.cwd()
         vdd, temp_c = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+        codes = channel_codes(args.channel_codes)
         roles, trips, channel, amplifier, gm, current = simulate(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                                                 vdd, env["PDK_ROOT"], root)
+                                                                 vdd, env["PDK_ROOT"], root, codes)
         values, extra = parameters(roles, trips, amplifier, gm, current, Kit(env["SIGNOFF_HEADER"]), temp_c)
         values["draws"] = args.draws
         results = run_bench(root / args.bench, folder, values, "model")

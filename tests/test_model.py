@@ -227,3 +227,11 @@ def test_missing_parameter_fails(tmp_path):
     del values["step3"]
     with pytest.raises(model.ModelError):
         model.run_bench(BENCH, tmp_path, values, "broken")
+
+
+def test_channel_codes_keep_code_8():
+    assert model.channel_codes("8") == (8,)
+    assert model.channel_codes("all") == tuple(range(16))
+    for text in ("0,15", "8,8", "8,16", "eight"):
+        with pytest.raises(model.ModelError):
+            model.channel_codes(text)

@@ -106,6 +106,7 @@ Longer runs stay out of CI:
     make crossed    # trim, delay, noise and classify at the crossed corners, with a table
     make mismatch   # the trip bench on 16 more samples at ss_cold and at ff_hot
     make model-draws  # the model bench with 10,000 draws at each locked corner
+    make model-codes  # the model bench with the channel searched at all 16 codes
     make pictures   # the layout pictures in doc/
 
 `.ci/run` installs the Python packages, builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. One bench at one corner runs with `signoff sim signoff/empac.toml BENCH --corner tt`.
