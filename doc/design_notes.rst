@@ -473,7 +473,7 @@ The model's terms come from these runs as follows.
    * - cm_shift(k)
      - Trip point less the measured tap at codes 8 and 15, against the same at code 0, interpolated linearly over the codes.
    * - tap_error(k)
-     - Design values: 16 segments of the kit's res_high_po at w=1.41 l=20.5 with body and head resistance from the kit, and the drop of the string current in the 100 Ohm vcm and vrefn sources. Nothing of the simulated ladder enters it.
+     - Design values: 16 segments of the kit's res_high_po at w=1.41 l=20.5, with body and head resistance at the kit's nominal sheet resistance at every corner (5.0 kOhm), segment sigma from its matching constants for body and head, and the drop of the string current in the 100 Ohm vcm and vrefn sources. Nothing of the simulated ladder enters it. At ss_cold the kit's segments are about 14% higher, which would lower the modelled drop by about 0.01 mV.
    * - sigma of v_os
      - Threshold mismatch of every pair finger, load and latch input finger in the netlist, with the kit's matching constants (``models_global.spice``) and the nfet_01v8 size factor. A pair finger counts by its share of its side's gm, a load by its gm over the pair gm on its output, the latch pair by equal shares over the preamplifier's gain. The kit's continuous models draw the threshold alone. The latch's cross-coupled pair is not counted.
    * - unit and half-unit sigma
@@ -595,7 +595,9 @@ The model's errors at codes 0, 8 and 15 fall by 0.16 mV from code 0 to code 15 a
      - 100%
      - 23 to 39
 
-No draw of the 30,000 comes within 0.69 mV of the limit. At ff_hot the ten worst draws each end one code from the code that a noise-free search of the same draw gives, with about a step of residual: noise on the votes turned a decision taken close to its boundary, at bit 0, 1 or 5. Of all 10,000 draws at ff_hot, 1,664 end one code from the noise-free code.
+No draw of the 30,000 comes within 0.69 mV of the limit. At ff_hot the ten worst draws each end one code from the code that a noise-free search of the same draw gives, with about a step of residual: noise on the votes turned a decision taken close to its boundary, at bit 0, 1 or 5. Of all 10,000 draws at ff_hot, 1,664 end on another code than the noise-free search.
+
+``make model-codes`` searches the calibrated channel at all 16 codes (eight decisions a code, 0.02 mV) and compares each with the model's agreement case. At tt, on this tree, it took 661 s of user CPU. The channel calibrated to code 31, as the model did, and its error after calibration ran from -0.27 mV at code 0 to -0.11 mV at code 15 in steps of 0.01 to 0.02 mV. The model's errors from ``model_codes.csv`` (-0.270 to -0.111 mV) agree with the channel's within 0.019 mV at every code (0.0003 mV at code 0, 0.011 mV at code 8, 0.019 mV at code 7, 0.0009 mV at code 15), so the tap and common-mode terms hold across the ladder and not at code 8 alone.
 
 Failures met while building the model bench:
 

@@ -31,7 +31,7 @@ class Search:
 # bit 5 follows from the 31 to 32 step, so the steps sum to the measured major carry.
 CORE_SEARCHES = (
     Search("trip31", 31, "0", 5.12e-3, 9),
-    Search("trip32", 31 + 1, "trip31 + 1e-3", 0.64e-3, 6),
+    Search("trip32", 32, "trip31 + 1e-3", 0.64e-3, 6),
     Search("half31", 31, "trip31 - 0.5 * (trip32 - trip31)", 0.64e-3, 6, cal_dac=1),
     Search("trip30", 30, "trip31 - (trip32 - trip31)", 0.64e-3, 6),
     Search("trip29", 29, "trip31 - 2 * (trip31 - trip30)", 0.64e-3, 6),

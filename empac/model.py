@@ -282,7 +282,7 @@ def figures(values, extra, amplifier, results, channel):
     codes = sorted(int(name[len("channel_trip"):]) for name in channel if name.startswith("channel_trip"))
     if codes != [decks.CHANNEL_CODE]:
         for code in codes:
-            printed[f"channel_error{code}_after_cal_mv"] = channel[f"channel_trip{code}"] * 1e3
+            printed[f"channel_error{code}_after_cal_mv"] = abs(channel[f"channel_trip{code}"]) * 1e3
             printed[f"agreement_code{code}_mv"] = agreement(model_errors[code], channel[f"channel_trip{code}"] * 1e3)
         printed["agreement_all_codes_mv"] = max(printed[f"agreement_code{code}_mv"] for code in codes)
     printed.update({
