@@ -85,7 +85,7 @@ def netlist_devices(text, cell):
     devices = []
     for line in subckt(text, cell).splitlines()[1:-1]:
         words = line.split()
-        if not words or not words[0][0] in "Xx" or "$" in words[0]:
+        if not words or words[0][0] not in "Xx":
             continue
         nodes = [word for word in words[1:] if "=" not in word]
         if len(nodes) < 5:

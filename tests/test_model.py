@@ -169,10 +169,6 @@ def search(v_os, steps=STEPS, half=HALF):
     return code
 
 
-needs_bench = pytest.mark.skipif(not BENCH.is_file(), reason="make model builds the bench")
-
-
-@needs_bench
 @pytest.mark.parametrize("v_os", [10e-3, -10e-3, 30e-3, -30e-3, 0.0])
 def test_bench_calibrates_as_the_search_does(tmp_path, v_os):
     results = model.run_bench(BENCH, tmp_path, nominal_values(v_os=v_os), "case")
@@ -182,7 +178,6 @@ def test_bench_calibrates_as_the_search_does(tmp_path, v_os):
         assert errors[code] == pytest.approx((v_os + trim_term(final, 1)) * 1e3, abs=1e-5)
 
 
-@needs_bench
 def test_offset_either_side_of_a_code_boundary(tmp_path):
     # With these steps the code 31 to 32 boundary sits at v_os = -0.5 LSB + half / 2 = -0.225 mV.
     boundary = -(trim_term(32, 0))
@@ -191,7 +186,6 @@ def test_offset_either_side_of_a_code_boundary(tmp_path):
     assert (low, high) == (32, 31)
 
 
-@needs_bench
 def test_a_common_mode_shift_shows_at_its_code_alone(tmp_path):
     plain = model.run_bench(BENCH, tmp_path, nominal_values(), "plain")[0][1]
     shifted = model.run_bench(BENCH, tmp_path, nominal_values(cm_shift5=1e-3), "shifted")[0][1]
@@ -200,7 +194,6 @@ def test_a_common_mode_shift_shows_at_its_code_alone(tmp_path):
     assert shifted[5] - plain[5] == pytest.approx(1.0, abs=1e-5)
 
 
-@needs_bench
 def test_ladder_drop_lowers_code_0_and_lifts_code_15(tmp_path):
     errors = model.run_bench(BENCH, tmp_path, nominal_values(source_ohms=100.0), "drop")[0][1]
     plain = model.run_bench(BENCH, tmp_path, nominal_values(), "plain")[0][1]
@@ -209,7 +202,6 @@ def test_ladder_drop_lowers_code_0_and_lifts_code_15(tmp_path):
     assert errors[15] - plain[15] == pytest.approx(drop * 14 / 16, abs=1e-5)
 
 
-@needs_bench
 def test_draws_have_the_asked_spread(tmp_path):
     values = nominal_values(sigma_os=2e-3, sigma_unit=0.01, sigma_segment=0.005, draws=400)
     model.run_bench(BENCH, tmp_path, values, "spread")
@@ -221,7 +213,6 @@ def test_draws_have_the_asked_spread(tmp_path):
     assert np.std(draws["tap_error8_mv"]) == pytest.approx(64 * 0.005 * 2 / 16, rel=0.15)
 
 
-@needs_bench
 def test_missing_parameter_fails(tmp_path):
     values = nominal_values()
     del values["step3"]
@@ -235,3 +226,13 @@ def test_channel_codes_keep_code_8():
     for text in ("0,15", "8,8", "8,16", "eight"):
         with pytest.raises(model.ModelError):
             model.channel_codes(text)
+
+
+def test_probes_find_the_offset_devices_and_units():
+    text = "".join((spice.ROOT / f"spice/{cell}.spice").read_text() for cell in ("preamp", "latch", "trim_dac"))
+    roles = model.probes(text)
+    assert [len(roles[role]) for role in ("pair", "load", "latch", "unit")] == [2, 2, 2, 63]
+    assert {device["gate"]: device["output"] for device in roles["pair"]} == {"inp": "outm", "inm": "outp"}
+    assert roles["unit"][0]["path"] == "m.xamp.xdac.xs0_0.msky130_fd_pr__nfet_01v8"
+    with pytest.raises(model.ModelError):
+        model.probes(text.replace("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"))
