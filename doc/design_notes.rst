@@ -617,4 +617,4 @@ Reserved word in the Verilator bench
    A parameter table named ``table`` stopped Verilator's lexer, because ``table`` opens a UDP table in Verilog. It is now named ``found``.
 
 Planted fault
-   ``tests/faults/ladder_segment_narrow.patch`` writes one ladder segment (XR5) at w=1 instead of 1.41. The model's taps come from the design values, so the model does not follow it. The model bench was run on a patched copy of this tree (``signoff sim signoff/empac.toml model --corner CORNER`` in the copy) at each locked corner. It missed model_agreement at every corner: 0.767 mV at tt (channel -32.97 mV, model -32.20 mV), 0.762 mV at ss_cold (-33.01 against -32.25 mV) and 0.778 mV at ff_hot (-33.05 against -32.27 mV), all at code 31, against the limit of 0.5 mV. The channel's error at code 8 is then 0.8 mV, inside the trip row's 2 mV, so only the agreement row catches this slip. The copy was made by hand; the faults check of ``signoff run`` was not run here.
+   ``tests/faults/ladder_segment_narrow.patch`` writes one ladder segment (XR5) at w=1 instead of 1.41. The model's taps come from the design values, so the model does not follow it. The model bench was run on a patched copy of this tree (``signoff sim signoff/empac.toml model --corner CORNER`` in the copy) at each locked corner. It missed model_agreement at every corner: 0.767 mV at tt (channel -32.97 mV, model -32.20 mV), 0.762 mV at ss_cold (-33.01 against -32.25 mV) and 0.778 mV at ff_hot (-33.05 against -32.27 mV), all at code 31, against the limit of 0.5 mV. The channel's error at code 8 is then 0.97 to 1.05 mV, inside the trip row's 2 mV, so only the agreement row catches this slip. The copy was made by hand; the faults check of ``signoff run`` was not run here.
