@@ -295,9 +295,9 @@ def figures(values, extra, amplifier, results, channel):
         "model_error15_after_cal_mv": abs(model_errors[15]),
         "offset_before_cal_mv": abs(values["v_os"]) * 1e3,
         "offset_sigma_before_cal_mv": values["sigma_os"] * 1e3,
-        "pair_sigma_mv": extra["parts"]["pair"] * 1e3,
-        "load_sigma_mv": extra["parts"]["load"] * 1e3,
-        "latch_sigma_mv": extra["parts"]["latch"] * 1e3,
+        "pair_sigma_before_cal_mv": extra["parts"]["pair"] * 1e3,
+        "load_sigma_before_cal_mv": extra["parts"]["load"] * 1e3,
+        "latch_sigma_before_cal_mv": extra["parts"]["latch"] * 1e3,
         "preamp_gain": amplifier["preamp_gain"],
     })
     printed.update({f"step{bit}_mv": values[f"step{bit}"] * 1e3 for bit in range(6)})
