@@ -55,7 +55,7 @@ The real-number model `model/empac_model.sv` wraps the unchanged `empac_cal` aro
 
 ![preamp](doc/preamp_layout.png) ![latch](doc/latch_layout.png) ![trim_dac](doc/trim_dac_layout.png)
 
-`make pictures` redraws these pictures from the GDS. A planted layout slip (`tests/faults/pair_finger_on_wrong_output.patch`, one pair unit's drain on the wrong output) is caught by the preamp's LVS, and a schematic slip (`tests/faults/msb_steering_swapped.patch`) by the trim DAC's.
+`make pictures` redraws these pictures from the GDS. A planted layout slip (`tests/faults/pair_finger_on_wrong_output.patch`, one pair unit's drain on the wrong output) is caught by the preamp's LVS, and a schematic slip (`tests/faults/msb_steering_swapped.patch`) by the trim DAC's. A ladder slip (`tests/faults/ladder_segment_narrow.patch`, one segment at w=1 in place of 1.41) moves the channel's trip point at code 8 by about 0.8 mV and not the model's, and fails model_agreement.
 
 ## Results
 
