@@ -599,6 +599,8 @@ No draw of the 30,000 comes within 0.69 mV of the limit. At ff_hot the ten worst
 
 ``make model-codes`` searches the calibrated channel at all 16 codes (eight decisions a code, 0.02 mV) and compares each with the model's agreement case. At tt, on this tree, it took 661 s of user CPU. The channel calibrated to code 31, as the model did, and its error after calibration ran from -0.27 mV at code 0 to -0.11 mV at code 15 in steps of 0.01 to 0.02 mV. The model's errors from ``model_codes.csv`` (-0.270 to -0.111 mV) agree with the channel's within 0.019 mV at every code (0.0003 mV at code 0, 0.011 mV at code 8, 0.019 mV at code 7, 0.0009 mV at code 15), so the tap and common-mode terms hold across the ladder and not at code 8 alone.
 
+The same target at ss_cold and ff_hot (1,124 s of user CPU for the two) also ended at code 31 in the channel and the model. The worst agreement over the 16 codes was 0.028 mV at ss_cold (code 2) and 0.040 mV at ff_hot (code 14). The channel's errors after calibration ran from 0.29 mV (code 0) to 0.17 mV (code 15) at ss_cold and from 0.33 mV to 0.17 mV at ff_hot.
+
 Failures met while building the model bench:
 
 Half unit tied to the input switch
