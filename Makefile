@@ -3,18 +3,22 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 COSIM_DIR := $(ROOT)/build/cosim
 COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
+MODEL_DIR := $(ROOT)/build/model
+MODEL_SOURCES := $(ROOT)/model/empac_model_bench.sv $(ROOT)/model/empac_model.sv $(ROOT)/rtl/empac_cal.sv
 
-.PHONY: all deps cosim layout stimuli test channel crossed mismatch pictures clean logic reset flow
+.PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws model-codes pictures clean logic reset flow
 .PHONY: datasheet datasheet-plots datasheet-trip datasheet-trim datasheet-delay datasheet-noise datasheet-model
 
 BLOCKS := preamp latch trim_dac
 LAYOUT_DIR := $(ROOT)/build/layout
 
-all: cosim layout
+all: cosim model layout
 
 layout: $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/$(block).gds)
 
 cosim: $(COSIM_DIR)/empac_cal_cosim.so
+
+model: $(MODEL_DIR)/empac_model_bench
 
 deps:
 	python3 -m pip install -q -r requirements.txt
@@ -46,6 +50,17 @@ crossed: deps all
 
 mismatch: deps all
 	signoff sim signoff/empac.toml trip --corner ss_cold,ff_hot --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch | tee build/mismatch.log
+
+# The model bench with 10,000 draws, and with the calibrated channel searched at all 16 codes,
+# at each locked corner. Each run keeps three ngspice processes busy, so the corners run one
+# at a time.
+MODEL_CORNERS ?= tt,ss_cold,ff_hot
+
+model-draws: deps all
+	signoff sim model/empac_model_records.toml model_draws --corner $(MODEL_CORNERS) -j 1 --out build/model-draws | tee build/model-draws.log
+
+model-codes: deps all
+	signoff sim model/empac_model_records.toml model_codes --corner $(MODEL_CORNERS) -j 1 --out build/model-codes | tee build/model-codes.log
 
 # DATASHEET
 # Runs for the datasheet's curves, outside CI, then the pictures in doc/. Each run leaves its
@@ -103,6 +118,13 @@ $(COSIM_DIR)/empac_cal_cosim.so: $(COSIM_RTL)
 	cd $(COSIM_DIR) && ngspice -- vlnggen --x-initial-edge --top-module empac_cal_cosim $(COSIM_RTL) </dev/null >vlnggen.log 2>&1
 	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
 
+# MODEL BENCH
+# The Verilator bench reads its parameters at run time, so one build serves every corner.
+$(MODEL_DIR)/empac_model_bench: $(MODEL_SOURCES)
+	rm -rf $(MODEL_DIR)/obj
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing --top-module empac_model_bench --Mdir $(MODEL_DIR)/obj -o ../empac_model_bench $(MODEL_SOURCES) >$(MODEL_DIR)/verilator.log 2>&1 || { cat $(MODEL_DIR)/verilator.log; exit 1; }
+
 # LAYOUT
 # Each block's script writes its GDS; nothing under build/ is committed.
 $(LAYOUT_DIR)/%.gds: layout/%.py layout/mosfet.py
@@ -114,4 +136,4 @@ pictures: layout
 	for block in $(BLOCKS); do python3 layout/plot.py $(LAYOUT_DIR)/$$block.gds doc/$${block}_layout.png; done
 
 clean:
-	rm -rf $(COSIM_DIR) $(LAYOUT_DIR)
+	rm -rf $(COSIM_DIR) $(MODEL_DIR) $(LAYOUT_DIR)

@@ -27,6 +27,8 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 | trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits, an lvt cascode on each bit, steering switches to outp or outm, a half unit steered by cal, a MOS capacitor on each of bit 5's gate lines |
 | empac_cal | `rtl/empac_cal.sv` | SAR search over trim, 7 votes a bit, done and cal released after bit 0 (43 cycles) |
 
+The real-number model `model/empac_model.sv` wraps the unchanged `empac_cal` around the decision equation of the plan, with public per-channel parameters. The model bench (`python3 -m empac.model`) measures those parameters on the extracted core at its corner, calibrates 1000 mismatched model channels in Verilator (`model/empac_model_bench.sv`) and compares the nominal model's trip point at code 8 with the calibrated channel's. It writes `model_errors.csv` (`draw,code,final_trim,trip_error_mv`) and `model_codes.csv` (`code,trip_error_mv`, the nominal case) in its run folder, every error taken after calibration.
+
 ## Ports
 
 | port | direction | meaning |
@@ -53,7 +55,7 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 
 ![preamp](doc/preamp_layout.png) ![latch](doc/latch_layout.png) ![trim_dac](doc/trim_dac_layout.png)
 
-`make pictures` redraws these pictures from the GDS. A planted layout slip (`tests/faults/pair_finger_on_wrong_output.patch`, one pair unit's drain on the wrong output) is caught by the preamp's LVS, and a schematic slip (`tests/faults/msb_steering_swapped.patch`) by the trim DAC's.
+`make pictures` redraws these pictures from the GDS. A planted layout slip (`tests/faults/pair_finger_on_wrong_output.patch`, one pair unit's drain on the wrong output) is caught by the preamp's LVS, and a schematic slip (`tests/faults/msb_steering_swapped.patch`) by the trim DAC's. A ladder slip (`tests/faults/ladder_segment_narrow.patch`, one segment at w=1 in place of 1.41) moves the channel's trip point at code 8 by about 0.8 mV and not the model's, and fails model_agreement.
 
 ## Results
 
@@ -71,8 +73,8 @@ Every figure below comes from `signoff run` of each configuration on commit adc5
 | noise_estimate, an estimate from .noise | 500 uVrms | 441 uVrms | ff_hot | noise | extracted preamp, trim DAC and latch |
 | power | 90 uW | 78.1 uW | tt | classify | extracted core and logic |
 | drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, sample 3 of 4 (signoff runs the samples at tt) | drift | extracted core |
-| trip_error_model | 2 mV | not run | | model (not built) | model |
-| model_agreement | 0.5 mV | not run | | model (not built) | model and transistors |
+| trip_error_model, after calibration, 16 codes | 2 mV | 1.08 mV | ff_hot, worst of 1000 draws (100% within 2 mV at every corner) | model | model, parameters from the extracted core |
+| model_agreement, after calibration, code 8 | 0.5 mV | 0.019 mV | ff_hot (final code 31 in model and channel at every corner) | model | model against the extracted core and logic |
 | logic_bench | 0 failures | 0 | `signoff sim` at tt, commit c26c212 | logic | model and logic |
 | logic_reset | 0 unknown outputs | 0 | `signoff sim` at tt, commit c26c212 | reset | logic in Icarus |
 | flow_route | 0 violations | 0 | `signoff sim` at tt, commit c26c212 | flow | logic routed by the stock flow |
@@ -90,9 +92,7 @@ Outside CI, on the same netlist (design notes):
 - `make crossed`: at the eight crossed corners the trim range is 25.28 mV or more, delay at most 2.49 ns, noise at most 447 uVrms, and classify finds 0 errors in 43 calibration cycles. The 31 to 32 step is 1.44 mean steps at sf_cold and 1.24 at sf_hot. Power reaches 91.2 uW at 1.98 V and 70 C, where the specification sets its 90 uW at the typical corner alone.
 - `make mismatch`: 16 more samples at ss_cold and 16 at ff_hot give trip_error of at most 0.56 mV and offset_after_cal of at most 0.50 mV, after calibration.
 
-The logic's own benches have been run one at a time with `signoff sim`, not yet in a whole `signoff run`. The logic bench checks the calibration of the unchanged logic against the model for offsets of +-10, +-30 and +-45 mV and near zero, resets during the search, a stopped clock and split votes; every case ends at its computed code in 43 cycles. The design notes give the cases, the bit steps and the flow's constraints.
-
-Not run yet: the model's own bench. It stands in `signoff/pending`, with the major-carry step at sf_cold and the CPU time of CI.
+The model and logic rows come from `signoff sim` of their benches on the trees that added them, not from the CI run above (design notes, Model bench and Calibration logic benches). The logic bench checks the calibration of the unchanged logic against the model for offsets of +-10, +-30 and +-45 mV and near zero, resets during the search, a stopped clock and split votes; every case ends at its computed code in 43 cycles.
 
 ## Tools and set-up
 
@@ -107,6 +107,8 @@ Longer runs stay out of CI:
 
     make crossed    # trim, delay, noise and classify at the crossed corners, with a table
     make mismatch   # the trip bench on 16 more samples at ss_cold and at ff_hot
+    make model-draws  # the model bench with 10,000 draws at each locked corner
+    make model-codes  # the model bench with the channel searched at all 16 codes
     make pictures   # the layout pictures in doc/
     make datasheet  # runs for the datasheet's curves, then their pictures in doc/
 
