@@ -475,7 +475,7 @@ The logic has three command benches in ``signoff/empac.toml``, each built from t
      - route_violations = 0, slack_slow_ns = 0.7929, slack_fast_ns = 0.2384
      - 82.6 (and 11.1 system)
 
-The model tests in ``tests/test_model.py`` build a small top (``tb/empac_model_top.sv``) once a pytest session and add about 11 s of user CPU to ``make test``.
+The model tests in ``tests/test_model.py`` build a small top (``tb/empac_model_top.sv``) once a pytest run and add about 11 s of user CPU to ``make test``.
 
 Bit steps of the logic bench
    The bench types in the trim bench's trip points at tt on the extracted core (``signoff sim signoff/empac.toml trim --corner tt``, commit a2986ba, before calibration): 29.275, 0.1831, -0.71045 and -29.861 mV at trim codes 0, 31, 32 and 63, a trim range of 29.275 mV. Bits 0 to 4 are taken as binary multiples of a unit, and the unit (0.9394 mV) and bit 5 (30.0148 mV) are solved from the mean step and the 31 to 32 step. The half unit is half a unit (0.4697 mV). With these steps the nominal offset that the trim bench implies is 0.03 to 0.06 mV, close to its own offset_before_cal of 0.04 mV. The model tests use the same figures.
