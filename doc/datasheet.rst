@@ -175,6 +175,10 @@ Curves
 
 Each picture is drawn by ``make datasheet`` and names the run it comes from in its last lines: the command, the commit and date of the run, the corner and the netlist.
 
+.. figure:: datasheet_trip_code.png
+
+   Trip point after calibration against threshold code at tt. The line is the model's noise-free agreement case, whose offset is the transistor channel's own before calibration, and the band spans the least to the greatest error over the model's 1000 mismatch draws. The points are the trip bench's codes 0, 8 and 15 on the nominal extracted core. The error falls by about 0.16 mV from code 0 to code 15, almost all of it the drop of the string current in the 100 Ohm vcm and vrefn sources.
+
 .. figure:: datasheet_trim_transfer.png
 
    Trip point of the comparator core before calibration against trim code, from ``benches/trim_sweep.sp``, which runs the trim bench's bisection at 24 codes. A higher code moves the trip point down, towards a spike decision with the inputs shorted. The mean step is 0.81 mV at ss_cold, 0.94 mV at tt and 1.06 mV at ff_hot, and the step from code 31 to 32 is 0.86 to 1.01 mV.
@@ -190,6 +194,10 @@ Each picture is drawn by ``make datasheet`` and names the run it comes from in i
 .. figure:: datasheet_noise.png
 
    Input-referred noise density of the preamplifier loaded by the latch, from the noise bench's ``.noise`` analysis. ngspice has no periodic noise analysis, so the clocked comparator's noise is an estimate. Integrated from 1 kHz to 1 GHz it is 370 uVrms at ss_cold, 409 uVrms at tt and 441 uVrms at ff_hot.
+
+.. figure:: datasheet_model_residual.png
+
+   Trip error after calibration over the model's 1000 draws and 16 codes at each corner. Each draw carries the offset, every unit source of the trim DAC, the half unit and every ladder segment from the kit's mismatch coefficients, and noise in the calibration votes. Every trip lies within 2 mV at every corner.
 
 Layout
 ------
