@@ -106,7 +106,7 @@ Every row is held at three corners: tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, 
 Results
 -------
 
-The figures below come from ``signoff run`` of every configuration on commit adc5eb8 in a fresh clone. The run of commit 4738fac gave the same figures, and the circuits have not changed since. "Extracted core" means the preamplifier, latch and trim DAC as Magic extracts them (capacitance only), with the ladder and calibration switch as schematics with estimated wire loads. A worst figure is taken over the corners, temperatures and mismatch samples of its row, and every limit is the specification's. The last two rows are stretch rows, which are printed and gate nothing.
+The figures below come from ``signoff run`` of every configuration on commit 4d8d96d in a fresh clone, where every configuration ended SIGNOFF PASS. "Extracted core" means the preamplifier, latch and trim DAC as Magic extracts them (capacitance only), with the ladder and calibration switch as schematics with estimated wire loads. The model takes its parameters from runs of the same netlist at each corner. A worst figure is taken over the corners, temperatures, mismatch samples and model draws of its row, and every limit is the specification's. The two stretch rows at the end are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,16 @@ The figures below come from ``signoff run`` of every configuration on commit adc
      - 0.56 mV
      - tt sample 3, ff_hot samples 2 and 6, of 8 at each corner
      - extracted core
+   * - trip_error_model, after calibration, all 16 codes
+     - at most 2 mV
+     - 1.26 mV
+     - ff_hot, worst of 1000 draws (100% within 2 mV at every corner)
+     - model
+   * - model_agreement, after calibration, code 8
+     - at most 0.5 mV
+     - 0.019 mV
+     - ff_hot (final code 31 in model and channel at every corner)
+     - model against extracted core and logic
    * - trim_range, before calibration
      - at least 20 mV
      - 25.26 mV
@@ -157,6 +167,26 @@ The figures below come from ``signoff run`` of every configuration on commit adc
      - 78.1 uW
      - tt
      - extracted core and logic
+   * - logic_bench, self-checking bench of empac_cal
+     - 0 failures
+     - 0
+     - one run of 15 cases
+     - model and logic (Verilator)
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     - one run, VOTES 1 to 19 (odd)
+     - logic (Icarus)
+   * - flow_route, routing violations
+     - 0
+     - 0
+     - one run
+     - logic routed by the stock OpenROAD flow
+   * - flow_slack_slow and flow_slack_fast, 5% derate
+     - at least 0 ns
+     - 0.79 ns and 0.24 ns, both hold
+     - slow and fast standard-cell libraries
+     - logic routed by the stock OpenROAD flow
    * - drift from 0 to 70 C, after calibration at 37 C (stretch)
      - at most 1 mV
      - 0.31 mV
@@ -168,7 +198,7 @@ The figures below come from ``signoff run`` of every configuration on commit adc
      - tt, sample 3 of 8
      - extracted core
 
-Before calibration, the nominal extracted core has an offset of 0.004 to 0.04 mV, and the 24 mismatch samples of the trip rows ended calibration at codes 27 to 36, about 4 to 5 mV of raw offset either way.
+Before calibration, the nominal extracted core has an offset of 0.008 to 0.062 mV, and the model's offset sigma from the kit's matching constants is 1.88 mV. The 24 mismatch samples of the trip rows ended calibration at codes 27 to 36. The model's residual after calibration has a sigma of 0.30 to 0.37 mV over all draws and codes.
 
 Curves
 ------

@@ -110,6 +110,8 @@ The preamp's fewer fingers alone saved little: in one batch of three trip runs a
 
 The whole ``.ci/run`` was timed twice in a fresh clone with HOME unset and the machine otherwise idle. Commit a9cf274 passed in 21 minutes 48 seconds of wall time and 9,661 s of user CPU (161 CPU-minutes). Commit adc5eb8, which adds only bit 5's two gate capacitors, passed an hour later in 17 minutes 58 seconds and 7,756 s (129 CPU-minutes); started together, the trip runs of the two trees cost the same within 8%. A third run, of commit 4738fac, whose trim DAC script draws the same GDS, took 18 minutes 0 seconds and 7,858 s in a fresh temporary clone. The aim of two thirds of the landed tree's 11,676 s (7,784 s, 130 CPU-minutes) is met by the second run by 0.4% and missed by the first by 24% and by the third by 1%, so it is not held; the two runs differ by what the machine itself does from one hour to the next, and the landed tree's own figure came from a shared machine. Three attempts are recorded: the benches cut in decisions, the trim DAC's wider fingers (taken back), and the preamp's fewer fingers. The larger figure would take about 81 minutes on 2 cores, inside the 120-minute cut. The item stays open in ``signoff/pending``. The earlier figure of 400 CPU-minutes for commit 9750ec8 came from a machine shared with other runs, and shows how far user CPU time grows when the cores are shared.
 
+The model, the logic's three benches and their two planted faults add to that cost. The whole ``.ci/run`` of commit 4d8d96d, in a fresh clone under ``/work`` with HOME unset and the machine otherwise idle, passed in 23 minutes 57 seconds of wall time and 10,115 s of user CPU (169 CPU-minutes), with every configuration at SIGNOFF PASS. Against the 7,858 s of commit 4738fac the rise is 2,257 s. The parts timed alone with ``signoff sim`` account for about 1,750 s of it: the model bench at three corners (247, 260 and 251 s), the planted ladder fault, which reruns that bench at three corners (about the same again), the logic bench (31 s, most of it the Verilator build) with its planted fault (35 s), the flow (94 s), the reset test (3 s) and the model tests in ``make test`` (about 25 s). The rest is within what the machine varies from hour to hour. This run would take about 85 minutes on 2 cores, inside the 120-minute cut, but a machine at half this one's speed would not finish. The aim of 7,784 s stays unmet and open in ``signoff/pending``.
+
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
 Failures and fixes
@@ -303,7 +305,7 @@ The mean step now spans 0.80 mV (cold) to 1.08 mV (ff_hot), the ratio of the the
 Crossed corners
 ---------------
 
-``make crossed`` runs trim, delay, noise and classify at eight crossed corners (``crossed/empac_crossed.toml``), with the passives at the extreme opposite to the transistors, and prints a table. The table below is from its run on this tree, on the extracted core (preamp, latch and trim DAC), with 4 runs at a time; it took 3,724 s of user CPU. Classify found 0 errors and 43 calibration cycles at every crossed corner.
+``make crossed`` runs trim, delay, noise and classify at eight crossed corners (``crossed/empac_crossed.toml``), with the passives at the extreme opposite to the transistors, and prints a table. The table below is from its run on the tree of commit adc5eb8, on the extracted core (preamp, latch and trim DAC), with 4 runs at a time; it took 3,724 s of user CPU. Classify found 0 errors and 43 calibration cycles at every crossed corner.
 
 .. list-table:: The crossed corners on the extracted core: trim range and steps before calibration, classify after calibration at code 8
    :header-rows: 1
@@ -430,7 +432,7 @@ The worst drift is 0.31 mV against the stretch limit of 1 mV, so the trim curren
 Mismatch beyond the locked samples
 ----------------------------------
 
-``make mismatch`` runs the trip bench on 16 samples at ss_cold and 16 at ff_hot with ``--seed 7``, a draw other than the locked one, on the extracted core. Its run on this tree took 6,113 s of user CPU, 4 runs at a time. Every figure is taken after calibration.
+``make mismatch`` runs the trip bench on 16 samples at ss_cold and 16 at ff_hot with ``--seed 7``, a draw other than the locked one, on the extracted core. Its run on the tree of commit adc5eb8 took 6,113 s of user CPU, 4 runs at a time. Every figure is taken after calibration.
 
 .. list-table::
    :header-rows: 1
@@ -572,7 +574,7 @@ The model's terms come from these runs as follows.
 
 The Verilator bench (``model/empac_model_bench.sv``, built by ``make model``) reads these values from a file, calibrates draw 0 without mismatch or noise (the agreement case) and then 1000 draws, each with v_os, every unit source, the half unit and every ladder segment drawn with ``$dist_normal`` in nanovolts or parts per million, and noise in the votes. It writes the trip error after calibration of every code. The bench writes ``model_errors.csv`` (draws 1 to 1000, 16 codes) and ``model_codes.csv`` (the agreement case) in its run folder; every figure in both files is taken after calibration.
 
-Results at the locked corners (``signoff sim signoff/empac.toml model --corner CORNER``, one corner at a time, on this tree; transistor figures on the extracted core with the schematic ladder and cal switch). Every error and trip point is after calibration; the offset is before it.
+Results at the locked corners (``signoff sim signoff/empac.toml model --corner CORNER``, one corner at a time, on the tree that added the bench; transistor figures on the extracted core with the schematic ladder and cal switch). Every error and trip point is after calibration; the offset is before it.
 
 .. list-table::
    :header-rows: 1
@@ -650,11 +652,13 @@ Results at the locked corners (``signoff sim signoff/empac.toml model --corner C
      - 260
      - 251
 
+That tree's model drew noise in every decision. Commit 3b3ec9b limits the noise to the calibration votes, as the model's equation intends. No trip point moves, but every later draw meets another part of the seeded noise sequence, so the CI run of commit 4d8d96d found other worst draws: trip_error_mv of 1.159, 0.978 and 1.256 mV and residual sigma of 0.335, 0.300 and 0.373 mV at tt, ss_cold and ff_hot, 100% within 2 mV. Every other figure of the table was the same in that run.
+
 The segment sigma is 0.43% at every corner. The CPU time is that of ``/usr/bin/time`` around ``signoff sim``, so it includes signoff's own extraction of the three drawn cells. Within it the split core took 142 s and the channel 120 s at tt when run alone; the Verilator bench takes under a second for 1000 draws. The three decks run side by side, so a run takes about 150 s of wall time on three cores. The bench's ``minutes`` is 20, about four times its CPU time.
 
 The model's errors at codes 0, 8 and 15 fall by 0.16 mV from code 0 to code 15 at tt, about as the trip bench's did (-0.3375, -32.263 and -60.188 mV at tt, an earlier run recorded under Simulation cost). Almost all of that slope is the ladder's source drop (-0.08 mV at code 0, +0.07 mV at code 15); the measured common-mode shift is within one step of the search (0.01 mV) at both codes. Every corner calibrated to code 31 in the model and in the channel. The nominal offset lies 0.28 to 0.32 mV above the offset at which the search would end at 32 instead (v_os = -0.25 to -0.27 mV), so an error of a tenth of that in the model's offset or steps would not move the final code. The residual after calibration is at most half a step plus the tap terms and noise, so the worst draw stays near 1 mV.
 
-``make model-draws`` runs the same bench with 10,000 draws at each locked corner (``model/empac_model_records.toml``). Its run on this tree took 855 s of user CPU for the three corners, one at a time. The transistor runs are the CI bench's own, so the nominal figures and the agreement are the same as above. Every error is after calibration.
+``make model-draws`` runs the same bench with 10,000 draws at each locked corner (``model/empac_model_records.toml``). Its run on the tree that added the bench, before commit 3b3ec9b, took 855 s of user CPU for the three corners, one at a time. The transistor runs are the CI bench's own, so the nominal figures and the agreement are the same as above. Every error is after calibration.
 
 .. list-table::
    :header-rows: 1
@@ -686,7 +690,7 @@ The model's errors at codes 0, 8 and 15 fall by 0.16 mV from code 0 to code 15 a
 
 No draw of the 30,000 comes within 0.69 mV of the limit. At ff_hot the ten worst draws each end one code from the code that a noise-free search of the same draw gives, with about a step of residual: noise on the votes turned a decision taken close to its boundary, at bit 0, 1 or 5. Of all 10,000 draws at ff_hot, 1,664 end on another code than the noise-free search.
 
-``make model-codes`` searches the calibrated channel at all 16 codes (eight decisions a code, 0.02 mV) and compares each with the model's agreement case. At tt, on this tree, it took 661 s of user CPU. The channel calibrated to code 31, as the model did, and its error after calibration ran from -0.27 mV at code 0 to -0.11 mV at code 15 in steps of 0.01 to 0.02 mV. The model's errors from ``model_codes.csv`` (-0.270 to -0.111 mV) agree with the channel's within 0.019 mV at every code (0.0003 mV at code 0, 0.011 mV at code 8, 0.019 mV at code 7, 0.0009 mV at code 15), so the tap and common-mode terms hold across the ladder and not at code 8 alone.
+``make model-codes`` searches the calibrated channel at all 16 codes (eight decisions a code, 0.02 mV) and compares each with the model's agreement case. At tt, on the tree that added the bench, it took 661 s of user CPU. The channel calibrated to code 31, as the model did, and its error after calibration ran from -0.27 mV at code 0 to -0.11 mV at code 15 in steps of 0.01 to 0.02 mV. The model's errors from ``model_codes.csv`` (-0.270 to -0.111 mV) agree with the channel's within 0.019 mV at every code (0.0003 mV at code 0, 0.011 mV at code 8, 0.019 mV at code 7, 0.0009 mV at code 15), so the tap and common-mode terms hold across the ladder and not at code 8 alone.
 
 The same target at ss_cold and ff_hot (1,124 s of user CPU for the two) also ended at code 31 in the channel and the model. The worst agreement over the 16 codes was 0.028 mV at ss_cold (code 2) and 0.040 mV at ff_hot (code 14). The channel's errors after calibration ran from 0.29 mV (code 0) to 0.17 mV (code 15) at ss_cold and from 0.33 mV to 0.17 mV at ff_hot.
 
@@ -708,4 +712,4 @@ Reserved word in the Verilator bench
    A parameter table named ``table`` stopped Verilator's lexer, because ``table`` opens a UDP table in Verilog. It is now named ``found``.
 
 Planted fault
-   ``tests/faults/ladder_segment_narrow.patch`` writes one ladder segment (XR5) at w=1 instead of 1.41. The model's taps come from the design values, so the model does not follow it. The model bench was run on a patched copy of this tree (``signoff sim signoff/empac.toml model --corner CORNER`` in the copy) at each locked corner. It missed model_agreement at every corner: 0.767 mV at tt (channel -32.97 mV, model -32.20 mV), 0.762 mV at ss_cold (-33.01 against -32.25 mV) and 0.778 mV at ff_hot (-33.05 against -32.27 mV), all at code 31, against the limit of 0.5 mV. The channel's error at code 8 is then 0.97 to 1.05 mV, inside the trip row's 2 mV, so only the agreement row catches this slip. The copy was made by hand; the faults check of ``signoff run`` was not run here.
+   ``tests/faults/ladder_segment_narrow.patch`` writes one ladder segment (XR5) at w=1 instead of 1.41. The model's taps come from the design values, so the model does not follow it. The model bench was run on a patched copy of the tree that added the bench (``signoff sim signoff/empac.toml model --corner CORNER`` in the copy) at each locked corner. It missed model_agreement at every corner: 0.767 mV at tt (channel -32.97 mV, model -32.20 mV), 0.762 mV at ss_cold (-33.01 against -32.25 mV) and 0.778 mV at ff_hot (-33.05 against -32.27 mV), all at code 31, against the limit of 0.5 mV. The channel's error at code 8 is then 0.97 to 1.05 mV, inside the trip row's 2 mV, so only the agreement row catches this slip. The faults check of ``signoff run`` in the CI run of commit 4d8d96d planted the same patch and caught it by model_agreement at 0.762 to 0.778 mV over the three corners.

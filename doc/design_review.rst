@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below has a failing case worked by hand, the fix that the plan now contains, and the test or run that covers it. "Now" means the run exists in this tree; "later" means it waits for a part that is not built yet, and the part is listed in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and were given only the specification and the plan. Each finding below has a failing case worked by hand, the fix that the plan now contains, and the test or run that covers it. Every test and run named there exists in this tree and runs in CI unless it is named as a make target.
 
 .. list-table::
    :header-rows: 1
@@ -16,57 +16,57 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - A model trim term ``- t(c)`` with ``t(0) = 0`` sends a +5 mV offset to code 63, 45 mV from the tap; with the sign flipped and the origin kept, every positive draw ends at code 0.
      - high
      - The model sums ``s_j (b_j - 1/2)`` with measured steps ``s_j > 0`` towards a spike, centred like the steering DAC.
-     - Now: logic_bench cases at +-10 and +-30 mV (codes 21, 42, 0 and 63 for the tt steps), model tests at +-10 and +-30 mV against an independent search (``tests/test_model.py`` with the review's 0.8 mV unit, codes 19 and 44, and ``tests/test_model_bench.py``), trip_error_model, and on transistors the trim bench (trip(0) above zero, trip(63) below it).
+     - logic_bench cases at +-10 and +-30 mV (codes 21, 42, 0 and 63 for the tt steps), model tests at +-10 and +-30 mV against an independent search (``tests/test_model.py`` with the review's 0.8 mV unit, codes 19 and 44, and ``tests/test_model_bench.py``), trip_error_model, and on transistors the trim bench (trip(0) above zero, trip(63) below it).
    * - DR2
      - One trim code (0.72 to 0.91 mV) is more than the 0.5 mV agreement limit, so an offset 0.1 mV off or noise on the last vote puts the model one code away in 25 to 50% of corners.
      - high
      - The agreement case runs noise-free, with the transistor channel's own offset before calibration and bit steps bisected to 0.02 mV; both final codes are printed.
-     - Now: model_agreement at every corner, with both final codes printed, and a model test 0.1 mV either side of the boundary between codes 31 and 32 (codes 32 and 31, residuals within half a step).
+     - model_agreement at every corner, with both final codes printed, and a model test 0.1 mV either side of the boundary between codes 31 and 32 (codes 32 and 31, residuals within half a step).
    * - DR3
      - With the ideal tap in the model all 16 codes give one number, and noise on the staircase gives early crossings beyond 2 mV.
      - high
      - The model trip point is the noise-free 50% point, with a per-code tap term and the common-mode shift from calibration to code k.
-     - Now: trip_error_model over 16 codes, a model test with 1.5 mV planted at code 5 that moves trip_error at code 5 alone, the model's errors at codes 0, 8 and 15 printed by the model bench, and the trip bench's measured tap and trip point at the same codes.
+     - trip_error_model over 16 codes, a model test with 1.5 mV planted at code 5 that moves trip_error at code 5 alone, the model's errors at codes 0, 8 and 15 printed by the model bench, and the trip bench's measured tap and trip point at the same codes.
    * - DR4
      - The search leaves the comparator 0 to 1 LSB away from a spike, always the same sign, up to 0.91 mV at ff_hot.
      - medium
      - A half-unit source in trim_dac, steered by cal, centres the residual within +-LSB/2. Errors are printed as magnitudes.
-     - Now: offset_after_cal and trip_error over 8 mismatch samples at every corner (trip bench).
+     - offset_after_cal and trip_error over 8 mismatch samples at every corner (trip bench).
    * - DR5
      - The string current through the 100 Ohm reference sources moves codes 0 and 15 by about 0.2 mV; minimum-width segments add 0.19 mV of tap sigma.
      - low
      - Segments of about 5 kOhm at w = 1.41 um (0.8 uA, drop under 0.1 mV).
-     - Now: trip bench at codes 0 and 15 (tap_code0_mv, tap_code15_mv), and the drop in the model's tap term with a model test of its sign at codes 0 and 15.
+     - trip bench at codes 0 and 15 (tap_code0_mv, tap_code15_mv), and the drop in the model's tap term with a model test of its sign at codes 0 and 15.
    * - DR6
      - Kind models runs no DRC, LVS or extraction, so a broken latch layout would pass CI.
      - high
      - Each drawn block gets a configuration of kind analog and its layout key in ``signoff/empac.toml``.
-     - Now: ``signoff/preamp.toml``, ``signoff/latch.toml`` and ``signoff/trim_dac.toml`` run DRC, LVS and extraction of each drawn block with one row on it, and the preamp's planted layout fault is caught by its LVS.
+     - ``signoff/preamp.toml``, ``signoff/latch.toml`` and ``signoff/trim_dac.toml`` run DRC, LVS and extraction of each drawn block with one row on it, and the preamp's planted layout fault is caught by its LVS.
    * - DR7
      - In use inm sees 2 kOhm and inp up to 50 kOhm, so the latch's kick decays differently on the two sides, worth 0.3 to 0.5 mV of uncalibrated offset at ss_cold.
      - medium
      - A 0.5 pF MIM capacitor on each comparator input after the cal switch.
-     - Now: trip_error and offset_after_cal at ss_cold, and source_shift_mv, the trip shift between 2 kOhm and 100 Ohm sig sources, printed by the delay bench at every corner and temperature.
+     - trip_error and offset_after_cal at ss_cold, and source_shift_mv, the trip shift between 2 kOhm and 100 Ohm sig sources, printed by the delay bench at every corner and temperature.
    * - DR8
      - 10 uA a side is above the weak-inversion limit at ff_hot, so white noise alone is 443 uV over 1 GHz before flicker and source effects.
      - high
      - Tail 30 uA, a pair of at least 20 um2 a side, a budget with flicker at ff_hot, and a noise bench that drives the gates through 100 Ohm.
-     - Now: noise_estimate at every corner, power at tt.
+     - noise_estimate at every corner, power at tt.
    * - DR9
      - pfet_01v8 diode loads leave 0.35 to 0.55 V at the preamplifier outputs at ss_cold, with the pair in triode and the latch inputs below threshold.
      - high
      - pfet_01v8_lvt loads and an nfet_01v8_lvt latch input pair.
-     - Now: the trim bench prints the output common mode and the tail VDS at every corner; delay at ss_cold at 0 and 70 C; trim_range and classify at ss_cold.
+     - the trim bench prints the output common mode and the tail VDS at every corner; delay at ss_cold at 0 and 70 C; trim_range and classify at ss_cold.
    * - DR10
      - The locked rows cost about 132 CPU-minutes, and a fault aimed at trip_error would rerun 24 trip runs on a quarter of the cores.
      - high
      - Faults aim at short benches, the trim bench bisects, the trip staircase covers +-3 mV at 0.2 mV, and the first channel deck measures CPU time per cycle.
-     - Now: the two planted faults are caught by the trim DAC's and the preamp's LVS, and no fault reruns a channel bench; the user CPU time of ``.ci/run`` is in the design notes.
+     - four planted faults. The preamp's layout slip and the trim DAC's schematic slip are caught by LVS, the logic's majority slip by the logic bench (seconds of CPU), and the ladder's narrow segment by model_agreement, which reruns the model bench (about 250 s of CPU a corner) and no trip or classify run. The user CPU time of ``.ci/run`` is in the design notes.
    * - DR11
      - At ss_cold standard transmission gates at 0.84 to 0.9 V are nearly off, so the tap cannot settle.
      - high
      - lvt devices in every transmission gate, and a 0.1 mV budget for off-gate leakage into the tap.
-     - Now: trip at code 15 at ss_cold and ff_hot, with the settled tap printed (tap_code15_mv).
+     - trip at code 15 at ss_cold and ff_hot, with the settled tap printed (tap_code15_mv).
 
 A second review of the plan added one case.
 
@@ -83,7 +83,7 @@ A second review of the plan added one case.
      - At 6% sigma per unit source, the 31 to 32 step has a sigma of 0.48 LSB, so at 3 sigma an offset near zero can be left up to 1.75 mV off, and the model, whose steps are fixed, would not show it.
      - high
      - The unit sources are sized from the major-carry error (trim_dac). The model must draw every s_j and s_h from the kit's mismatch coefficients and the unit's size, and the budget carries the major-carry term.
-     - Now: the trim bench prints the 31 to 32 step (lsb_mv), the trip bench runs 8 mismatch samples at every corner, and the model bench draws each unit source and the half unit in 1000 channels at every corner (trip_error_model).
+     - the trim bench prints the 31 to 32 step (lsb_mv), the trip bench runs 8 mismatch samples at every corner, and the model bench draws each unit source and the half unit in 1000 channels at every corner (trip_error_model).
 
 Review of the schematic channel
 -------------------------------
@@ -113,7 +113,7 @@ The landed schematic channel was reviewed as a design review would, with the net
      - ``.ci/run`` took 190 CPU-minutes on a slower machine, too much for 2 cores under the 120-minute cut.
      - high
      - Trip and drift searches by bisection inside one transient in place of staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, the circuit fault moved from the channel's trim bench to the trim DAC's LVS, and the preamp drawn with half as many fingers (44 devices where it had 64). Wider fingers in the trim DAC cut each bench's CPU time by a third but put the bits out of step at cold corners, and were taken back.
-     - The user CPU time of ``.ci/run``, in the design notes: 129 and 161 CPU-minutes in two runs in a fresh clone on an otherwise idle machine, against the aim of 130 (two thirds of the landed tree's 195). Not held with margin after three attempts, and open in ``signoff/pending``.
+     - The user CPU time of ``.ci/run``, in the design notes: 161, 129 and 131 CPU-minutes in three runs in a fresh clone on an otherwise idle machine, against the aim of 130 (two thirds of the landed tree's 195), and 169 CPU-minutes once the model, the logic benches and their faults were added. Not held after three attempts, and open in ``signoff/pending``.
    * - R4
      - The drift bench ran the nominal netlist, whose drift is zero by construction.
      - medium

@@ -59,12 +59,14 @@ The real-number model `model/empac_model.sv` wraps the unchanged `empac_cal` aro
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on commit adc5eb8, run on 2026-12-20 through `.ci/run` in a fresh clone; the run of commit 4738fac, whose trim DAC script draws the same GDS, gave the same figures. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
+Every figure below comes from `signoff run` of each configuration on commit 4d8d96d, run on 2026-12-20 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below (signoff's own table calls it "schematic" because the ladder, the cal switch and the kit buffers have no layout). The model takes its parameters from runs of that same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
 
 | row | limit | worst | where | bench | netlist |
 | --- | --- | --- | --- | --- | --- |
-| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | tt sample 3, ff_hot samples 2 and 6 (24 samples over three corners) | trip | extracted core |
+| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | tt sample 3 (24 samples over three corners) | trip | extracted core |
 | offset_after_cal (stretch), after calibration | 0.75 mV | 0.54 mV | tt, sample 3 of 8 | trip | extracted core |
+| trip_error_model, after calibration, 16 codes | 2 mV | 1.26 mV | ff_hot, worst of 1000 draws (100% within 2 mV at every corner) | model | model, parameters from the extracted core |
+| model_agreement, after calibration, code 8 | 0.5 mV | 0.019 mV | ff_hot (final code 31 in model and channel at every corner) | model | model against the extracted core and logic |
 | trim_range, before calibration | at least 20 mV | 25.26 mV | ss_cold | trim | extracted core |
 | cal_cycles | 120 cycles | 43 cycles | every corner | classify | extracted core and logic |
 | classify_typical | 0 errors | 0 | tt | classify | extracted core and logic |
@@ -73,17 +75,18 @@ Every figure below comes from `signoff run` of each configuration on commit adc5
 | noise_estimate, an estimate from .noise | 500 uVrms | 441 uVrms | ff_hot | noise | extracted preamp, trim DAC and latch |
 | power | 90 uW | 78.1 uW | tt | classify | extracted core and logic |
 | drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, sample 3 of 4 (signoff runs the samples at tt) | drift | extracted core |
-| trip_error_model, after calibration, 16 codes | 2 mV | 1.08 mV | ff_hot, worst of 1000 draws (100% within 2 mV at every corner) | model | model, parameters from the extracted core |
-| model_agreement, after calibration, code 8 | 0.5 mV | 0.019 mV | ff_hot (final code 31 in model and channel at every corner) | model | model against the extracted core and logic |
-| logic_bench | 0 failures | 0 | `signoff sim` at tt, commit c26c212 | logic | model and logic |
-| logic_reset | 0 unknown outputs | 0 | `signoff sim` at tt, commit c26c212 | reset | logic in Icarus |
-| flow_route | 0 violations | 0 | `signoff sim` at tt, commit c26c212 | flow | logic routed by the stock flow |
-| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.79 ns (slow), 0.24 ns (fast), both hold | `signoff sim` at tt, commit c26c212 | flow | logic routed by the stock flow |
+| logic_bench | 0 failures | 0 | one run, 15 cases | logic | model and logic, Verilator |
+| logic_reset | 0 unknown outputs | 0 | one run, VOTES 1 to 19 (odd) | reset | logic in Icarus |
+| flow_route | 0 violations | 0 | one run | flow | logic routed by the stock flow |
+| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.79 ns (slow), 0.24 ns (fast), both hold | one run | flow | logic routed by the stock flow |
+
+The four planted faults were each caught in the same run: the preamp's layout slip and the trim DAC's schematic slip by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, and a ladder segment drawn at w=1 (`tests/faults/ladder_segment_narrow.patch`) by model_agreement at 0.76 to 0.78 mV.
 
 Other figures from the same runs:
 
-- Offset before calibration, nominal extracted core: 0.004 to 0.04 mV (trim bench). Over the 24 mismatch samples calibration ended at codes 27 to 36, so the raw offset before calibration spans about 4 to 5 mV either way.
-- Trim steps, before calibration: 0.86 to 1.01 mV for the 31 to 32 step (0.95, 1.07 and 0.95 mean steps at tt, ss_cold and ff_hot) and 0.81 mV (ss_cold) to 1.06 mV (ff_hot) averaged over codes 0 to 63. At the crossed corner sf_cold the 31 to 32 step is 1.44 mean steps, which stays open (design notes).
+- Offset before calibration, nominal extracted core: 0.008 to 0.062 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.88 mV (pair 1.04, loads 0.98, latch 1.22 over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 27 to 36.
+- Trim steps, before calibration: 0.78, 0.90 and 1.02 mV for bit 0 and 0.87 to 1.01 mV for the 31 to 32 step at ss_cold, tt and ff_hot (model bench). At the crossed corner sf_cold the 31 to 32 step is 1.44 mean steps, which stays open (design notes).
+- Model, after calibration: residual sigma 0.30 to 0.37 mV over all draws and codes; the common-mode shift from calibration to codes 8 and 15 is within 0.01 mV.
 - Preamplifier output common mode 0.733 V and tail VDS 0.241 V at ss_cold, with the input common mode at 0.9 V (trim bench).
 - Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 mV (delay bench, every corner and temperature).
 
@@ -91,8 +94,10 @@ Outside CI, on the same netlist (design notes):
 
 - `make crossed`: at the eight crossed corners the trim range is 25.28 mV or more, delay at most 2.49 ns, noise at most 447 uVrms, and classify finds 0 errors in 43 calibration cycles. The 31 to 32 step is 1.44 mean steps at sf_cold and 1.24 at sf_hot. Power reaches 91.2 uW at 1.98 V and 70 C, where the specification sets its 90 uW at the typical corner alone.
 - `make mismatch`: 16 more samples at ss_cold and 16 at ff_hot give trip_error of at most 0.56 mV and offset_after_cal of at most 0.50 mV, after calibration.
+- `make model-draws`: 10,000 model draws at each corner give trip errors after calibration of at most 1.18, 1.11 and 1.31 mV at tt, ss_cold and ff_hot, all within 2 mV.
+- `make model-codes`: the calibrated channel searched at all 16 codes agrees with the model within 0.019, 0.028 and 0.040 mV at tt, ss_cold and ff_hot.
 
-The model and logic rows come from `signoff sim` of their benches on the trees that added them, not from the CI run above (design notes, Model bench and Calibration logic benches). The logic bench checks the calibration of the unchanged logic against the model for offsets of +-10, +-30 and +-45 mV and near zero, resets during the search, a stopped clock and split votes; every case ends at its computed code in 43 cycles.
+The logic bench calibrates the unchanged logic against the model for offsets of +-10, +-30 and +-45 mV and near zero, resets during the search and held through clock edges, a stopped clock and split votes; every case ends at its computed code in 43 cycles. The major-carry step at sf_cold and the CPU time of CI stay open in `signoff/pending`.
 
 ## Tools and set-up
 
