@@ -530,7 +530,7 @@ Flow
    The worst hold paths are register to register on the falling edge: 0.79 ns at slow and 0.24 ns at fast. The worst setup path is a trim output against its 400 ns budget (97.9 and 99.3 ns). The flow's own multi-corner report gives 0.253 ns of hold slack, 15 ps from the one-corner figure at fast. Without the derate the fast corner's hold slack is 0.254 ns, so the derate is applied. The router ended with 0 violations after 14 in its first iteration, and no antenna violation.
 
 Planted logic fault
-   ``tests/faults/majority_threshold_off_by_one.patch`` takes the majority as (VOTES + 1) / 2 and keeps the "greater than" comparison, so a bit is cleared only after 5 spikes in 7. Decisions that agree give the same codes, and every noise-free offset case still passes. Applied with ``patch -p1`` to a copy of commit 6cf5717, ``signoff sim signoff/empac.toml logic --corner tt`` gave failures = 2 and missed logic_bench: both split-vote cases ended at code 63 against 21 and 42 (35.0 s of user CPU). The faults check of ``signoff run signoff/empac.toml --only faults`` was also started. Its planted run of logic_bench alone gave 2 (at most 0) in 33 s, but its clean reference run had no row filter and started every bench of the configuration, trip runs first, so it was stopped after about a minute and the check gave no verdict.
+   ``tests/faults/majority_threshold_off_by_one.patch`` takes the majority as (VOTES + 1) / 2 and keeps the "greater than" comparison, so a bit is cleared only after 5 spikes in 7. Decisions that agree give the same codes, and every noise-free offset case still passes. Applied with ``patch -p1`` to a copy of commit 6cf5717, ``signoff sim signoff/empac.toml logic --corner tt`` gave failures = 2 and missed logic_bench: both split-vote cases ended at code 63 against 21 and 42 (35.0 s of user CPU). The faults check of ``signoff run signoff/empac.toml --only faults`` was also started. Its planted run of logic_bench alone gave 2 (at most 0) in 33 s, but with ``--only faults`` its clean reference run had no row filter and started every bench of the configuration, trip runs first, so it was stopped after about a minute and the check gave no verdict. In the whole ``signoff run`` of commit 4d8d96d the faults check reran only the planted rows: it caught this fault by logic_bench (2 failures) and the ladder fault by model_agreement, in 161 s of wall time for the two.
 
 Failures and fixes of the logic benches
    * The first logic bench counted 44 cycles where the logic takes 43. Its wait woke at the falling edge before the logic's non-blocking update of done, and waited one edge more. Every check now samples 1 ns after the edge.
@@ -538,8 +538,8 @@ Failures and fixes of the logic benches
    * ``before`` and ``design`` are SystemVerilog keywords and stopped Verilator and Icarus as names of a variable and a generate block.
    * The flow's antenna report is empty when no net breaks the rule, so the first reader failed on a clean run. The antenna count now comes from the router's metrics, and the DRC report must list as many violations as the metrics count.
 
-Open item on the model
-   The model adds its noise draw to every decision, after calibration too, while its own comment and the architecture put v_n in the calibration votes only. With noise_rms at 1 mV, seed 5 and v_sig 0.5 mV above the noise-free trip point at code 8 (tt steps above), 64 of 200 decisions after calibration were spikes, where a model with noise in the votes alone gives none. trip_point and trip_error are noise-free, so trip_error_model and model_agreement are not moved; a bench that classifies with the model would be.
+Noise after calibration
+   The model first added its noise draw to every decision, after calibration too, while its own comment and the architecture put v_n in the calibration votes only. With noise_rms at 1 mV, seed 5 and v_sig 0.5 mV above the noise-free trip point at code 8 (tt steps above), 64 of 200 decisions after calibration were spikes, where a model with noise in the votes alone gives none. trip_point and trip_error are noise-free, so neither model row moved. Commit 3b3ec9b draws the noise only while cal is high.
 
 Model bench
 -----------
