@@ -110,7 +110,7 @@ The preamp's fewer fingers alone saved little: in one batch of three trip runs a
 
 The whole ``.ci/run`` was timed twice in a fresh clone with HOME unset and the machine otherwise idle. Commit a9cf274 passed in 21 minutes 48 seconds of wall time and 9,661 s of user CPU (161 CPU-minutes). Commit adc5eb8, which adds only bit 5's two gate capacitors, passed an hour later in 17 minutes 58 seconds and 7,756 s (129 CPU-minutes); started together, the trip runs of the two trees cost the same within 8%. A third run, of commit 4738fac, whose trim DAC script draws the same GDS, took 18 minutes 0 seconds and 7,858 s in a fresh temporary clone. The aim of two thirds of the landed tree's 11,676 s (7,784 s, 130 CPU-minutes) is met by the second run by 0.4% and missed by the first by 24% and by the third by 1%, so it is not held; the two runs differ by what the machine itself does from one hour to the next, and the landed tree's own figure came from a shared machine. Three attempts are recorded: the benches cut in decisions, the trim DAC's wider fingers (taken back), and the preamp's fewer fingers. The larger figure would take about 81 minutes on 2 cores, inside the 120-minute cut. The item stays open in ``signoff/pending``. The earlier figure of 400 CPU-minutes for commit 9750ec8 came from a machine shared with other runs, and shows how far user CPU time grows when the cores are shared.
 
-The model, the logic's three benches and their two planted faults add to that cost. The whole ``.ci/run`` of commit 4d8d96d, in a fresh clone under ``/work`` with HOME unset and the machine otherwise idle, passed in 23 minutes 57 seconds of wall time and 10,115 s of user CPU (169 CPU-minutes), with every configuration at SIGNOFF PASS. Against the 7,858 s of commit 4738fac the rise is 2,257 s. The parts timed alone with ``signoff sim`` account for about 1,750 s of it: the model bench at three corners (247, 260 and 251 s), the planted ladder fault, which reruns that bench at three corners (about the same again), the logic bench (31 s, most of it the Verilator build) with its planted fault (35 s), the flow (94 s), the reset test (3 s) and the model tests in ``make test`` (about 25 s). The rest is within what the machine varies from hour to hour. This run would take about 85 minutes on 2 cores, inside the 120-minute cut, but a machine at half this one's speed would not finish. The aim of 7,784 s stays unmet and open in ``signoff/pending``.
+The model, the logic's three benches and their two planted faults add to that cost. The whole ``.ci/run`` of commit 4d8d96d, in a fresh clone under ``/work`` with HOME unset and the machine otherwise idle, passed in 23 minutes 57 seconds of wall time and 10,115 s of user CPU (169 CPU-minutes), with every configuration at SIGNOFF PASS. Against the 7,858 s of commit 4738fac the rise is 2,257 s. The parts timed alone with ``signoff sim`` account for about 1,750 s of it: the model bench at three corners (247, 260 and 251 s), the planted ladder fault, which reruns that bench at three corners (about the same again), the logic bench (31 s, most of it the Verilator build) with its planted fault (35 s), the flow (94 s), the reset test (3 s) and the model tests in ``make test`` (about 25 s). The rest is within what the machine varies from hour to hour. A second run, of commit 6119875, which changes only documents, passed in the same way in 23 minutes 56 seconds and 9,725 s of user CPU (162 CPU-minutes), with the same figures; the two runs differ by what the machine does from one hour to the next. The larger would take about 85 minutes on 2 cores, inside the 120-minute cut, but a machine at half this one's speed would not finish. The aim of 7,784 s stays unmet and open in ``signoff/pending``.
 
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
