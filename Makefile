@@ -6,6 +6,12 @@ COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
 MODEL_DIR := $(ROOT)/build/model
 MODEL_SOURCES := $(ROOT)/model/empac_model_bench.sv $(ROOT)/model/empac_model.sv $(ROOT)/rtl/empac_cal.sv
 
+# Magic is killed by signal 11 during extraction when HOME is unset, so it gets a folder here.
+ifeq ($(HOME),)
+export HOME := $(ROOT)/build/home
+$(shell mkdir -p $(HOME))
+endif
+
 .PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws model-codes pictures clean logic reset flow
 .PHONY: datasheet datasheet-plots datasheet-trip datasheet-trim datasheet-delay datasheet-noise datasheet-model
 
@@ -43,10 +49,12 @@ JOBS ?= $(shell nproc)
 CROSSED := ff_cold,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high
 MISMATCH_SEED ?= 7
 
-# The table is printed even when a row is missed at a crossing, and the target then fails.
+# signoff sim judges the power row at every corner it is given, where the specification sets it at
+# tt alone, so the verdict is the table's: it fails when any other row is not met at a crossing or a
+# figure is missing, and prints power as a figure.
 crossed: deps all
-	status=0; signoff sim crossed/empac_crossed.toml trim delay noise classify --corner $(CROSSED) -j $(JOBS) --out build/crossed | tee build/crossed.log || status=$$?; \
-	python3 -m empac.crossed build/crossed.log --corners $(CROSSED) && exit $$status
+	{ signoff sim crossed/empac_crossed.toml trim delay noise classify --corner $(CROSSED) -j $(JOBS) --out build/crossed || true; } | tee build/crossed.log
+	python3 -m empac.crossed build/crossed.log --corners $(CROSSED)
 
 mismatch: deps all
 	signoff sim signoff/empac.toml trip --corner ss_cold,ff_hot --samples 16 --seed $(MISMATCH_SEED) -j $(JOBS) --out build/mismatch | tee build/mismatch.log

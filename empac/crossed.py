@@ -16,9 +16,15 @@ COLUMNS = (
     ("noise_estimate_uvrms", "noise (uVrms)", "noise_estimate"),
     ("cal_cycles", "cal cycles", "cal_cycles"),
     ("classify_errors", "classify errors", "classify"),
+    ("power_uw", "power (uW)", None),
 )
 WORST = {"trim_range_mv": min}
 LINE = re.compile(r"^(?P<bench>\w+) (?P<where>\w+)(?: (?P<at>[\w=.,-]+))?: (?P<figures>.+)$")
+VERDICT = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+):")
+
+# The specification sets power at the typical corner alone, so signoff's verdict on the power row
+# at a crossing is printed as a figure and judges nothing here.
+FIGURE_ONLY = {"power"}
 
 
 class CrossedError(Exception):
@@ -40,6 +46,24 @@ def read_log(text):
             except ValueError:
                 continue
     return found
+
+
+def verdicts(text):
+    """{row: [status, ...]} from signoff's lines 'row NAME, STATUS: ...'."""
+    found = {}
+    for line in text.splitlines():
+        match = VERDICT.match(line.strip())
+        if match:
+            found.setdefault(match["row"], []).append(match["status"].strip())
+    return found
+
+
+def unmet(found):
+    """Rows that signoff did not find met, less those printed as figures alone."""
+    if not found:
+        raise CrossedError("the log holds no verdict of signoff on any row")
+    return sorted(row for row, statuses in found.items()
+                  if row not in FIGURE_ONLY and not all(status.startswith("met") for status in statuses))
 
 
 def worst(name, values):
@@ -85,13 +109,17 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/empac.limits.toml")
     args = parser.parse_args(argv)
     try:
-        text, misses = table(read_log(Path(args.log).read_text()), args.corners.split(","), limits(args.limits))
+        log = Path(args.log).read_text()
+        text, misses = table(read_log(log), args.corners.split(","), limits(args.limits))
+        rows = unmet(verdicts(log))
     except (CrossedError, OSError, KeyError) as error:
         print(f"crossed table failed: {error}", file=sys.stderr)
         return 1
     print(text)
     print(f"\n{misses} figures miss their row")
-    return 0
+    if rows:
+        print("rows not met at the crossings: " + ", ".join(rows))
+    return 1 if misses or rows else 0
 
 
 if __name__ == "__main__":

@@ -11,13 +11,14 @@ def log(corner, trim_range, delays):
     lines.append(f"noise {corner}: noise_estimate_uvrms=414.5, output_noise_uvrms=432.7")
     lines.append(f"classify {corner}: cal_cycles=43, classify_errors=0, power_uw=73.7")
     lines.append(f"row delay, met on the schematic: 1.5 ns (at most 10) at {corner} temp=70")
+    lines.append(f"row power, missed: 91.2 uW (at most 90) at {corner}")
     return "\n".join(lines)
 
 
 @pytest.mark.parametrize("delays", [(1.2, 3.4), (3.4, 1.2)])
 def test_table_takes_the_slower_temperature(delays):
     text, misses = crossed.table(crossed.read_log(log("sf_cold", 23.1, delays)), ["sf_cold"], BOUNDS)
-    assert "| sf_cold | 23.1 | 0.8 | 0.75 | 3.4 | 414.5 | 43 | 0 |" in text
+    assert "| sf_cold | 23.1 | 0.8 | 0.75 | 3.4 | 414.5 | 43 | 0 | 73.7 |" in text
     assert misses == 0
 
 
@@ -44,3 +45,32 @@ def test_missing_corner_or_figure_fails():
 
 def test_garbled_log_gives_nothing():
     assert crossed.read_log("trim sf_cold trim_range_mv=23\nnoise: x=1") == {}
+
+
+def test_power_at_a_crossing_is_a_figure_alone(tmp_path):
+    path = tmp_path / "crossed.log"
+    path.write_text(log("sf_cold", 23.1, (1.2, 3.4)))
+    assert crossed.main([str(path), "--corners", "sf_cold", "--limits", "signoff/empac.limits.toml"]) == 0
+    assert crossed.unmet(crossed.verdicts(path.read_text())) == []
+
+
+@pytest.mark.parametrize("status", ["missed", "not measured"])
+def test_other_rows_not_met_fail(tmp_path, status):
+    path = tmp_path / "crossed.log"
+    path.write_text(log("sf_cold", 23.1, (1.2, 3.4)) + f"\nrow delay, {status}: 11 ns (at most 10) at sf_cold temp=0")
+    assert crossed.unmet(crossed.verdicts(path.read_text())) == ["delay"]
+    assert crossed.main([str(path), "--corners", "sf_cold", "--limits", "signoff/empac.limits.toml"]) == 1
+
+
+def test_figure_miss_fails(tmp_path):
+    path = tmp_path / "crossed.log"
+    path.write_text(log("sf_cold", 18.7, (1.2, 3.4)))
+    assert crossed.main([str(path), "--corners", "sf_cold", "--limits", "signoff/empac.limits.toml"]) == 1
+
+
+def test_log_without_verdicts_fails(tmp_path):
+    path = tmp_path / "crossed.log"
+    path.write_text("\n".join(line for line in log("sf_cold", 23.1, (1.2, 3.4)).splitlines() if not line.startswith("row ")))
+    with pytest.raises(crossed.CrossedError):
+        crossed.unmet(crossed.verdicts(path.read_text()))
+    assert crossed.main([str(path), "--corners", "sf_cold", "--limits", "signoff/empac.limits.toml"]) == 1

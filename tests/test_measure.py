@@ -4,6 +4,7 @@ import pytest
 from empac import measure, stimulus
 
 VDD = 1.8
+VCM = 0.9
 
 
 def write_table(path, columns):
@@ -131,7 +132,7 @@ def search_columns(time, segments, trips_mv, window_mv):
         changes += [(stimulus.edge(index) + 2e-9, spike) for index, spike in zip(edges, spikes)]
         points += stimulus.steps_pwl(edges, levels * 1e-3, points[-1][1])[1:]
     sig = np.interp(time, *zip(*points))
-    return {"v(spike)": logic_wave(time, changes), "v(sig_src)": stimulus.VCM + sig, "v(vcm_src)": np.full_like(time, stimulus.VCM)}
+    return {"v(spike)": logic_wave(time, changes), "v(sig_src)": VCM + sig, "v(vcm_src)": np.full_like(time, VCM)}
 
 
 def trip_table(path, trips_mv, tap_error_mv=0.0):
@@ -140,10 +141,10 @@ def trip_table(path, trips_mv, tap_error_mv=0.0):
     stop = stimulus.edge(segments[-1][1][-1]) + 0.6e-6
     time = np.arange(0, stop, 10e-9)
     columns = {"time": time} | search_columns(time, segments, trips_mv, stimulus.TRIP_WINDOW_MV)
-    inp = np.full_like(time, stimulus.VCM)
+    inp = np.full_like(time, VCM)
     for code, edges in segments:
         window = (time >= stimulus.edge(edges[0]) - stimulus.PERIOD) & (time <= stimulus.edge(edges[-1]) + 0.5e-6)
-        inp[window] = stimulus.VCM + (stimulus.tap_mv(code) + tap_error_mv) * 1e-3
+        inp[window] = VCM + (stimulus.tap_mv(code) + tap_error_mv) * 1e-3
     columns["v(xdut.xcore.inp)"] = inp
     columns |= {f"v(trim{bit}_d)": np.full_like(time, VDD * (bit == 5)) for bit in range(6)}
     write_table(path / "trip.dat", columns)
