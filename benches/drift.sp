@@ -20,7 +20,8 @@ Btrim4 trim4_m 0 V={hold}*{f4}*{vdd}+(1-{hold})*v(trim4_d)
 Btrim5 trim5_m 0 V={hold}*{f5}*{vdd}+(1-{hold})*v(trim5_d)
 
 .save v(vdd) v(spike) v(spike_b) v(sig_src) v(vcm_src) v(cal_m) v(trim0_m) v(trim1_m) v(trim2_m) v(trim3_m) v(trim4_m) v(trim5_m)
-.tran 5n {tstop}
+* Clock edges and input steps are breakpoints, so the 50 ns ceiling sets only the quiet steps.
+.tran 50n {tstop}
 
 .control
 set wr_singlescale

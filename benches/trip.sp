@@ -8,7 +8,8 @@ Xdut vdd 0 vcm vrefn sig ibias clk code0 code1 code2 code3 cal_d trim0_d trim1_d
 Vsearch sig_src sig_base dc 0
 
 .save v(spike) v(spike_b) v(sig_src) v(xdut.xcore.inp) v(vcm_src) v(done_d) v(trim0_d) v(trim1_d) v(trim2_d) v(trim3_d) v(trim4_d) v(trim5_d)
-.tran 5n {tstop}
+* Clock edges and input steps are breakpoints, so the 50 ns ceiling sets only the quiet steps.
+.tran 50n {tstop}
 
 .control
 set wr_singlescale

@@ -193,7 +193,7 @@ def channel_deck(title, header, netlist, kit_cells, subckts, vdd, root=spice.ROO
     lines += [f"stop when time = {stimulus.edge(first + step) + stimulus.SEARCH_READ:.9g}"
               for first in starts for step in range(decisions)]
     lines += [f"let low = {-half:.6g}", f"let high = {half:.6g}", "let level = 0", "let failures = 0",
-              f"tran 5n {stop:.9g}", "let last = length(v(spike)) - 1",
+              f"tran 50n {stop:.9g}", "let last = length(v(spike)) - 1",
               f"let calibrating = v(cal_d)[last] gt {vdd / 2:.6g}", f"let done = v(done_d)[last] gt {vdd / 2:.6g}",
               "if calibrating or (done lt 0.5)", "  echo Error: calibration had not finished at the first decision",
               "  let failures = failures + 1", "end"]

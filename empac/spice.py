@@ -1,5 +1,6 @@
 """Netlist pieces and ngspice runs for the benches that build their own decks."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -107,7 +108,10 @@ def run(deck_path, log_path, timeout=None):
     """Runs ngspice in the deck's folder; fails on a non-zero exit or an error line."""
     deck_path = Path(deck_path)
     folder = deck_path.parent
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # ngspice reads a .spiceinit in its working folder in place of the one that signoff writes from
+    # [spice] init, so one is written only outside signoff.
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT)
     # Messages go to their own file, so that they never break a printed line.
     messages_path = Path(log_path).with_suffix(".messages")
     with open(log_path, "w") as log, open(messages_path, "w") as messages:

@@ -8,14 +8,17 @@ import numpy as np
 
 # SCHEDULE
 PERIOD = 1e-6
-FIRST_EDGE = 6.5e-6     # first rising clock edge, after the 5 us supply ramp
+FIRST_EDGE = 6.5e-6     # edge 0, the origin of edge numbers
 RELEASE = 10.25e-6      # reset release, between two falling edges, once the bias has settled
 SETTLE = 0.9e-6         # an input moves this long before the edge that decides on it
 READ = 0.4e-6           # a decision is read this long after its edge
-VCM = 0.9
 STEP_MV = 4.0
 
-CLASSIFY_EDGE = 49      # first classified edge, well after calibration ends near edge 44
+# The clock of the channel benches starts at edge 4, whose falling edge arms the logic, and the
+# last calibration vote is taken at edge 46; done rises at the falling edge after it.
+DONE_EDGE = 46
+
+CLASSIFY_EDGE = DONE_EDGE + 1
 CLASSIFY_SAMPLES = 64
 CLASSIFY_SEED = 20261219
 CLASSIFY_CODE = 8
@@ -26,16 +29,16 @@ OVERDRIVE_MV = 3.0
 # end of the window, then bisection. A decision is read SEARCH_READ after its edge, and the next
 # level is applied then, 0.9 us ahead of the next edge.
 SEARCH_READ = 0.1e-6
-TRIP_EDGE = 46
+TRIP_EDGE = DONE_EDGE + 1
 TRIP_CODES = (0, 8, 15)
-TRIP_SETTLE_EDGES = 2
+TRIP_SETTLE_EDGES = 0   # the next code moves with the search level, 0.9 us ahead of its first edge
 TRIP_DECISIONS = 8
 TRIP_WINDOW_MV = 2.4
 DRIFT_CODES = (8,)
 DRIFT_DECISIONS = 8
 DRIFT_WINDOW_MV = 2.0
-DRIFT_CAL_EDGE = 48     # the calibration run stops after this edge, once done has risen
-DRIFT_START = 1         # a held-code search starts two edges later, once the bias has settled
+DRIFT_CAL_STOP = 0.7e-6  # after the last calibration edge, 0.2 us after done rises
+DRIFT_START = 5         # first held-code decision, the edge after the clock's first
 
 
 def edge(index):
@@ -135,7 +138,7 @@ def drift_pattern():
 
 def drift_deck_lines():
     segments = search_pattern(DRIFT_CODES, DRIFT_DECISIONS, DRIFT_START)
-    stops = f".param tstop_cal={edge(DRIFT_CAL_EDGE) + READ + 0.1e-6:.6g} tstop_held={stop_time(segments):.6g}"
+    stops = f".param tstop_cal={edge(DONE_EDGE) + DRIFT_CAL_STOP:.6g} tstop_held={stop_time(segments):.6g}"
     return [stops] + search_deck_lines(segments, DRIFT_WINDOW_MV)
 
 
