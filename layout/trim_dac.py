@@ -10,10 +10,11 @@ from mosfet import CONTACT, LICON_SPACE, Canvas, Mosfet, cut_column, tap, via_st
 # The unit sources form an array of 5 columns by 13 rows inside a ring of dummy units. Each unit
 # drain leaves on a met1 jog into the channel to the right of its column, where every net has a
 # vertical met2 track. The tracks drop to horizontal met1 buses under the array. Below the buses
-# sit a row of cascodes, a row of steering switches, the output lines (outm on met2, outp on met3)
-# and a row of complement inverters, with two MOS capacitors on bit 5's gate lines to the right of
-# the rows. The unit that biases the cascodes takes one place of the bottom dummy row, under the
-# nbias channel. Lengths are in nm.
+# sit a row of steering switches, the steering lines (steer_m on met2, steer_p on met3) and a row of
+# complement inverters, with two MOS capacitors on bit 5's gate lines to the right of the rows. The
+# two output cascodes sit under the left dummy column at the left end of the steering lines. The
+# unit that biases the cascodes takes one place of the bottom dummy row, under the nbias channel.
+# Lengths are in nm.
 COLUMNS, ROWS = 5, 13
 UNIT_WIDTH = 16580
 ROW_PITCH = 3200
@@ -34,12 +35,14 @@ GATE_MIDDLE = 2335
 NETS = ["unit0", "unit1", "unit2", "unit3", "unit4", "unit5", "half_unit", "half_mid", "nbias", "vc"]
 BUS_TOP, BUS_PITCH = -1900, 460
 
-CASCODE_Y = -6400           # bottom of the cascode diffusions
+CASCODE_Y = -6400           # the pair joins sit 210 above, the vc gate line 755 above
 SWITCH_Y = -8500            # bottom of the switch diffusions
 SWITCH_GAP = 2500
 SOURCE_LINE = (-700, -470)  # under each cascode and switch, from its diffusion bottom
-OUTM_LINE = (-9700, -9440)  # met2
-OUTP_LINE = (-10400, -10000)    # met3
+STEER_M_LINE = (-9700, -9440)   # met2
+STEER_P_LINE = (-10400, -10000)  # met3
+OUTPUT_CASCODE = (4, 2)     # w in um and fingers of each output cascode
+OUTPUT_CASCODE_X = (12000, 14000)   # outm and outp cascodes
 INVERTER_Y = -12100         # bottom of the inverter nfet diffusions
 BIAS_PFET_X = 9000          # the cascode bias pfet, under the left dummy column
 VSS_RAIL = (-1900, -1670)   # from the inverter row
@@ -229,12 +232,12 @@ class TrimDac:
 
     # SWITCHES AND INVERTERS
     def draw_switches(self):
-        # (bus, width, fingers, then name, drain and gate of each switch); a pair shares a cascode and an inverter
-        pairs = [("half_unit", 0.42, 1, ("half_a", "outp", "cal"), ("half_b", "outm", "cal_n"))]
+        # (bus, width, fingers, then name, drain and gate of each switch); a pair shares a source riser and an inverter
+        pairs = [("half_unit", 0.42, 1, ("half_a", "steer_p", "cal"), ("half_b", "steer_m", "cal_n"))]
         for bit in range(6):
             fingers = 2 ** bit
             width = round(0.42 * fingers, 2)
-            pairs.append((f"unit{bit}", width, fingers, (f"a{bit}", "outm", f"trim{bit}"), (f"b{bit}", "outp", f"trim{bit}_n")))
+            pairs.append((f"unit{bit}", width, fingers, (f"a{bit}", "steer_m", f"trim{bit}"), (f"b{bit}", "steer_p", f"trim{bit}_n")))
         channels = [(x - 700, x + 700) for x in self.tracks.values()]
 
         def clear(cursor, offsets):
@@ -245,9 +248,8 @@ class TrimDac:
 
         cursor = self.column_x[1] + 1500
         for bus, width, fingers, first, second in pairs:
-            cascode = Mosfet(self.layout, f"cascode_{bus}", "nfet_lvt", width, 0.15, fingers)
             device = Mosfet(self.layout, f"switch_{first[0]}", "nfet", width, 0.15, fingers)
-            cursor = clear(cursor, (700, 1300))
+            cursor = clear(cursor, (700,))
             first_left = cursor
             first_gate = self.switch(device, cursor, first[1])
             cursor += device.width + SWITCH_GAP
@@ -255,22 +257,21 @@ class TrimDac:
             cursor = clear(cursor, (700,))
             device = Mosfet(self.layout, f"switch_{second[0]}", "nfet", width, 0.15, fingers)
             second_gate = self.switch(device, cursor, second[1])
-            self.cascode(cascode, first_left, bus, cursor - 700)
+            self.join(first_left - 700, bus, cursor - 700)
             self.inverter(first_gate, second_gate, first[2])
             if bus == "unit5":
                 msb_gates = (first_gate, second_gate)
             cursor += device.width + SWITCH_GAP
 
-        # cascode gates and their bias
-        self.box("met1", BIAS_PFET_X + 1000, CASCODE_Y + 640, cursor, CASCODE_Y + 870)
+        # output cascodes, their gate line and its bias
+        self.output_cascodes()
+        self.box("met1", min(BIAS_PFET_X + 1000, OUTPUT_CASCODE_X[0]), CASCODE_Y + 640, self.vc_x + 130, CASCODE_Y + 870)
         self.bias_pfet()
 
-        # output lines, vss rail of the inverters and the vdd rail
+        # steering lines, vss rail of the inverters and the vdd rail
         left, right = self.column_x[1] - 1000, cursor
-        self.box("met2", left, OUTM_LINE[0], right, OUTM_LINE[1])
-        self.top.label("met2", "outm", left + 200, (OUTM_LINE[0] + OUTM_LINE[1]) // 2)
-        self.box("met3", left, OUTP_LINE[0], right, OUTP_LINE[1])
-        self.top.label("met3", "outp", left + 200, (OUTP_LINE[0] + OUTP_LINE[1]) // 2)
+        self.box("met2", OUTPUT_CASCODE_X[0], STEER_M_LINE[0], right, STEER_M_LINE[1])
+        self.box("met3", OUTPUT_CASCODE_X[1], STEER_P_LINE[0], right, STEER_P_LINE[1])
         self.box("met1", -1400, INVERTER_Y + VSS_RAIL[0], self.array_right + 1400, INVERTER_Y + VSS_RAIL[1])
         self.tap_strip("ptap", left, INVERTER_Y + VSS_RAIL[0] - 90, right - left)
         self.decouple(*msb_gates, right)
@@ -283,28 +284,44 @@ class TrimDac:
         self.box("met1", self.array_right + 1400 - EDGE_BAR, bottom, self.array_right + 1400, top)
         self.top.label("met1", "vss", -1150, bottom + 400)
 
-    def cascode(self, device, x, bus, second_riser):
-        """Cascode over the first switch of a pair: source up to its bus, drain to both switch risers."""
-        y = CASCODE_Y
-        self.top.place(device, x, y)
-        riser = x - 1300
-        for strip in device.sources:
-            self.box("met1", x + strip.left, y + SOURCE_LINE[0], x + strip.right, y)
-        self.box("met1", riser - 130, y + SOURCE_LINE[0], x + device.sources[-1].right, y + SOURCE_LINE[1])
-        middle = y + (SOURCE_LINE[0] + SOURCE_LINE[1]) // 2
-        via_stack(self.top, riser, middle)
-        self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, self.bus_y(bus))
-        self.bus_point(bus, riser)
-        for strip in device.drains:
-            via_stack(self.top, x + (strip.left + strip.right) // 2, y + 210)
-        self.box("met2", x - 700 - 160, y + 80, second_riser + 160, y + 340)
+    def join(self, first_riser, bus, second_riser):
+        """Joins the source risers of a switch pair and takes the first one up to its unit bus."""
+        y = CASCODE_Y + 210
+        self.box("met2", first_riser - 160, y - 130, second_riser + 160, y + 130)
+        self.box("met2", first_riser - TRACK // 2, y, first_riser + TRACK // 2, self.bus_y(bus))
+        self.bus_point(bus, first_riser)
+
+    def output_cascodes(self):
+        """The outm and outp cascodes: gates on the vc line, sources down to their steering line, drains labelled."""
+        width, fingers = OUTPUT_CASCODE
+        device = Mosfet(self.layout, "output_cascode", "nfet_lvt", width, 0.15, fingers)
+        gate = device.gates[0]
+        y = CASCODE_Y + 755 - (gate.bottom + gate.top) // 2
+        for x, output, line in zip(OUTPUT_CASCODE_X, ("outm", "outp"), (STEER_M_LINE, STEER_P_LINE)):
+            self.top.place(device, x, y)
+            for strip in device.sources:
+                self.box("met1", x + strip.left, y + SOURCE_LINE[0], x + strip.right, y)
+            self.box("met1", x + device.sources[0].left, y + SOURCE_LINE[0], x + device.sources[-1].right, y + SOURCE_LINE[1])
+            riser = x + (device.sources[0].left + device.sources[0].right) // 2
+            middle = y + (SOURCE_LINE[0] + SOURCE_LINE[1]) // 2
+            if output == "outm":
+                via_stack(self.top, riser, middle)
+                self.box("met2", riser - TRACK // 2, line[0], riser + TRACK // 2, middle)
+            else:
+                via_stack(self.top, riser, middle, "met3")
+                self.box("met3", riser - 150, line[0], riser + 150, middle)
+            drain = device.drains[0]
+            centre = x + (drain.left + drain.right) // 2
+            via_stack(self.top, centre, y + device.height // 2)
+            self.box("met2", centre - 130, y + device.height // 2 - 500, centre + 130, y + device.height // 2 + 500)
+            self.top.label("met2", output, centre, y + device.height // 2)
 
     def switch(self, device, x, drain):
         """Places one switch with its diffusion's left edge at x; returns the x of its gate riser."""
         y = SWITCH_Y
         self.top.place(device, x, y)
 
-        # sources to a line underneath and up a met2 riser to the cascode drain
+        # sources to a line underneath and up a met2 riser to the pair's join
         riser = x - 700
         for strip in device.sources:
             self.box("met1", x + strip.left, y + SOURCE_LINE[0], x + strip.right, y)
@@ -315,15 +332,15 @@ class TrimDac:
         via_stack(self.top, riser, CASCODE_Y + 210)
         self.box("met2", riser - TRACK // 2, middle, riser + TRACK // 2, CASCODE_Y + 210)
 
-        # drains on a met2 line through the diffusion, then down to their output line
+        # drains on a met2 line through the diffusion, then down to their steering line
         centres = [x + (strip.left + strip.right) // 2 for strip in device.drains]
         for centre in centres:
-            via_stack(self.top, centre, y + 210, "met3" if drain == "outp" and centre == centres[0] else "met2")
+            via_stack(self.top, centre, y + 210, "met3" if drain == "steer_p" and centre == centres[0] else "met2")
         self.box("met2", centres[0] - 160, y + 80, centres[-1] + 160, y + 340)
-        if drain == "outm":
-            self.box("met2", centres[0] - TRACK // 2, OUTM_LINE[0], centres[0] + TRACK // 2, y + 210)
+        if drain == "steer_m":
+            self.box("met2", centres[0] - TRACK // 2, STEER_M_LINE[0], centres[0] + TRACK // 2, y + 210)
         else:
-            self.box("met3", centres[0] - 150, OUTP_LINE[0], centres[0] + 150, y + 210)
+            self.box("met3", centres[0] - 150, STEER_P_LINE[0], centres[0] + 150, y + 210)
 
         # gate riser to the right of the switch, down to the inverter row
         gate = device.gates[0]
@@ -346,7 +363,6 @@ class TrimDac:
         gate, drain, source = pfet.gates[0], pfet.drains[0], pfet.sources[0]
         self.box("met1", x + gate.right - 230, y + drain.top - 300, x + drain.right, y + gate.top)
         self.box("met1", x + drain.left, y + gate.bottom, x + drain.right, CASCODE_Y + 870)
-        self.box("met1", x + drain.left, CASCODE_Y + 640, BIAS_PFET_X + 1100, CASCODE_Y + 870)
 
         # source and well tap to the vdd rail
         self.box("met1", tap_left + 90, y + 300, x + source.right, y + 530)
@@ -357,7 +373,7 @@ class TrimDac:
         """MOS capacitors from the MSB switch gate lines to vss, right of the switch rows.
 
         The complement line reaches the nearer one on met1 at its pad height; the true line runs on met3
-        under the outp line and then up to the farther one. Both sit above the vss rail, which takes their
+        under the steer_p line and then up to the farther one. Both sit above the vss rail, which takes their
         sources and drains, over a tap strip that continues the rail's own.
         """
         y = INVERTER_Y
@@ -378,7 +394,7 @@ class TrimDac:
         # complement line: met1 from its riser to the nearer pad
         self.box("met1", complement_x - 115, pad_y - 115, lefts[0] + gate.right, pad_y + 115)
 
-        # true line: met3 from its input line, under the outp line, then up to the farther pad
+        # true line: met3 from its input line, under the steer_p line, then up to the farther pad
         true_y = y + 1175
         far_x = lefts[1] + (gate.left + gate.right) // 2
         via_stack(self.top, true_x, true_y, "met3")

@@ -1,8 +1,6 @@
 .subckt trim_dac vdd vss nbias cal trim0 trim1 trim2 trim3 trim4 trim5 outp outm
 
 * COMPLEMENTS
-* The latch kicks outp and outm through the gate capacitance of every switch that is on. A weak
-* complement driver let those gates bounce, so the 31 to 32 step grew to 1.4 to 1.8 units at sf.
 XN_trim0 trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
 XP_trim0 trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
 XN_trim1 trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
@@ -18,11 +16,7 @@ XP_trim5 trim5_n trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4
 XN_cal cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
 XP_cal cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
 
-* MSB GATE DECOUPLING
-* The latch's kick reaches the MSB switch gates through their gate-drain capacitance. Bit 5's lines
-* carry 32 units of switch and bounced more for each unit than the small bits' lines, which turned
-* the kick into an error of opposite sign at codes 31 and 32. About 300 fF on each line brings
-* the 31 to 32 step at sf and 70 C from 1.68 to 1.24 mean steps in the trim bench on the extracted core.
+* MSB GATE CAPACITORS
 XD5 vss trim5 vss vss sky130_fd_pr__nfet_01v8 w=5 l=7 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 35 um2, about 300 fF in inversion while bit 5 is on
 XD5N vss trim5_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=7 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the same on the complement line
 
@@ -96,38 +90,35 @@ XS5_31 unit5 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58
 XSH half_unit nbias half_mid vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper unit of the half-unit stack
 XSL half_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower unit of the half-unit stack
 
-* CASCODES
-* The cascodes hold the unit drains and their wiring still when the latch kicks outp and outm, so
-* the capacitance that the code moves between the outputs is only that of the switch sources.
-XC0 source0 vc unit0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um per unit as the switches
-XC1 source1 vc unit1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-XC2 source2 vc unit2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.3654 as=0.3654 pd=4.26 ps=4.26
-XC3 source3 vc unit3 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 nf=8 ad=0.609 as=0.609 pd=7.1 ps=7.1
-XC4 source4 vc unit4 vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 nf=16 ad=1.096 as=1.096 pd=12.78 ps=12.78
-XC5 source5 vc unit5 vss sky130_fd_pr__nfet_01v8_lvt w=13.44 l=0.15 nf=32 ad=2.071 as=2.071 pd=24.14 ps=24.14
-XCH half vc half_unit vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * CASCODE BIAS
 * vc follows vdd through an lvt pfet, as the preamplifier outputs do, and sits 0.25 to 0.32 V
-* above them, so the cascodes stay in saturation from 1.62 to 1.98 V.
+* above them, so both cascodes stay in saturation from 1.62 to 1.98 V.
 XMC vc nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one DAC unit of current
 XPC vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide enough to lift vc above the outputs
 
 * STEERING
-* Switch width scales with the bit, which holds every source node at one voltage. With equal switches DIBL cuts the major-carry step by 7%.
-XA0 outm trim0 source0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um per unit
-XB0 outp trim0_n source0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um per unit
-XA1 outm trim1 source1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ 0.42 um per unit
-XB1 outp trim1_n source1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ 0.42 um per unit
-XA2 outm trim2 source2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.3654 as=0.3654 pd=4.26 ps=4.26 $ 0.42 um per unit
-XB2 outp trim2_n source2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.3654 as=0.3654 pd=4.26 ps=4.26 $ 0.42 um per unit
-XA3 outm trim3 source3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.609 as=0.609 pd=7.1 ps=7.1 $ 0.42 um per unit
-XB3 outp trim3_n source3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.609 as=0.609 pd=7.1 ps=7.1 $ 0.42 um per unit
-XA4 outm trim4 source4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=1.096 as=1.096 pd=12.78 ps=12.78 $ 0.42 um per unit
-XB4 outp trim4_n source4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=1.096 as=1.096 pd=12.78 ps=12.78 $ 0.42 um per unit
-XA5 outm trim5 source5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=2.071 as=2.071 pd=24.14 ps=24.14 $ 0.42 um per unit
-XB5 outp trim5_n source5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=2.071 as=2.071 pd=24.14 ps=24.14 $ 0.42 um per unit
-XAH outp cal half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XBH outm cal_n half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* The switches sit below the cascodes, so their gates never see the output swing and the outputs see
+* the same two cascode drains at every code. Width scales with the bit to hold every unit drain at one
+* voltage; with equal switches DIBL cuts the major-carry step by 7%.
+XA0 steer_m trim0 unit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um per unit
+XB0 steer_p trim0_n unit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um per unit
+XA1 steer_m trim1 unit1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ 0.42 um per unit
+XB1 steer_p trim1_n unit1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ 0.42 um per unit
+XA2 steer_m trim2 unit2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.3654 as=0.3654 pd=4.26 ps=4.26 $ 0.42 um per unit
+XB2 steer_p trim2_n unit2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.3654 as=0.3654 pd=4.26 ps=4.26 $ 0.42 um per unit
+XA3 steer_m trim3 unit3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.609 as=0.609 pd=7.1 ps=7.1 $ 0.42 um per unit
+XB3 steer_p trim3_n unit3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.609 as=0.609 pd=7.1 ps=7.1 $ 0.42 um per unit
+XA4 steer_m trim4 unit4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=1.096 as=1.096 pd=12.78 ps=12.78 $ 0.42 um per unit
+XB4 steer_p trim4_n unit4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=16 ad=1.096 as=1.096 pd=12.78 ps=12.78 $ 0.42 um per unit
+XA5 steer_m trim5 unit5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=2.071 as=2.071 pd=24.14 ps=24.14 $ 0.42 um per unit
+XB5 steer_p trim5_n unit5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=2.071 as=2.071 pd=24.14 ps=24.14 $ 0.42 um per unit
+XAH steer_p cal half_unit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XBH steer_m cal_n half_unit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* CASCODES
+* One lvt cascode a side carries 0 to 63.5 units. At ss_cold with the outputs at 0.72 V the steering
+* nodes sit at 0.31 V (63 units) to 0.47 V (half a unit), leaving at least 0.25 V across the cascode.
+XCM outm vc steer_m vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two fingers around one drain, to keep the output small
+XCP outp vc steer_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ the same on outp
 
 .ends trim_dac
