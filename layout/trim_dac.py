@@ -11,10 +11,9 @@ from mosfet import CONTACT, LICON_SPACE, Canvas, Mosfet, cut_column, tap, via_st
 # drain leaves on a met1 jog into the channel to the right of its column, where every net has a
 # vertical met2 track. The tracks drop to horizontal met1 buses under the array. Below the buses
 # sit a row of steering switches, the steering lines (steer_m on met2, steer_p on met3) and a row of
-# complement inverters, with two MOS capacitors on bit 5's gate lines to the right of the rows. The
-# two output cascodes sit under the left dummy column at the left end of the steering lines. The
-# unit that biases the cascodes takes one place of the bottom dummy row, under the nbias channel.
-# Lengths are in nm.
+# complement inverters. The two output cascodes sit under the left dummy column at the left end of
+# the steering lines. The unit that biases the cascodes takes one place of the bottom dummy row,
+# under the nbias channel. Lengths are in nm.
 COLUMNS, ROWS = 5, 13
 UNIT_WIDTH = 16580
 ROW_PITCH = 3200
@@ -48,9 +47,6 @@ BIAS_PFET_X = 9000          # the cascode bias pfet, under the left dummy column
 VSS_RAIL = (-1900, -1670)   # from the inverter row
 VDD_RAIL = (-2600, -2340)   # met2, from the inverter row
 EDGE_BAR = 500              # width of the vss bars at both sides
-DECAP = (5, 7)              # w and l of the MOS capacitor on each MSB switch gate line, in um
-DECAP_GAP = 800             # between the last switch pair's reach and each capacitor
-TAP_TO_DECAP = 270          # the inverter row's tap strip to the capacitors' diffusion
 
 
 def ruler(index):
@@ -259,8 +255,6 @@ class TrimDac:
             second_gate = self.switch(device, cursor, second[1])
             self.join(first_left - 700, bus, cursor - 700)
             self.inverter(first_gate, second_gate, first[2])
-            if bus == "unit5":
-                msb_gates = (first_gate, second_gate)
             cursor += device.width + SWITCH_GAP
 
         # output cascodes, their gate line and its bias
@@ -274,7 +268,6 @@ class TrimDac:
         self.box("met3", OUTPUT_CASCODE_X[1], STEER_P_LINE[0], right, STEER_P_LINE[1])
         self.box("met1", -1400, INVERTER_Y + VSS_RAIL[0], self.array_right + 1400, INVERTER_Y + VSS_RAIL[1])
         self.tap_strip("ptap", left, INVERTER_Y + VSS_RAIL[0] - 90, right - left)
-        self.decouple(*msb_gates, right)
         self.box("met2", BIAS_PFET_X - 2000, INVERTER_Y + VDD_RAIL[0], right, INVERTER_Y + VDD_RAIL[1])
         self.top.label("met2", "vdd", left + 200, INVERTER_Y + (VDD_RAIL[0] + VDD_RAIL[1]) // 2)
 
@@ -368,39 +361,6 @@ class TrimDac:
         self.box("met1", tap_left + 90, y + 300, x + source.right, y + 530)
         via_stack(self.top, tap_left + 205, y + 415)
         self.box("met2", tap_left + 105, INVERTER_Y + VDD_RAIL[0], tap_left + 305, y + 415)
-
-    def decouple(self, true_x, complement_x, right):
-        """MOS capacitors from the MSB switch gate lines to vss, right of the switch rows.
-
-        The complement line reaches the nearer one on met1 at its pad height; the true line runs on met3
-        under the steer_p line and then up to the farther one. Both sit above the vss rail, which takes their
-        sources and drains, over a tap strip that continues the rail's own.
-        """
-        y = INVERTER_Y
-        device = Mosfet(self.layout, "gate_decap", "nfet", *DECAP, 1)
-        gate = device.gates[0]
-        tap_bottom = y + VSS_RAIL[0] - 90
-        bottom = tap_bottom + 410 + TAP_TO_DECAP
-        pad_y = bottom + (gate.bottom + gate.top) // 2
-        lefts = [right + DECAP_GAP, right + 2 * DECAP_GAP + device.width]
-        for x in lefts:
-            self.top.place(device, x, bottom)
-            for strip in device.sources + device.drains:
-                self.box("met1", x + strip.left, y + VSS_RAIL[1] - 10, x + strip.right, bottom + strip.bottom + 10)
-        # the tap strip's psdm meets the capacitors' nsdm, with no gap between them
-        self.box("psdm", right, tap_bottom + 410 + 125, lefts[1] + device.width + 125, bottom - 125)
-        self.tap_strip("ptap", right, tap_bottom, lefts[1] + device.width + 300 - right)
-
-        # complement line: met1 from its riser to the nearer pad
-        self.box("met1", complement_x - 115, pad_y - 115, lefts[0] + gate.right, pad_y + 115)
-
-        # true line: met3 from its input line, under the steer_p line, then up to the farther pad
-        true_y = y + 1175
-        far_x = lefts[1] + (gate.left + gate.right) // 2
-        via_stack(self.top, true_x, true_y, "met3")
-        via_stack(self.top, far_x, pad_y, "met3")
-        self.box("met3", true_x - 150, true_y - 150, far_x + 150, true_y + 150)
-        self.box("met3", far_x - 150, true_y - 150, far_x + 150, pad_y + 150)
 
     def inverter(self, input_x, output_x, net):
         """Complement inverter between two gate risers: input from the first, output to the second."""

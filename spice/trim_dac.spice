@@ -16,10 +16,6 @@ XP_trim5 trim5_n trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4
 XN_cal cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 $ as strong as the kit buffer on the true side
 XP_cal cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52 $ twice the NMOS for a balanced edge
 
-* MSB GATE CAPACITORS
-XD5 vss trim5 vss vss sky130_fd_pr__nfet_01v8 w=5 l=7 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 35 um2, about 300 fF in inversion while bit 5 is on
-XD5N vss trim5_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=7 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the same on the complement line
-
 * CURRENT SOURCES
 * Bit j is 2^j separate instances of the unit. The kit scales its corner threshold shift and its
 * mismatch by the total width of an instance, so only equal instances track over corners.
