@@ -224,9 +224,9 @@ Major carry at sf, open at sf_cold
 
    The dead zone carries no memory of earlier decisions: at sf_hot, with every bisection decision preceded by one at -30 mV, at +30 mV or at the same level, the trip points at codes 31 and 32 came out the same to the last bit (0.6665 and -1.0327 mV, a trim bench variant run once on the extracted core with the 1.68 um fingers above). It follows the MSB switch gates instead. The latch's kick reaches them through the switches' gate-drain capacitance; bit 5's lines carry 32 units of switch on one buffer or inverter each, and bounce more for each unit than the small bits' lines, whose own wiring holds them. At code 31 bit 5 is on the outp side and at code 32 on the outm side, so its bounce gives errors of opposite sign at the two codes. On the schematic with the 1.68 um fingers, an ideal 2 pF on both of bit 5's gate lines brought the step at sf_hot from 1.75 to 0.95 mean steps and 300 fF to 1.06, while 150 fF more on bit 4's lines made it worse (1.26). On the schematic with 0.42 um fingers, 300 fF brought sf_hot from 1.64 to 1.02, sf_cold from 1.31 to 1.12 and ss_cold from 1.06 to 0.99.
 
-   The DAC now has two MOS capacitors (nfet w=5 l=7, about 300 fF each in inversion), one on each of bit 5's gate lines, to the right of the switch rows. On the extracted core they bring the step at sf_hot to 1.24 and at sf_cold to 1.44 mean steps. They cost no simulation time that could be seen: a trip run at tt took 203.0 s of user CPU with them and 218.7 s without, started together. A first drawing with 6 by 6 um capacitors, on rows spaced for the 1.68 um fingers, did less (1.30 and 1.46).
+   The DAC then got two MOS capacitors (nfet w=5 l=7, about 300 fF each in inversion), one on each of bit 5's gate lines, to the right of the switch rows. On the extracted core they bring the step at sf_hot to 1.24 and at sf_cold to 1.44 mean steps. They cost no simulation time that could be seen: a trip run at tt took 203.0 s of user CPU with them and 218.7 s without, started together. A first drawing with 6 by 6 um capacitors, on rows spaced for the 1.68 um fingers, did less (1.30 and 1.46).
 
-   Which drawn block adds the rest at sf_cold was found on the netlist of commit a9cf274, without the capacitors, by running the trim bench at sf_cold and sf_hot with one block at a time as its schematic and the other two extracted (configurations written for this run only, not kept): all three extracted give 1.51 and 1.68 mean steps, the DAC as schematic 1.19 and 1.49, the latch as schematic 1.55 and 1.54, and the preamp as schematic 1.62 and 1.88; all three as schematics give 1.31 and 1.64. The drawn DAC's own wiring adds about 0.3 of a step at sf_cold, and the drawn latch about 0.15 at sf_hot. Which wires of the DAC do it is not isolated, and sf_cold stays open in ``signoff/pending``.
+   Which drawn block adds the rest at sf_cold was found on the netlist of commit a9cf274, without the capacitors, by running the trim bench at sf_cold and sf_hot with one block at a time as its schematic and the other two extracted (configurations written for this run only, not kept): all three extracted give 1.51 and 1.68 mean steps, the DAC as schematic 1.19 and 1.49, the latch as schematic 1.55 and 1.54, and the preamp as schematic 1.62 and 1.88; all three as schematics give 1.31 and 1.64. The drawn DAC's own wiring adds about 0.3 of a step at sf_cold, and the drawn latch about 0.15 at sf_hot. Which wires of the DAC did it was not isolated. The steering now sits below the cascodes (below), which closes sf_cold.
 
 Attempts on the major carry (trim bench on the extracted core, 31 to 32 step over the mean step of codes 0 to 63; each variant passed the trim DAC's DRC and LVS):
 
@@ -269,12 +269,121 @@ Attempts on the major carry (trim bench on the extracted core, 31 to 32 step ove
      - 0.95
      - 1.46
      - 1.30
-   * - 0.42 um, 5 by 7 um (as built)
+   * - 0.42 um, 5 by 7 um (commit 7a09e2a)
      - 0.95
      - 1.07
      - 0.95
      - 1.44
      - 1.24
+
+Steering below the cascodes
+   The kick path is now removed instead of damped. Each bit's unit sources feed its switch pair directly, every A-side switch drain (and the half unit's cal_n switch) meets on steer_m and every B-side drain (and the cal switch) on steer_p, and one lvt cascode on each of these nodes (w=4 l=0.15, two fingers around one drain) passes the current to outm or outp. The outputs see the same two cascode drains at every code, and no switch gate sees the output swing. The bias is unchanged (one unit into the lvt pfet diode that sets vc). Each bit is still built of separate unit instances, and the switches keep 0.42 um a unit, which holds the unit drains of the bits on one steering node within 1 mV of each other.
+
+   A cascode now carries anything from no current to 63.5 units. In a DC operating point of the schematic DAC at ss_cold, with the outputs held 50 mV under the preamplifier's level (0.72 V), the steering nodes sit at 0.31 V with 63 units and 0.47 V with half a unit, so the units keep 0.31 V and the cascodes at least 0.25 V. At ff_hot the steering nodes sit at 1.07 to 1.28 V under outputs at 1.33 V.
+
+   The two cascodes sit under the left dummy column, at the left end of the steering lines, with their gates on the vc line. The array, its bit placement, the dummy ring and the switch and inverter rows are as before, and the area stays 8689 um2. The capacitance of the outputs' own wiring fell from 23.5 fF (outm) and 25.6 fF (outp) to 0.95 fF each, vc from 26.0 to 12.6 fF, and the block's wiring from 728 to 698 fF (``signoff run`` and ``signoff extract`` on ``signoff/trim_dac.toml``).
+
+   Magic's netlist of the DAC holds 266 devices where it held 328: the 64 cascode fingers became four and bit 5's two gate capacitors went. Both counts include the 63 units, the two devices of the half unit, the bias unit, 39 dummy units, 128 switch fingers, 28 inverter fingers and the bias pfet.
+
+   The first arrangement tried met the target at every corner, so one attempt is recorded. Its 31 to 32 step lies between 0.95 and 0.97 mean steps at all eleven corners, and the trim range between 26.4 and 33.6 mV. The trim bench resolves each trip point to 0.015 mV, which is about 0.02 of a ratio. The trim DAC's own row with outputs held gives major_carry_error of 0.00039, 0.00046 and 0.00037 LSB at tt, ss_cold and ff_hot, where it was under 1e-5 LSB. The steering nodes move by about 1 mV between codes 31 and 32 (DC operating point at ss_cold), which is the likely cause, though it was not isolated.
+
+Trim bench on the extracted core of commit 19a3966 (``signoff sim signoff/empac.toml trim --corner tt,ss_cold,ff_hot -j 3`` and ``signoff sim crossed/empac_crossed.toml trim --corner ff_cold,ss_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high -j 3``). The step before the change is that of the extracted core of commit 7a09e2a (table above); the crossed corners other than sf were not kept corner by corner and lay between 0.94 and 1.09.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 31 to 32 step over mean step, before
+     - 31 to 32 step over mean step
+     - Mean step (mV)
+     - Trim range (mV)
+   * - tt
+     - 0.95
+     - 0.948
+     - 0.958
+     - 30.02
+   * - ss_cold
+     - 1.07
+     - 0.974
+     - 0.842
+     - 26.38
+   * - ff_hot
+     - 0.95
+     - 0.974
+     - 1.068
+     - 33.57
+   * - ff_cold
+     -
+     - 0.967
+     - 0.939
+     - 29.42
+   * - ss_hot
+     -
+     - 0.965
+     - 0.971
+     - 30.48
+   * - sf_cold
+     - 1.44
+     - 0.965
+     - 0.911
+     - 28.54
+   * - sf_hot
+     - 1.24
+     - 0.969
+     - 1.043
+     - 32.75
+   * - fs_cold
+     -
+     - 0.962
+     - 0.868
+     - 27.20
+   * - fs_hot
+     -
+     - 0.973
+     - 0.994
+     - 31.21
+   * - ss_cold_rc_low
+     -
+     - 0.974
+     - 0.843
+     - 26.39
+   * - ff_hot_rc_high
+     -
+     - 0.974
+     - 1.068
+     - 33.57
+
+Bit 5's gate capacitors on the new arrangement (trim bench on the extracted core, ``signoff sim crossed/empac_crossed.toml trim --corner sf_cold,sf_hot -j 2``, with them on commit e181482 and without them on commit 19a3966). The trip points at codes 31 and 32 came out the same to the last bisection step, so the capacitors were removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit 5 gate capacitors
+     - sf_cold step over mean
+     - sf_cold mean step (mV)
+     - sf_cold range (mV)
+     - sf_hot step over mean
+     - sf_hot mean step (mV)
+     - sf_hot range (mV)
+   * - two nfet w=5 l=7
+     - 0.965
+     - 0.911
+     - 28.54
+     - 0.969
+     - 1.043
+     - 32.75
+   * - none
+     - 0.965
+     - 0.911
+     - 28.54
+     - 0.969
+     - 1.043
+     - 32.75
+
+With the DAC as the schematic of commit e181482 and the preamp and latch extracted (a configuration written for this run only, not kept), the same bench gave 0.971 at sf_cold and 0.958 at sf_hot, so the drawn DAC no longer adds to the step.
+
+Hand-run DC sweeps aborted
+   A DC operating point of the DAC, run by hand with ``ngspice -b`` on a deck copied from a signoff run folder, aborted at every point with "no such parameter on this device", while signoff ran the same deck. The hand run lacked the start-up file that signoff writes into each run's ``spice/`` folder (it sets ``ngbehavior=hsa`` and ``ng_nomodcheck``, among others). Pointing ``SPICE_USERINIT_DIR`` at that folder fixed it. Which of its lines matters was not isolated.
 
 Attempts on the trim range (schematic trim bench, range, 31 to 32 step and mean step in mV):
 

@@ -24,7 +24,7 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 | cal_switch | `spice/cal_switch.spice` | four lvt transmission gates (vcm to both inputs while cal is high), a 0.5 pF MIM capacitor on each input |
 | preamp | `spice/preamp.spice` | nfet_01v8 pair (32 um2 a side), 30 uA tail mirrored from a bias diode of twelve DAC units, pfet_01v8_lvt diode loads |
 | latch | `spice/latch.spice` | clock buffer, StrongARM with an nfet_01v8_lvt pair, decision buffers, NAND SR latch, output inverters |
-| trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits, an lvt cascode on each bit, steering switches to outp or outm, a half unit steered by cal, a MOS capacitor on each of bit 5's gate lines |
+| trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits and a half unit steered by cal, steering switches below one shared lvt cascode on each output |
 | empac_cal | `rtl/empac_cal.sv` | SAR search over trim, 7 votes a bit, done and cal released after bit 0 (43 cycles) |
 
 The real-number model `model/empac_model.sv` wraps the unchanged `empac_cal` around the decision equation of the plan, with public per-channel parameters. The model bench (`python3 -m empac.model`) measures those parameters on the extracted core at its corner, calibrates 1000 mismatched model channels in Verilator (`model/empac_model_bench.sv`) and compares the nominal model's trip point at code 8 with the calibrated channel's. It writes `model_errors.csv` (`draw,code,final_trim,trip_error_mv`) and `model_codes.csv` (`code,trip_error_mv`, the nominal case) in its run folder, every error taken after calibration.
@@ -51,7 +51,7 @@ The real-number model `model/empac_model.sv` wraps the unchanged `empac_cal` aro
 | --- | --- | --- | --- |
 | preamp | 1714 um2 | pair in ABBA units of two 16 um fingers with a dummy at each end, loads as a cross-coupled quad with dummies, outputs routed as mirror images | preamp_gain 2.57 / 2.55 / 2.58 (at least 1.8) |
 | latch | 358 um2 | StrongARM mirrored about its axis, clock brought to both sides at mirrored places | latch_delay 1.39 / 2.66 / 1.05 ns at 2 mV (at most 10 ns) |
-| trim_dac | 8689 um2 | 5 by 13 unit array, every bit point-symmetric about the centre, ring of dummy units; bit 5's gate capacitors beside the switch rows | major_carry_error under 1e-5 LSB at every corner (at most 0.3) |
+| trim_dac | 8689 um2 | 5 by 13 unit array, every bit point-symmetric about the centre, ring of dummy units; the two output cascodes under the left dummy column | major_carry_error 0.00039 / 0.00046 / 0.00037 LSB (at most 0.3) |
 
 ![preamp](doc/preamp_layout.png) ![latch](doc/latch_layout.png) ![trim_dac](doc/trim_dac_layout.png)
 
