@@ -382,6 +382,8 @@ Bit 5's gate capacitors on the new arrangement (trim bench on the extracted core
 
 With the DAC as the schematic of commit e181482 and the preamp and latch extracted (a configuration written for this run only, not kept), the same bench gave 0.971 at sf_cold and 0.958 at sf_hot, so the drawn DAC no longer adds to the step.
 
+The channel still works at tt on the extracted core of commit 19a3966. Classify (``signoff sim signoff/empac.toml classify --corner tt``) gives 0 errors, calibration in 43 cycles ending at code 31, and 78.12 uW, where CI on commit 4d8d96d gave 78.1 uW, so the power is unchanged. Delay (``signoff sim signoff/empac.toml delay --corner tt``) gives 1.35 ns at 0 C and 1.37 ns at 70 C. The other corners of these two benches were not run.
+
 Hand-run DC sweeps aborted
    A DC operating point of the DAC, run by hand with ``ngspice -b`` on a deck copied from a signoff run folder, aborted at every point with "no such parameter on this device", while signoff ran the same deck. The hand run lacked the start-up file that signoff writes into each run's ``spice/`` folder (it sets ``ngbehavior=hsa`` and ``ng_nomodcheck``, among others). Pointing ``SPICE_USERINIT_DIR`` at that folder fixed it. Which of its lines matters was not isolated.
 
