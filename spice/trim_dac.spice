@@ -94,8 +94,8 @@ XPC vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 
 * STEERING
 * The switches sit below the cascodes, so their gates never see the output swing and the outputs see
-* the same two cascode drains at every code. Width scales with the bit to hold every unit drain at one
-* voltage; with equal switches DIBL cuts the major-carry step by 7%.
+* the same two cascode drains at every code. Width scales with the bit, which holds the unit drains
+* on one steering node within 1 mV of each other.
 XA0 steer_m trim0 unit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um per unit
 XB0 steer_p trim0_n unit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um per unit
 XA1 steer_m trim1 unit1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ 0.42 um per unit
