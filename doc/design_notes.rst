@@ -281,7 +281,7 @@ Steering below the cascodes
 
    A cascode now carries anything from no current to 63.5 units. In a DC operating point of the schematic DAC at ss_cold, with the outputs held 50 mV under the preamplifier's level (0.72 V), the steering nodes sit at 0.31 V with 63 units and 0.47 V with half a unit, so the units keep 0.31 V and the cascodes at least 0.25 V. At ff_hot the steering nodes sit at 1.07 to 1.28 V under outputs at 1.33 V.
 
-   The two cascodes sit under the left dummy column, at the left end of the steering lines, with their gates on the vc line. The array, its bit placement, the dummy ring and the switch and inverter rows are as before, and the area stays 8689 um2. The capacitance of the outputs' own wiring fell from 23.5 fF (outm) and 25.6 fF (outp) to 0.95 fF each, vc from 26.0 to 12.6 fF, and the block's wiring from 728 to 698 fF (``signoff run`` and ``signoff extract`` on ``signoff/trim_dac.toml``).
+   The two cascodes sit under the left dummy column, at the left end of the steering lines, with their gates on the vc line. The array, its bit placement, the dummy ring and the switch and inverter rows are as before, and the area stays 8689 um2. The capacitance of the outputs' own wiring fell from 23.5 fF (outm) and 25.6 fF (outp) to 0.95 fF each, vc from 26.0 to 12.6 fF, and the block's wiring from 728 to 698 fF (Magic's extraction in ``signoff run signoff/trim_dac.toml``, and for the old drawing in a copy of that configuration pointed at commit 7a09e2a's script and schematic).
 
    Magic's netlist of the DAC holds 266 devices where it held 328: the 64 cascode fingers became four and bit 5's two gate capacitors went. Both counts include the 63 units, the two devices of the half unit, the bias unit, 39 dummy units, 128 switch fingers, 28 inverter fingers and the bias pfet.
 
@@ -384,7 +384,7 @@ With the DAC as the schematic of commit e181482 and the preamp and latch extract
 
 The channel still works at tt on the extracted core of commit 19a3966. Classify (``signoff sim signoff/empac.toml classify --corner tt``) gives 0 errors, calibration in 43 cycles ending at code 31, and 78.12 uW, where CI on commit 4d8d96d gave 78.1 uW, so the power is unchanged. Delay (``signoff sim signoff/empac.toml delay --corner tt``) gives 1.35 ns at 0 C and 1.37 ns at 70 C. The other corners of these two benches were not run.
 
-Hand-run DC sweeps aborted
+Hand-run operating points aborted
    A DC operating point of the DAC, run by hand with ``ngspice -b`` on a deck copied from a signoff run folder, aborted at every point with "no such parameter on this device", while signoff ran the same deck. The hand run lacked the start-up file that signoff writes into each run's ``spice/`` folder (it sets ``ngbehavior=hsa`` and ``ng_nomodcheck``, among others). Pointing ``SPICE_USERINIT_DIR`` at that folder fixed it. Which of its lines matters was not isolated.
 
 Attempts on the trim range (schematic trim bench, range, 31 to 32 step and mean step in mV):
