@@ -112,6 +112,110 @@ The whole ``.ci/run`` was timed twice in a fresh clone with HOME unset and the m
 
 The model, the logic's three benches and their two planted faults add to that cost. The whole ``.ci/run`` of commit 4d8d96d, in a fresh clone under ``/work`` with HOME unset and the machine otherwise idle, passed in 23 minutes 57 seconds of wall time and 10,115 s of user CPU (169 CPU-minutes), with every configuration at SIGNOFF PASS. Against the 7,858 s of commit 4738fac the rise is 2,257 s. The parts timed alone with ``signoff sim`` account for about 1,750 s of it: the model bench at three corners (247, 260 and 251 s), the planted ladder fault, which reruns that bench at three corners (about the same again), the logic bench (31 s, most of it the Verilator build) with its planted fault (35 s), the flow (94 s), the reset test (3 s) and the model tests in ``make test`` (about 25 s). The rest is within what the machine varies from hour to hour. A second run, of commit 6119875, which changes only documents, passed in the same way in 23 minutes 56 seconds and 9,725 s of user CPU (162 CPU-minutes), with the same figures; the two runs differ by what the machine does from one hour to the next. The larger would take about 85 minutes on 2 cores, inside the 120-minute cut, but a machine at half this one's speed would not finish. The aim of 7,784 s stays unmet and open in ``signoff/pending``.
 
+Time step of the whole-channel decks
+   The classify, trip and drift decks and the model bench's channel deck hold d_cosim and its bridges. ngspice then forces trtol to 1 for the whole run and says so in every log ("Reducing trtol to 1 for xspice 'A' devices"), so the trial of ``trtol=20`` above changed nothing. Three cuts were made, and each was checked on one netlist, the extracted core of commit 7a09e2a, at tt.
+
+   * ``set xtrtol=7`` in ``[spice] init`` of ``signoff/empac.toml``, after which the log says "Override trtol to 7". The model bench wrote its own ``.spiceinit`` into each deck's folder, and ngspice reads that file in place of the one that signoff writes, so the bench now writes one only when it runs outside signoff.
+   * Clock edges that decide nothing. The clock starts at edge 4 (10.5 us), whose falling edge arms the logic after reset release, where it started at edge 0. Classify and trip take their first decision at edge 47, the first rising edge after done, where they began at edges 49 and 48. The trip bench moves to the next code together with the search level, 0.9 us ahead of the code's first decision, where it spent two settling edges. The drift bench stops its calibration run 0.2 us after done rises, where it ran two edges more, and its held-code searches start at edge 5. A trip run now clocks 67 edges (76 before), classify 107 (113), and drift 43 in calibration and 9 in each held run (49 and 11).
+   * A step ceiling of 50 ns in place of 5 ns. With trtol at 1 the truncation error set the step (2.8 ns on average in a trip run), and a ceiling of 20 or 50 ns cost the same as 5 ns (Step ceiling, below). With xtrtol=7 the 5 ns ceiling set most of the time points between clock edges. The clock edges and the signal's steps are breakpoints, so the ceiling sets only the steps between them.
+
+   Variant A is commit 7a09e2a, B adds xtrtol, C adds the clock cuts to B, and D adds the step ceiling to C (at 20 and at 50 ns). Each cell is the user CPU time of ``signoff sim signoff/empac.toml BENCH --corner tt`` from ``/usr/bin/time``, trip and drift with ``--samples 2`` (the first two of the CI samples), one ngspice process a variant. A, B and C were started together. The two D variants were started together 12 minutes later while A's drift run was still going, and the model benches of A and D at 50 ns were started together afterwards.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench at tt
+        - A
+        - B
+        - C
+        - D, 20 ns
+        - D, 50 ns
+      * - classify
+        - 373
+        - 299
+        - 293
+        - 220
+        - 212
+      * - trip, 2 samples
+        - 574
+        - 427
+        - 414
+        - 278
+        - 225
+      * - drift, 2 samples
+        - 559
+        - 445
+        - 394
+        - 246
+        - 220
+      * - model
+        - 402
+        -
+        -
+        -
+        - 255
+
+   Every printed figure was the same in every variant, with the exceptions below. These are the classify bench's cal_cycles (43), classify_errors (0) and trim code (31), the trip bench's trip points at codes 0, 8 and 15 and its trim codes (35 and 34) for both samples, and all 32 figures of the model bench, among them agreement_mv (0.010593), the final codes (31 and 31) and every step.
+
+   * power_uw was 78.1349 uW in A, 78.1360 uW in B and 78.1367 uW in C and both D. The largest change is 0.0018 uW, 2.3e-5 of the figure, which is below the transient's reltol of 1e-4.
+   * The trip bench's tap levels moved by less than 0.0001 mV (tap_code0_mv -0.07931 mV in A and -0.07940 mV in C), and offset_after_cal moved with them (0.40819 and 0.40811 mV). The search's bracket is 0.075 mV.
+   * In drift sample 1 the trip points at 37 and 70 C lie on the boundary between two brackets of the search (-32.4375 mV), and each variant puts them on one side or the other. At 37 C they were -32.4688 mV in A and -32.4062 mV in the rest. At 70 C they were -32.4062 mV in A, B and D at 20 ns, and -32.4688 mV in C and D at 50 ns. drift_mv was 0.0625 mV in A and 0.125 mV in the rest, one step of the search's 0.0625 mV bracket. xtrtol alone (A to B) moves it, so this is the search's resolution and not a cut. Sample 2 was the same in every variant.
+
+   The trim bench has no d_cosim and keeps its 10 ns ceiling. At 50 ns it took 54 s against 64 s at tt on the new trim DAC, started together, but its trip point at code 32 moved by one step (-0.5786 to -0.5933 mV). About 30 s over three corners is not worth a moved figure.
+
+   ngspice's ``rusage`` after the first trip sample gives where the time of a run goes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trip sample 1, tt
+        - A
+        - B
+        - C
+        - D, 50 ns
+      * - accepted time points
+        - 29,409
+        - 23,201
+        - 21,483
+        - 8,404
+      * - rejected time points
+        - 5,411
+        - 2,635
+        - 2,355
+        - 2,392
+      * - Newton iterations
+        - 97,355
+        - 77,014
+        - 70,414
+        - 40,763
+      * - iterations per time point, rejected included
+        - 2.8
+        - 3.0
+        - 2.9
+        - 3.8
+      * - transient time (s)
+        - 334.0
+        - 247.0
+        - 198.4
+        - 115.9
+      * - device load (s, share)
+        - 245.1 (73%)
+        - 179.8 (73%)
+        - 142.2 (72%)
+        - 85.6 (74%)
+      * - matrix factor and solve (s, share)
+        - 51.4 (15%)
+        - 39.5 (16%)
+        - 32.7 (16%)
+        - 19.3 (17%)
+      * - truncation error (s, share)
+        - 9.7 (3%)
+        - 6.8 (3%)
+        - 5.7 (3%)
+        - 2.7 (2%)
+
+   The netlist has 2,872 equations, and each Newton iteration costs about 3 ms, three quarters of it in the device models' load. The cost of a run therefore follows the number of iterations, and the cost of an iteration follows the number of extracted devices. The new trim DAC (Steering below the cascodes) extracts to 266 devices where the old one had 328, which cuts about a tenth of the channel's devices.
+
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
 Failures and fixes
@@ -193,7 +297,7 @@ Bench and run failures
 ----------------------
 
 Step ceiling
-   The transient's step ceiling was expected to set the cost of the whole-channel runs. Classify at tt cost the same with ``.tran 20n`` and ``.tran 50n`` as with ``5n`` (204 and 196 s of user CPU on a loaded machine, the 5 ns run cut by its time-out at 141 s), with the same figures. The time points cluster at the clock edges (81 in the 2 ns after a rising edge, 65 around the falling edge, about 30 in the rest of the cycle at reltol 1e-4), so the cost follows the number of decisions, not the step ceiling. The trip and drift benches were cut in decisions instead (below).
+   The transient's step ceiling was expected to set the cost of the whole-channel runs. Classify at tt cost the same with ``.tran 20n`` and ``.tran 50n`` as with ``5n`` (204 and 196 s of user CPU on a loaded machine, the 5 ns run cut by its time-out at 141 s), with the same figures. The time points cluster at the clock edges (81 in the 2 ns after a rising edge, 65 around the falling edge, about 30 in the rest of the cycle at reltol 1e-4), so the cost follows the number of decisions, not the step ceiling. The trip and drift benches were cut in decisions instead (below). This held only while d_cosim forced trtol to 1. With xtrtol=7 the ceiling set most of the time points, and the whole-channel decks now run at 50 ns (Time step of the whole-channel decks).
 
 Searches in one transient
    The trip bench's 0.2 mV staircase spent 31 decisions a code. It now searches each trip point inside one transient: ngspice stops after each decision (``stop when time``), the script reads the SR outputs, moves a DC source in series with the signal (``alter``) and resumes. The first two decisions test the two ends of a +-2.4 mV window about the tap and six more bisect it, so eight decisions give a bracket of 0.075 mV where 23 staircase steps gave 0.2 mV. A trip point outside the window never crosses and voids the run.

@@ -107,8 +107,8 @@ The landed schematic channel was reviewed as a design review would, with the net
    * - R2
      - The 31 to 32 step reaches 1.45 mV at sf_hot against a mean step of 0.70 mV, because the kit scales its corner shift with each instance's total width.
      - medium
-     - Every bit is built from separate unit instances of one width, and the bias diode from the same units. A MOS capacitor on each of bit 5's gate lines holds them against the latch's kick, which had made the step too large at sf.
-     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step with its outputs held. In the channel the step is 1.44 mean steps at sf_cold and 1.24 at sf_hot; sf_cold is an open item in ``signoff/pending`` (design notes, Major carry at sf).
+     - Every bit is built from separate unit instances of one width, and the bias diode from the same units. The steering switches sit below one shared cascode on each output, so the latch's kick no longer reaches their gates (R8).
+     - The trim bench prints the 31 to 32 step and the mean step at every locked and crossed corner; the trim_dac configuration holds the major-carry error to 0.3 of a step with its outputs held. In the channel the step is 0.95 to 0.97 mean steps at every corner, where it was 1.44 at sf_cold and 1.24 at sf_hot (design notes, Steering below the cascodes).
    * - R3
      - ``.ci/run`` took 190 CPU-minutes on a slower machine, too much for 2 cores under the 120-minute cut.
      - high
@@ -134,3 +134,83 @@ The landed schematic channel was reviewed as a design review would, with the net
      - low
      - The preamp exports its bias node as one port, and the trim_dac joins it in ``spice/comparator.spice``.
      - LVS of the preamp.
+
+Review of the extracted core
+----------------------------
+
+The tree of commit 7a09e2a (extracted preamp, latch and trim DAC, the model, the logic and its flow) was reviewed in the same way. The netlists and the trip waveform were read, a fresh clone's ``.ci/run`` was timed on a second machine of the same kind, and held-out runs were made on other mismatch draws, codes, offsets and patterns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - On other mismatch draws a channel at ff_hot calibrated to code 31 and kept 0.70 mV of offset after calibration, against the stretch limit of 0.75 mV, because its 31 to 32 step was about 1.4 mean steps. The latch's kick reached bit 5's steering switch gates through their gate-drain capacitance, and the gate capacitors only damped it.
+     - medium
+     - The steering switches sit below the cascodes: unit sources, then the switch pair, then one shared lvt cascode on each output. The outputs see the same two cascode drains at every code, and no switch gate sees the output swing. Bit 5's gate capacitors made no difference to the trip points once the path was gone and were removed.
+     - The trim bench's 31 to 32 step and mean step at every locked corner in CI and at every crossed corner in ``make crossed`` (0.95 to 0.97 mean steps at all eleven corners), the trim DAC's major_carry_error with its outputs held, and offset_after_cal over the trip bench's 24 samples ({CI_OFFSET}).
+   * - R9
+     - With a d_cosim device in a deck, ngspice forces trtol to 1, so the recorded trial of ``trtol=20`` tested nothing, and a fresh clone's ``.ci/run`` took 25,582 s of user CPU and 99 minutes on a slower machine of the same kind.
+     - high
+     - ``set xtrtol=7`` in ``[spice] init`` of ``signoff/empac.toml``, which the model bench's channel deck also reads, a 50 ns step ceiling in the whole-channel decks once the time step was no longer held by trtol, and no clock edge before the one that arms the logic, between searches or after done. Every printed figure of the classify, trip and drift benches was compared on one netlist before and after each change.
+     - The user CPU time of ``.ci/run`` against the landed tree's, started together on one machine ({CI_RATIO}), and the before and after figures, all in the design notes.
+   * - R10
+     - ``make crossed`` ended in an error on every run, because ``signoff sim`` judged the power row at 1.98 V and 70 C, where the specification sets it at tt alone.
+     - low
+     - The target's verdict is the table's: every other row must be met at every crossing, with no figure missing, and power is printed as a figure.
+     - ``make crossed``, run once on this tree ({CROSSED}), and tests of the table in ``tests/test_crossed.py``.
+   * - R11
+     - The model's offset sigma before calibration (1.88 mV at tt) leaves out the latch's cross-coupled pair, and sixteen samples gave 2.22 mV.
+     - low
+     - {R11_FIX}
+     - ``make offset-spread`` and its record in the design notes.
+   * - R12
+     - ``make channel`` in a fresh clone under ``env -i`` stopped when Magic was killed by signal 11, and ``VCM`` in ``empac/stimulus.py`` was read by nothing.
+     - low
+     - The Makefile gives HOME a folder under ``build/`` when it is unset, and the constant moved into the measurement tests, the only readers.
+     - ``make channel`` and ``make test`` in a fresh clone under ``env -i`` ({R12_RUN}).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the drawn channel, the 32-channel time-multiplexed mode and the CPU budget of CI was reviewed before any of it was designed, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A cap of 10,000 s of user CPU equals what ``.ci/run`` already cost, so the mode's runs and the drawn levels would take it past 90 minutes on 2 cores.
+     - high
+     - The budget is relative: a new tree's ``.ci/run`` may cost no more user CPU than the landed tree's, measured side by side on one machine. The tdm rows share the classify bench's transient, and each new bench is priced from its first run and paid for by a measured cut.
+     - The side-by-side CPU of ``.ci/run`` in the design notes ({CI_RATIO}). The tdm rows are not built yet, so their share of the classify transient is not measured.
+   * - B2
+     - With only the top drawn level listed, the model bench loses its blocks and the trim and delay benches fall back to the schematic, so delay would pass on the wrong netlist.
+     - high
+     - Every drawn level is listed with its layout, and each bench instantiates the highest drawn level that holds what it drives.
+     - Not built yet: the comparator and empac levels are not drawn. Today every bench lists the three drawn blocks, and each run folder's ``cells.spice`` names them as extracted by Magic.
+   * - B3
+     - Once the ladder is drawn, ``ladder_segment_narrow.patch`` changes only the schematic, LVS does not compare resistor bodies, and the fault escapes.
+     - medium
+     - The patch changes the ladder's drawing script too, and its ``[[fault]]`` entry rebuilds the layout.
+     - Not built yet: the ladder is still a schematic, and the fault is caught by model_agreement as before.
+   * - B4
+     - A crosstalk search with channel 0's code held cannot see the ladder tap's settling, so a tap 2.2 mV off at the decision would pass.
+     - medium
+     - Channel 0 sits at vcm + 0.45 V with code 15 in one search and at vcm - 0.45 V with code 0 in the other, and a tdm_trip_error row holds channel 1's trip point within 2 mV of its tap.
+     - Not built yet: tdm_crosstalk and tdm_trip_error come with the 32-channel mode.
+   * - B5
+     - Channel 0's victim decision always follows channel 31 as a victim, so the wrap never sees an overloaded predecessor.
+     - low
+     - One more decision puts channel 0 as a victim right after channel 31 as an aggressor.
+     - Not built yet: tdm_classify comes with the 32-channel mode.
