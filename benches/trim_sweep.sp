@@ -2,6 +2,10 @@ Empac trim sweep: trip point of the core before calibration at a spread of trim 
 .include core.inc
 .param cal=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 
+* A sweep_code of 0 to 63 searches that code alone, as the offset spread over mismatch samples does.
+.param sweep_code=-1
+.csparam sweep_code={sweep_code}
+
 * SEARCH SOURCES
 * vin = inp - inm is split between the inputs, so their common mode stays at 0.9 V.
 Vth vth_base 0 pwl(0 0 1u 0.9)
@@ -13,7 +17,12 @@ Vhalf_sig sig_src sig_base dc 0
 .control
 set num_threads=1
 echo "code trip_mv" > trim_sweep.dat
-foreach code 0 3 6 9 12 15 18 21 24 27 30 31 32 33 36 39 42 45 48 51 54 57 60 63
+set codes = ( 0 3 6 9 12 15 18 21 24 27 30 31 32 33 36 39 42 45 48 51 54 57 60 63 )
+if sweep_code ge 0
+  let only = sweep_code
+  set codes = ( $&only )
+end
+foreach code $codes
 
   * TRIM BITS OF THIS CODE
   let value = $code
@@ -91,11 +100,22 @@ foreach code 0 3 6 9 12 15 18 21 24 27 30 31 32 33 36 39 42 45 48 51 54 57 60 63
 end
 
 * FIGURES
-* The codes of the trim bench, printed so that the sweep can be checked against it.
-let trip0 = $trip0_text
-let trip31 = $trip31_text
-let trip32 = $trip32_text
-let trip63 = $trip63_text
-print trip0 trip31 trip32 trip63
+* The codes of the trim bench that were searched, printed so that the sweep can be checked against it.
+if $?trip0_text
+  let trip0 = $trip0_text
+  print trip0
+end
+if $?trip31_text
+  let trip31 = $trip31_text
+  print trip31
+end
+if $?trip32_text
+  let trip32 = $trip32_text
+  print trip32
+end
+if $?trip63_text
+  let trip63 = $trip63_text
+  print trip63
+end
 .endc
 .end
