@@ -6,7 +6,7 @@ COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
 MODEL_DIR := $(ROOT)/build/model
 MODEL_SOURCES := $(ROOT)/model/empac_model_bench.sv $(ROOT)/model/empac_model.sv $(ROOT)/rtl/empac_cal.sv
 
-.PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws model-codes pictures clean logic reset flow
+.PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws model-codes offset-spread pictures clean logic reset flow
 .PHONY: datasheet datasheet-plots datasheet-trip datasheet-trim datasheet-delay datasheet-noise datasheet-model
 
 BLOCKS := preamp latch trim_dac
@@ -61,6 +61,17 @@ model-draws: deps all
 
 model-codes: deps all
 	signoff sim model/empac_model_records.toml model_codes --corner $(MODEL_CORNERS) -j 1 --out build/model-codes | tee build/model-codes.log
+
+# Offset before calibration at tt: the trim sweep deck searches trim code 32 alone (13 decisions,
+# a last bracket of 0.015 mV) on each mismatch sample, and signoff gives the mean and sigma over
+# the samples. The script adds the sigma's 95% interval. CPU time goes to offset-spread.time.
+OFFSET_SAMPLES ?= 128
+OFFSET_SEED ?= 11
+
+offset-spread: deps all
+	/usr/bin/time -f '%U user %S sys %e wall' -o build/offset-spread.time \
+	  signoff sim model/empac_model_records.toml offset_spread --corner tt --samples $(OFFSET_SAMPLES) --seed $(OFFSET_SEED) -j $(JOBS) --out build/offset-spread | tee build/offset-spread.log
+	python3 -m empac.spread build/offset-spread/spec/values.csv | tee -a build/offset-spread.log
 
 # DATASHEET
 # Runs for the datasheet's curves, outside CI, then the pictures in doc/. Each run leaves its
