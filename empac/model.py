@@ -24,6 +24,7 @@ BENCH = "build/model/empac_model_bench"
 UNIT = (2.0, 16.0)       # trim DAC unit source, w and l in um
 SEGMENT = (1.41, 20.5)   # ladder segment, w and l in um, as designed
 SOURCE_OHMS = 100.0      # vcm and vrefn bench sources
+CROSS_WEIGHT = 0.23      # cross-coupled nfet threshold referred to the latch input, measured at tt
 V_TOP, V_BOTTOM, PITCH = 0.9, 0.836, 4e-3
 
 
@@ -82,6 +83,9 @@ def probes(netlist_text):
                 role = "load"
             elif cell == "latch" and model == "nfet_01v8_lvt" and gate in ("outp", "outm"):
                 role = "latch"
+            elif (cell == "latch" and model == "nfet_01v8" and gate in ("latch_a", "latch_b")
+                  and others & {"latch_a", "latch_b"} - {gate} and others & {"node_a", "node_b"}):
+                role = "cross"
             elif (cell == "trim_dac" and model == "nfet_01v8" and gate == "nbias" and "vss" in others
                   and any(node.startswith("unit") for node in others)
                   and (sizes.get("w"), sizes.get("l")) == UNIT):
@@ -90,7 +94,7 @@ def probes(netlist_text):
                 output = next((node for node in others if node in ("outp", "outm")), None)
                 roles.setdefault(role, []).append({"path": f"m.{path}.{name}.msky130_fd_pr__{model}", "model": model,
                                                    "gate": gate, "output": output, "w": sizes["w"], "l": sizes["l"]})
-    for role in ("pair", "load", "latch", "unit"):
+    for role in ("pair", "load", "latch", "cross", "unit"):
         if role not in roles:
             raise ModelError(f"no {role} devices found in the netlist")
     return roles
@@ -101,19 +105,26 @@ def offset_sigma(roles, gm, gain, kit):
 
     Each pair finger counts by its share of its side's gm; a load by its gm over the gm of the pair
     side that drives its output; the latch pair by equal shares, divided by the preamplifier's gain.
+    The cross-coupled nfets turn on once their sources (node_a, node_b) have fallen about a threshold
+    below their gates, so a threshold error of theirs stands against the difference that the latch
+    pair has built up there by then, its input times its gain while it integrates. That gain is
+    taken as fixed (CROSS_WEIGHT is its inverse), and the cross pair counts as the latch pair does.
     """
     pair_gm = {side: sum(gm[d["path"]] for d in roles["pair"] if d["gate"] == side) for side in ("inp", "inm")}
     pair_out = {out: sum(gm[d["path"]] for d in roles["pair"] if d["output"] == out) for out in ("outp", "outm")}
     if min(pair_gm.values()) <= 0 or min(pair_out.values()) <= 0 or gain <= 0:
         raise ModelError("the operating point gives no gm in the input pair or no gain")
-    variance = {"pair": 0.0, "load": 0.0, "latch": 0.0}
+    variance = {"pair": 0.0, "load": 0.0, "latch": 0.0, "cross": 0.0}
     for device in roles["pair"]:
         variance["pair"] += (gm[device["path"]] / pair_gm[device["gate"]] * kit.vth_sigma(device["model"], device["w"], device["l"])) ** 2
     for device in roles["load"]:
         variance["load"] += (gm[device["path"]] / pair_out[device["gate"]] * kit.vth_sigma(device["model"], device["w"], device["l"])) ** 2
-    for side in ("outp", "outm"):
-        latch = [d for d in roles["latch"] if d["gate"] == side]
-        variance["latch"] += sum(kit.vth_sigma(d["model"], d["w"], d["l"]) ** 2 for d in latch) / len(latch) ** 2 / gain ** 2
+    for role, sides, weight in (("latch", ("outp", "outm"), 1.0), ("cross", ("latch_a", "latch_b"), CROSS_WEIGHT)):
+        for side in sides:
+            devices = [d for d in roles[role] if d["gate"] == side]
+            if not devices:
+                raise ModelError(f"no {role} device has its gate on {side}")
+            variance[role] += sum(kit.vth_sigma(d["model"], d["w"], d["l"]) ** 2 for d in devices) / len(devices) ** 2 * (weight / gain) ** 2
     return math.sqrt(sum(variance.values())), {role: math.sqrt(value) for role, value in variance.items()}
 
 
@@ -298,6 +309,7 @@ def figures(values, extra, amplifier, results, channel):
         "pair_sigma_before_cal_mv": extra["parts"]["pair"] * 1e3,
         "load_sigma_before_cal_mv": extra["parts"]["load"] * 1e3,
         "latch_sigma_before_cal_mv": extra["parts"]["latch"] * 1e3,
+        "cross_sigma_before_cal_mv": extra["parts"]["cross"] * 1e3,
         "preamp_gain": amplifier["preamp_gain"],
     })
     printed.update({f"step{bit}_mv": values[f"step{bit}"] * 1e3 for bit in range(6)})

@@ -10,8 +10,8 @@ XMclock_p2 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58
 XMtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 ns at tt, 1.7 ns worst at 2 mV
 XMinput_a node_a outp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 6 um2, 3.2 mV sigma for the pair
 XMinput_b node_b outm tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 6 um2, 3.2 mV sigma for the pair
-XMcross_na latch_a latch_b node_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight 0.15, adds 1 mV sigma
-XMcross_nb latch_b latch_a node_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight 0.15, adds 1 mV sigma
+XMcross_na latch_a latch_b node_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight 0.23 measured at tt, adds 1.6 mV sigma
+XMcross_nb latch_b latch_a node_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight 0.23 measured at tt, adds 1.6 mV sigma
 XMcross_pa latch_a latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winner, no offset weight
 XMcross_pb latch_b latch_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the winner, no offset weight
 XMprecharge_a latch_a clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, little clock feedthrough

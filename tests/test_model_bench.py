@@ -48,21 +48,28 @@ def test_a_step_away_from_a_spike_fails():
 
 
 # OFFSET SIGMA
-def test_offset_sigma_adds_pair_loads_and_latch():
+def test_offset_sigma_adds_pair_loads_latch_and_cross_pair(monkeypatch):
+    monkeypatch.setattr(model, "CROSS_WEIGHT", 0.5)
     kit = model.Kit.__new__(model.Kit)
     kit.text = "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 4e-3\nsw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 8e-3\n"
     pair = [{"path": f"p{side}{index}", "model": "nfet_01v8_lvt", "gate": gate, "output": out, "w": 4, "l": 1}
             for side, (gate, out) in enumerate((("inp", "outm"), ("inm", "outp"))) for index in range(4)]
     loads = [{"path": f"l{out}", "model": "pfet_01v8_lvt", "gate": out, "output": out, "w": 4, "l": 1} for out in ("outp", "outm")]
     latch = [{"path": f"k{out}", "model": "nfet_01v8_lvt", "gate": out, "output": None, "w": 1, "l": 1} for out in ("outp", "outm")]
+    cross = [{"path": f"c{side}{index}", "model": "nfet_01v8_lvt", "gate": side, "output": None, "w": 0.5, "l": 1}
+             for side in ("latch_a", "latch_b") for index in range(2)]
     gm = {device["path"]: 100e-6 for device in pair}
     gm.update({"loutp": 200e-6, "loutm": 200e-6, "koutp": 0.0, "koutm": 0.0})
-    sigma, parts = model.offset_sigma({"pair": pair, "load": loads, "latch": latch}, gm, 4.0, kit)
+    sigma, parts = model.offset_sigma({"pair": pair, "load": loads, "latch": latch, "cross": cross}, gm, 4.0, kit)
     # Pair: 2 mV a finger, 1 mV a side. Loads: 4 mV each at half the pair side's gm. Latch: 4 mV over 4.
+    # Cross pair: two fingers of 5.66 mV a side, 4 mV a side, half of it over 4.
     assert parts["pair"] == pytest.approx(math.sqrt(2) * 1e-3)
     assert parts["load"] == pytest.approx(math.sqrt(2) * 2e-3)
     assert parts["latch"] == pytest.approx(math.sqrt(2) * 1e-3)
-    assert sigma == pytest.approx(math.sqrt(12) * 1e-3)
+    assert parts["cross"] == pytest.approx(math.sqrt(2) * 0.5e-3)
+    assert sigma == pytest.approx(math.sqrt(12.5) * 1e-3)
+    with pytest.raises(model.ModelError):
+        model.offset_sigma({"pair": pair, "load": loads, "latch": latch, "cross": cross[:2]}, gm, 4.0, kit)
 
 
 def test_kit_reads_its_constants(tmp_path):
@@ -231,8 +238,20 @@ def test_channel_codes_keep_code_8():
 def test_probes_find_the_offset_devices_and_units():
     text = "".join((spice.ROOT / f"spice/{cell}.spice").read_text() for cell in ("preamp", "latch", "trim_dac"))
     roles = model.probes(text)
-    assert [len(roles[role]) for role in ("pair", "load", "latch", "unit")] == [2, 2, 2, 63]
+    assert [len(roles[role]) for role in ("pair", "load", "latch", "cross", "unit")] == [2, 2, 2, 2, 63]
+    assert {device["gate"] for device in roles["cross"]} == {"latch_a", "latch_b"}
     assert {device["gate"]: device["output"] for device in roles["pair"]} == {"inp": "outm", "inm": "outp"}
     assert roles["unit"][0]["path"] == "m.xamp.xdac.xs0_0.msky130_fd_pr__nfet_01v8"
     with pytest.raises(model.ModelError):
         model.probes(text.replace("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"))
+
+
+def test_probes_find_the_cross_pair_as_magic_writes_it():
+    text = "".join((spice.ROOT / f"spice/{cell}.spice").read_text() for cell in ("preamp", "latch", "trim_dac"))
+    # Magic may write a device's source first.
+    swapped = model.probes(text.replace("XMcross_na latch_a latch_b node_a vss", "XMcross_na node_a latch_b latch_a vss"))
+    assert [device["path"] for device in swapped["cross"]] == ["m.xamp.xlatch.xmcross_na.msky130_fd_pr__nfet_01v8",
+                                                               "m.xamp.xlatch.xmcross_nb.msky130_fd_pr__nfet_01v8"]
+    with pytest.raises(model.ModelError):
+        model.probes(text.replace("node_a vss sky130_fd_pr__nfet_01v8 ", "node_a vss sky130_fd_pr__nfet_01v8_lvt ")
+                     .replace("node_b vss sky130_fd_pr__nfet_01v8 ", "node_b vss sky130_fd_pr__nfet_01v8_lvt "))
