@@ -114,6 +114,7 @@ Longer runs stay out of CI:
     make mismatch   # the trip bench on 16 more samples at ss_cold and at ff_hot
     make model-draws  # the model bench with 10,000 draws at each locked corner
     make model-codes  # the model bench with the channel searched at all 16 codes
+    make offset-spread  # offset before calibration at trim code 32 on 128 mismatch samples at tt
     make pictures   # the layout pictures in doc/
     make datasheet  # runs for the datasheet's curves, then their pictures in doc/
 
