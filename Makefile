@@ -62,9 +62,9 @@ model-draws: deps all
 model-codes: deps all
 	signoff sim model/empac_model_records.toml model_codes --corner $(MODEL_CORNERS) -j 1 --out build/model-codes | tee build/model-codes.log
 
-# Offset before calibration at tt: the trim sweep deck searches trim code 32 alone (13 decisions,
+# Offset before calibration at tt. The trim sweep deck searches trim code 32 alone (13 decisions,
 # a last bracket of 0.015 mV) on each mismatch sample, and signoff gives the mean and sigma over
-# the samples. The script adds the sigma's 95% interval. CPU time goes to offset-spread.time.
+# the samples. The script adds the sigma's 95% interval, and the CPU time goes to offset-spread.time.
 OFFSET_SAMPLES ?= 128
 OFFSET_SEED ?= 11
 
