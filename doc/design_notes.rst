@@ -566,7 +566,7 @@ The model's terms come from these runs as follows.
    * - tap_error(k)
      - Design values: 16 segments of the kit's res_high_po at w=1.41 l=20.5, with body and head resistance at the kit's nominal sheet resistance at every corner (5.0 kOhm), segment sigma from its matching constants for body and head, and the drop of the string current in the 100 Ohm vcm and vrefn sources. Nothing of the simulated ladder enters it. At ss_cold the kit's segments are about 14% higher, which would lower the modelled drop by about 0.01 mV.
    * - sigma of v_os
-     - Threshold mismatch of every pair finger, load and latch input finger in the netlist, with the kit's matching constants (``models_global.spice``) and the nfet_01v8 size factor. A pair finger counts by its share of its side's gm, a load by its gm over the pair gm on its output, the latch pair by equal shares over the preamplifier's gain. The kit's continuous models draw the threshold alone. The latch's cross-coupled pair is not counted.
+     - Threshold mismatch of every pair finger, load, latch input finger and cross-coupled latch nfet in the netlist, with the kit's matching constants (``models_global.spice``) and the nfet_01v8 size factor. A pair finger counts by its share of its side's gm, a load by its gm over the pair gm on its output, the latch pair by equal shares over the preamplifier's gain. The kit's continuous models draw the threshold alone. The latch's cross-coupled nfets count as the latch pair does, at 0.23 of their threshold (see Offset spread before calibration below).
    * - unit and half-unit sigma
      - gm/ID of the DAC's unit devices at the operating point times the unit's threshold sigma (w=2 l=16); the half unit is two units in series and counts as one unit of twice the length.
    * - v_n
@@ -713,3 +713,111 @@ Reserved word in the Verilator bench
 
 Planted fault
    ``tests/faults/ladder_segment_narrow.patch`` writes one ladder segment (XR5) at w=1 instead of 1.41. The model's taps come from the design values, so the model does not follow it. The model bench was run on a patched copy of the tree that added the bench (``signoff sim signoff/empac.toml model --corner CORNER`` in the copy) at each locked corner. It missed model_agreement at every corner: 0.767 mV at tt (channel -32.97 mV, model -32.20 mV), 0.762 mV at ss_cold (-33.01 against -32.25 mV) and 0.778 mV at ff_hot (-33.05 against -32.27 mV), all at code 31, against the limit of 0.5 mV. The channel's error at code 8 is then 0.97 to 1.05 mV, inside the trip row's 2 mV, so only the agreement row catches this slip. The faults check of ``signoff run`` in the CI run of commit 4d8d96d planted the same patch and caught it by model_agreement at 0.762 to 0.778 mV over the three corners.
+
+Offset spread before calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model draws v_os with the sigma above, and ``make offset-spread`` checks that sigma against the extracted core. It runs the trim sweep deck with ``sweep_code=32``, which searches trim code 32 alone (13 decisions over +-60 mV, a last bracket of 0.015 mV), on mismatch samples at tt. signoff gives the mean and the sample standard deviation of the trip point (rows ``offset_mean_before_cal`` and ``offset_sigma_before_cal`` in ``model/empac_model_records.toml``), and ``python3 -m empac.spread`` adds the 95% interval of the sigma from the chi-square distribution with n - 1 degrees of freedom. The trim term at code 32 moves the mean only. The unit sources' own mismatch adds about 0.07 mV (63.5 units of 0.98% of a 0.90 mV step) and is left in. Every figure in this part is before calibration.
+
+Both runs used seed 11 (samples 110001 on) and ``-j 2`` at tt, with the trim DAC of commit 7a09e2a, which this branch leaves unchanged. CPU is user time from ``/usr/bin/time`` around ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Samples
+     - Mean (mV)
+     - Sigma (mV)
+     - 95% interval of sigma (mV)
+     - User CPU (s)
+   * - ``signoff sim model/empac_model_records.toml offset_spread --corner tt --samples 32 --seed 11 -j 2``
+     - 0abe2b2
+     - 32
+     - -0.830
+     - 2.400
+     - 1.924 to 3.190
+     - 629
+   * - ``make offset-spread JOBS=2``
+     - 9fb08a9
+     - 128
+     - -0.730
+     - 2.202
+     - 1.961 to 2.511
+     - 2,662
+
+The first 32 samples of the longer run gave the trip points of the short run to the last printed digit. Over the 128 samples the trip point runs from -7.71 to +4.56 mV, with a skew of -0.27 and an excess kurtosis of +0.23, within what 128 normal samples give, so we take the chi-square interval as it stands. The nominal core gives -0.710 mV at code 32, within one standard error (0.19 mV) of the mean.
+
+The model's sigma has no sampling spread of its own. Before this change it was 1.88 mV at tt (pair 1.04, loads 0.98, latch 1.22 over the gain of 2.57), and 95% of sample sigmas of a true 1.88 mV would fall between 1.41 and 2.35 mV for 32 samples, or between 1.65 and 2.11 mV for 128. Both runs put 1.88 mV below their interval, the short one only just (1.924 mV), and the 128-sample sigma of 2.20 mV lies above the model's 2.11 mV. The gap is shown at the 95% level, so we added the missing term.
+
+Weight of the cross-coupled pair
+   The cross-coupled nfets turn on once node_a or node_b has fallen about a threshold below their gates, so a threshold error of theirs stands against the difference that the latch pair has built up on those nodes, which is the latch input times the pair's gain while it integrates. We measured that weight rather than estimate the gain. The nominal extracted core was searched at code 32 with one device's threshold raised by 10 mV (``alter @m.xcore.xamp.xlatch.x33.msky130_fd_pr__nfet_01v8[delvto] = 0.01`` and the like). The kit applies its own mismatch draw through the same delvto, which is 0 at tt without mismatch. The decks were copies of one sample's ``run.sp`` with ``MC_MM_SWITCH=0``, run by hand with ngspice at 18 to 26 s of user CPU each, and are not in the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold raised by 10 mV
+     - Trip point at code 32 (mV)
+     - Shift (mV)
+     - Model's shift (mV)
+   * - none
+     - -0.710
+     -
+     -
+   * - XMcross_na (X33 of the extraction, gate latch_b)
+     - +0.198
+     - +0.908
+     - 0.895 with the weight below
+   * - XMcross_nb (X24, gate latch_a)
+     - -1.633
+     - -0.923
+     - 0.895 with the weight below
+   * - XMcross_pa (X36)
+     - -0.652
+     - +0.059
+     - not counted
+   * - one of 4 latch input fingers (X8, gate outp)
+     - +0.286
+     - +0.996
+     - 0.973
+   * - one of 8 preamp pair fingers (X1, gate inp)
+     - +0.403
+     - +1.113
+     - 1.25
+
+The cross nfets move the input by 0.0915 of their threshold. That is 0.23 of it at the latch input, whether taken against a whole side of the latch pair (4 x 0.0996 = 0.398) or multiplied by the gain of 2.57 (0.235). The latch netlist's comment had assumed 0.15, and now gives the measured weight. The cross pfets weigh 0.006 and stay out (about 0.13 mV for the pair at their 15 mV sigma). The latch finger agrees with the model within 3%. The pair finger moves 11% less than its share of its side's gm, which we have not looked into. If that holds for every finger, the pair term is about 0.1 mV high.
+
+What changed in the model (commit 53c57a3):
+
+* ``probes`` finds the role ``cross``: an nfet_01v8 of the latch with its gate on latch_a or latch_b and its channel between the other of the two and node_a or node_b, in either order, as Magic may write the source first.
+* ``offset_sigma`` counts the cross nfets as it counts the latch pair, with equal shares on each side, times ``CROSS_WEIGHT`` (0.23) over the preamplifier's gain. A side with no device fails the bench.
+* The model bench prints ``cross_sigma_before_cal_mv`` beside the other parts, and ``tests/test_model_bench.py`` tests the new role on the latch netlist (with the source written first too) and the new term.
+
+The model bench at tt on commit 9d2d1e4 (``signoff sim signoff/empac.toml model --corner tt``, 344 s of user CPU with other work on the machine) gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (CI run of commit 4d8d96d)
+     - After
+   * - sigma of v_os before calibration (mV)
+     - 1.88
+     - 1.984
+   * - parts: pair, loads, latch, cross (mV)
+     - 1.04, 0.98, 1.22, none
+     - 1.040, 0.977, 1.224, 0.635
+   * - trip_error_mv, model, after calibration (limit 2 mV)
+     - 1.159
+     - 1.138
+   * - residual sigma after calibration (mV)
+     - 0.335
+     - 0.334
+   * - yield within 2 mV
+     - 100%
+     - 100%
+   * - agreement_mv, after calibration (limit 0.5 mV)
+     - 0.011
+     - 0.011
+
+The transistor figures of that run (steps, half unit, nominal offset of +0.062 mV, gain 2.574, noise 409 uVrms) are those of the table above, since only the sigma of the draw moved. The new sigma of 1.984 mV lies inside the 128-sample interval (1.961 to 2.511 mV), and 95% of 128-sample sigmas of a true 1.984 mV would fall between 1.74 and 2.23 mV, which holds the measured 2.20 mV. The remaining difference, about 0.96 mV in quadrature at the point estimate, is therefore not shown. The model bench was not rerun at ss_cold or ff_hot, and the spread was measured at tt alone.
