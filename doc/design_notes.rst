@@ -520,7 +520,9 @@ The mean step now spans 0.80 mV (cold) to 1.08 mV (ff_hot), the ratio of the the
 Crossed corners
 ---------------
 
-``make crossed`` runs trim, delay, noise and classify at eight crossed corners (``crossed/empac_crossed.toml``), with the passives at the extreme opposite to the transistors, and prints a table. The table below is from its run on the tree of commit adc5eb8, on the extracted core (preamp, latch and trim DAC), with 4 runs at a time; it took 3,724 s of user CPU. Classify found 0 errors and 43 calibration cycles at every crossed corner.
+``make crossed`` runs trim, delay, noise and classify at eight crossed corners (``crossed/empac_crossed.toml``), with the passives at the extreme opposite to the transistors, and prints a table. ``signoff sim`` judges the power row at every corner that it is given, while the specification sets power at tt alone, so the target takes its verdict from the table and from signoff's verdicts on every other row, and prints power as a figure. It fails when a figure is missing, a figure misses its row, or signoff finds any row but power not met.
+
+The table below is from ``make crossed JOBS=5`` on commit 6b49e51 (extracted preamp, latch and the trim DAC with its steering below the cascodes). It took 2,518 s of user CPU and 8 minutes 43 seconds of wall time, and ended without an error. Classify found 0 errors and 43 calibration cycles at every crossed corner.
 
 .. list-table:: The crossed corners on the extracted core: trim range and steps before calibration, classify after calibration at code 8
    :header-rows: 1
@@ -534,74 +536,73 @@ Crossed corners
      - Noise (uVrms)
      - Power (uW)
    * - ff_cold (ff, 0 C, 1.62 V, R and C high)
-     - 28.69
-     - 0.894
-     - 0.920
+     - 29.42
+     - 0.908
+     - 0.939
      - 0.97
      - 1.43
-     - 376.1
+     - 379.9
      - 65.8
    * - ss_hot (ss, 70 C, 1.98 V, R and C low)
-     - 29.93
-     - 0.923
-     - 0.960
-     - 0.96
+     - 30.48
+     - 0.938
+     - 0.972
+     - 0.97
      - 1.37
-     - 436.4
+     - 436.5
      - 91.0
    * - sf_cold (sf, 0 C, 1.62 V, R and C high)
-     - 25.64
-     - 1.187
-     - 0.822
-     - 1.44
-     - 2.08
-     - 379.0
+     - 28.54
+     - 0.879
+     - 0.911
+     - 0.96
+     - 2.11
+     - 380.5
      - 66.0
    * - sf_hot (sf, 70 C, 1.98 V, R and C low)
-     - 28.43
-     - 1.128
-     - 0.912
-     - 1.24
-     - 1.16
-     - 446.7
+     - 32.75
+     - 1.011
+     - 1.043
+     - 0.97
+     - 1.17
+     - 448.1
      - 86.8
    * - fs_cold (fs, 0 C, 1.62 V, R and C high)
-     - 27.30
+     - 27.20
      - 0.835
-     - 0.875
-     - 0.95
+     - 0.868
+     - 0.96
      - 1.71
-     - 365.2
+     - 366.6
      - 69.2
    * - fs_hot (fs, 70 C, 1.98 V, R and C low)
-     - 31.16
-     - 0.952
-     - 0.998
-     - 0.95
-     - 1.20
-     - 431.6
+     - 31.21
+     - 0.967
+     - 0.994
+     - 0.97
+     - 1.21
+     - 427.1
      - 91.2
    * - ss_cold_rc_low (ss, 0 C, 1.62 V, R and C low)
-     - 25.28
-     - 0.864
-     - 0.810
-     - 1.07
-     - 2.49
-     - 369.7
-     - 69.5
+     - 26.39
+     - 0.820
+     - 0.843
+     - 0.97
+     - 2.53
+     - 369.2
+     - 69.6
    * - ff_hot_rc_high (ff, 70 C, 1.98 V, R and C high)
-     - 33.16
-     - 1.011
-     - 1.061
-     - 0.95
+     - 33.57
+     - 1.040
+     - 1.068
+     - 0.97
      - 1.02
-     - 441.2
+     - 443.4
      - 87.9
 
-Every crossed corner keeps a trim range of at least 25.28 mV (ss_cold_rc_low), where the landed schematic gave 18.7 mV at sf_cold, and every delay, noise and classify figure meets its row. What failed:
+Every crossed corner keeps a trim range of at least 26.39 mV (ss_cold_rc_low), and every delay, noise and classify figure meets its row. The 31 to 32 step lies within 0.04 of the mean step at every crossing, where the run of commit adc5eb8 gave 1.44 at sf_cold and 1.24 at sf_hot. Power reaches 91.2 uW at fs_hot and 91.0 uW at ss_hot, both at 1.98 V and 70 C, as before. The specification sets its 90 uW at the typical corner alone, where the channel draws 78.1 uW, so this is printed and judges nothing.
 
-* The 31 to 32 step is 1.44 mean steps at sf_cold, outside the plan's 0.3 (see Major carry at sf, open in ``signoff/pending``); at sf_hot it is 1.24, and within 0.07 of the mean elsewhere. The run of commit a9cf274, before bit 5's gate capacitors, gave 1.51 and 1.68 at sf_cold and sf_hot, with every other figure of the table within 0.2 mV, 0.01 ns or 1 uVrms of these.
-* Power reaches 91.2 uW at fs_hot and 91.0 uW at ss_hot, both at 1.98 V and 70 C. The specification sets its 90 uW at the typical corner alone, where the channel draws 78.1 uW, so this is no miss of a row; ``signoff sim`` judges the power row at every corner that it is given, and ``make crossed`` therefore ends with an error after printing its table.
+The run of commit adc5eb8, with the cascodes above the switches and bit 5's gate capacitors, gave trim ranges 0.1 to 4.3 mV lower (28.43 mV at sf_hot, the largest change), delays within 0.04 ns and noise within 4.5 uVrms of these. It took 3,724 s of user CPU, 4 runs at a time, with the classify runs at the old step ceiling.
 
 Drift of mismatched channels
 ----------------------------

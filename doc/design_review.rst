@@ -167,8 +167,8 @@ The tree of commit 7a09e2a (extracted preamp, latch and trim DAC, the model, the
    * - R11
      - The model's offset sigma before calibration (1.88 mV at tt) leaves out the latch's cross-coupled pair, and sixteen samples gave 2.22 mV.
      - low
-     - {R11_FIX}
-     - ``make offset-spread`` and its record in the design notes.
+     - ``make offset-spread`` measured 2.20 mV over 128 samples at tt (95% interval 1.96 to 2.51 mV), so the gap is shown. The model now counts the latch's cross-coupled nfets, at 0.23 of their threshold at the latch input, a weight measured on the extracted core by moving each device's threshold by 10 mV. Its sigma at tt is then 1.98 mV, inside the interval.
+     - ``make offset-spread`` and its record in the design notes, and the model bench's printed cross_sigma_before_cal_mv.
    * - R12
      - ``make channel`` in a fresh clone under ``env -i`` stopped when Magic was killed by signal 11, and ``VCM`` in ``empac/stimulus.py`` was read by nothing.
      - low

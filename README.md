@@ -108,6 +108,8 @@ On a fresh machine two commands do all the set-up:
     make channel    # builds the logic library and the layouts, and runs the channel at tt
     make test       # builds the same and runs the measurement tests
 
+Magic crashes during extraction when HOME is unset, so the Makefile then sets HOME to `build/home`.
+
 Longer runs stay out of CI:
 
     make crossed    # trim, delay, noise and classify at the crossed corners, with a table
