@@ -106,7 +106,7 @@ Every row is held at three corners: tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, 
 Results
 -------
 
-The figures below come from ``signoff run`` of every configuration on commit 4d8d96d in a fresh clone, where every configuration ended SIGNOFF PASS. "Extracted core" means the preamplifier, latch and trim DAC as Magic extracts them (capacitance only), with the ladder and calibration switch as schematics with estimated wire loads. The model takes its parameters from runs of the same netlist at each corner. A worst figure is taken over the corners, temperatures, mismatch samples and model draws of its row, and every limit is the specification's. The two stretch rows at the end are printed and gate nothing.
+The figures below come from ``signoff run`` of every configuration on commit 4605128 in a fresh clone, where every configuration ended SIGNOFF PASS. "Extracted core" means the preamplifier, latch and trim DAC as Magic extracts them (capacitance only), with the ladder and calibration switch as schematics with estimated wire loads. The model takes its parameters from runs of the same netlist at each corner. A worst figure is taken over the corners, temperatures, mismatch samples and model draws of its row, and every limit is the specification's. The two stretch rows at the end are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -119,22 +119,22 @@ The figures below come from ``signoff run`` of every configuration on commit 4d8
      - Netlist
    * - trip_error, after calibration, codes 0, 8 and 15
      - at most 2 mV
-     - 0.56 mV
-     - tt sample 3, ff_hot samples 2 and 6, of 8 at each corner
+     - 0.49 mV
+     - ff_hot samples 5 and 6, of 8 at each corner
      - extracted core
    * - trip_error_model, after calibration, all 16 codes
      - at most 2 mV
-     - 1.26 mV
-     - ff_hot, worst of 1000 draws (100% within 2 mV at every corner)
+     - 1.18 mV
+     - tt, worst of 1000 draws (100% within 2 mV at every corner)
      - model
    * - model_agreement, after calibration, code 8
      - at most 0.5 mV
-     - 0.019 mV
-     - ff_hot (final code 31 in model and channel at every corner)
+     - 0.016 mV
+     - ss_cold (final code 31 in model and channel at every corner)
      - model against extracted core and logic
    * - trim_range, before calibration
      - at least 20 mV
-     - 25.26 mV
+     - 26.37 mV
      - ss_cold
      - extracted core
    * - cal_cycles
@@ -154,12 +154,12 @@ The figures below come from ``signoff run`` of every configuration on commit 4d8
      - extracted core and logic
    * - delay at 1 mV overdrive
      - at most 10 ns
-     - 2.49 ns
+     - 2.53 ns
      - ss_cold at 0 C
      - extracted core
    * - noise_estimate, 1 kHz to 1 GHz, an estimate from .noise
      - at most 500 uVrms
-     - 441 uVrms
+     - 443 uVrms
      - ff_hot
      - extracted preamplifier, trim DAC and latch
    * - power at 1 MHz
@@ -189,21 +189,21 @@ The figures below come from ``signoff run`` of every configuration on commit 4d8
      - logic routed by the stock OpenROAD flow
    * - drift from 0 to 70 C, after calibration at 37 C (stretch)
      - at most 1 mV
-     - 0.31 mV
-     - tt, sample 3 of 4
+     - 0.25 mV
+     - tt, sample 1 of 4
      - extracted core
    * - offset_after_cal, after calibration (stretch)
      - at most 0.75 mV
-     - 0.54 mV
-     - tt, sample 3 of 8
+     - 0.44 mV
+     - ff_hot, sample 5 of 8
      - extracted core
 
-Before calibration, the nominal extracted core has an offset of 0.008 to 0.062 mV, and the model's offset sigma from the kit's matching constants is 1.88 mV. The 24 mismatch samples of the trip rows ended calibration at codes 27 to 36. The model's residual after calibration has a sigma of 0.30 to 0.37 mV over all draws and codes.
+Before calibration, the nominal extracted core has an offset of 0.07 to 0.19 mV, and the model's offset sigma from the kit's matching constants is 1.98 to 2.00 mV, where 128 mismatch samples at tt gave 2.20 mV (``make offset-spread``, run with the trim DAC's cascodes still above its switches). The 24 mismatch samples of the trip rows ended calibration at codes 28 to 34. The model's residual after calibration has a sigma of 0.30 to 0.38 mV over all draws and codes. The trim DAC's 31 to 32 step is 0.95 to 0.97 mean steps at every locked and crossed corner.
 
 Curves
 ------
 
-Each picture is drawn by ``make datasheet`` and names the run it comes from in its last lines: the command, the commit and date of the run, the corner and the netlist.
+Each picture is drawn by ``make datasheet`` and names the run it comes from in its last lines: the command, the commit and date of the run, the corner and the netlist. The pictures below were drawn from runs made before the trim DAC's steering moved below its cascodes and before the cuts to the whole-channel decks, and have not been redrawn since. The results table above gives the figures of this tree.
 
 .. figure:: datasheet_trip_code.png
 

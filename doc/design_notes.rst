@@ -216,6 +216,26 @@ Time step of the whole-channel decks
 
    The netlist has 2,872 equations, and each Newton iteration costs about 3 ms, three quarters of it in the device models' load. The cost of a run therefore follows the number of iterations, and the cost of an iteration follows the number of extracted devices. The new trim DAC (Steering below the cascodes) extracts to 266 devices where the old one had 328, which cuts about a tenth of the channel's devices.
 
+The whole ``.ci/run`` of this tree (commit 4605128) and of the landed tree (commit 7a09e2a) were timed side by side. Each ran in a fresh clone under ``/work`` with a copy of ``shared/`` beside it, as ``env -u HOME CI=true /usr/bin/time bash .ci/run``, and both were started together on the otherwise idle machine (8 cores). Both passed, with every configuration at SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - User CPU (s)
+     - Wall time
+     - Wall time of the empac rows (spec check)
+   * - landed, commit 7a09e2a
+     - 15,307
+     - 49 min 44 s
+     - 2,722 s
+   * - this tree, commit 4605128
+     - 6,707
+     - 31 min 2 s
+     - 1,481 s
+
+The ratio is 0.44, against the aim of 0.85. Both figures are higher than the same trees give alone, because the two runs shared the cores: the landed tree took 9,577 to 10,115 s alone on this machine earlier the same day. The ratio of runs started together is the figure to compare. Scaled by it, this tree would take about 4,300 s alone on this machine, about 36 minutes on 2 cores of it, and about 108 minutes on 2 cores of a machine three times slower, inside the 120-minute cut with little to spare. The aim of 7,784 s, open in ``signoff/pending`` since commit a9cf274, is met even by the shared run, so that item has left the list. The cuts that paid for it are those of Time step of the whole-channel decks and the trim DAC's 62 fewer extracted devices. The faults check took 252 s of wall time in this tree's run, while the landed tree's spec check still ran beside it, and 176 s in the landed tree's run, which reached it after this tree's run had ended.
+
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
 Failures and fixes
@@ -323,7 +343,7 @@ Unit current against the corner
 Switch gates kicked by the latch
    At sf_hot, code 31 and 0.6 mV in, the outputs were 0.79 mV apart before the edge, and the latch decided no spike. The minimum complement inverters let the latch's kick bounce the steering switch gates. Inverters as strong as the kit buffers on the true side (nf=2, n 1.68 um and p 3.36 um) fixed that case and brought the 31 to 32 step at sf_cold from 1.43 to 1.26 mean steps.
 
-Major carry at sf, open at sf_cold
+Major carry at sf
    With the drawn core of commit a9cf274 the 31 to 32 step was 1.68 mean steps at sf_hot and 1.51 at sf_cold (1.64 and 1.31 on the schematic), against the plan's 1 +- 0.3; every other crossed corner lay between 0.94 and 1.09. The trip point at code 31 sat 0.28 mV above its DC null and the one at code 32 0.22 mV below its own, a dead zone at the carry that reltol=1e-5 left unchanged and minimum switches did not clear. The DAC's own step with its outputs held is exact (major_carry_error under 1e-5 LSB at the three locked corners).
 
    The dead zone carries no memory of earlier decisions: at sf_hot, with every bisection decision preceded by one at -30 mV, at +30 mV or at the same level, the trip points at codes 31 and 32 came out the same to the last bit (0.6665 and -1.0327 mV, a trim bench variant run once on the extracted core with the 1.68 um fingers above). It follows the MSB switch gates instead. The latch's kick reaches them through the switches' gate-drain capacitance; bit 5's lines carry 32 units of switch on one buffer or inverter each, and bounce more for each unit than the small bits' lines, whose own wiring holds them. At code 31 bit 5 is on the outp side and at code 32 on the outm side, so its bounce gives errors of opposite sign at the two codes. On the schematic with the 1.68 um fingers, an ideal 2 pF on both of bit 5's gate lines brought the step at sf_hot from 1.75 to 0.95 mean steps and 300 fF to 1.06, while 150 fF more on bit 4's lines made it worse (1.26). On the schematic with 0.42 um fingers, 300 fF brought sf_hot from 1.64 to 1.02, sf_cold from 1.31 to 1.12 and ss_cold from 1.06 to 0.99.
@@ -379,6 +399,12 @@ Attempts on the major carry (trim bench on the extracted core, 31 to 32 step ove
      - 0.95
      - 1.44
      - 1.24
+   * - steering below one shared cascode on each output, no gate capacitors (commit 19a3966)
+     - 0.95
+     - 0.97
+     - 0.97
+     - 0.96
+     - 0.97
 
 Steering below the cascodes
    The kick path is now removed instead of damped. Each bit's unit sources feed its switch pair directly, every A-side switch drain (and the half unit's cal_n switch) meets on steer_m and every B-side drain (and the cal switch) on steer_p, and one lvt cascode on each of these nodes (w=4 l=0.15, two fingers around one drain) passes the current to outm or outp. The outputs see the same two cascode drains at every code, and no switch gate sees the output swing. The bias is unchanged (one unit into the lvt pfet diode that sets vc). Each bit is still built of separate unit instances, and the switches keep 0.42 um a unit, which holds the unit drains of the bits on one steering node within 1 mV of each other.
@@ -456,6 +482,8 @@ Trim bench on the extracted core of commit 19a3966 (``signoff sim signoff/empac.
      - 0.974
      - 1.068
      - 33.57
+
+In the CI run of commit 4605128 the trip bench's 24 mismatch samples calibrated to codes 28 to 34, and the worst offset after calibration was 0.44 mV (ff_hot sample 5, 0.43 mV in sample 6), where the CI run of commit 4d8d96d gave 0.54 mV. Half of the mean step at ff_hot is 0.53 mV. The draws on which a channel had kept 0.70 mV at ff_hot were made outside the project and were not rerun, and ``make mismatch`` was not rerun on the new DAC.
 
 Bit 5's gate capacitors on the new arrangement (trim bench on the extracted core, ``signoff sim crossed/empac_crossed.toml trim --corner sf_cold,sf_hot -j 2``, with them on commit e181482 and without them on commit 19a3966). The trip points at codes 31 and 32 came out the same to the last bisection step, so the capacitors were removed.
 
@@ -643,7 +671,7 @@ The drift row runs 4 mismatch samples, which signoff places at tt. Each sample i
      - -31.66
      - 0.13
 
-The worst drift is 0.31 mV against the stretch limit of 1 mV, so the trim current was not made to track the pair's gm. The samples ended at codes 28 to 35. The one below the middle code (28) drifts most, 0.31 mV, with the trip point falling as the temperature rises; the three above it (32, 34 and 35) drift 0.06 to 0.13 mV the other way. The run of commit a9cf274 drew other samples (codes 25 to 37) and showed the same pattern: 0.31 mV at codes 25 and 28, and 0.13 and 0.25 mV the other way at 32 and 37. The sign follows the side of the middle code on which the channel calibrated, as a trim current that follows temperature unlike the pair's gm would give.
+The worst drift is 0.31 mV against the stretch limit of 1 mV, so the trim current was not made to track the pair's gm. The samples ended at codes 28 to 35. The one below the middle code (28) drifts most, 0.31 mV, with the trip point falling as the temperature rises; the three above it (32, 34 and 35) drift 0.06 to 0.13 mV the other way. The run of commit a9cf274 drew other samples (codes 25 to 37) and showed the same pattern: 0.31 mV at codes 25 and 28, and 0.13 and 0.25 mV the other way at 32 and 37. The sign follows the side of the middle code on which the channel calibrated, as a trim current that follows temperature unlike the pair's gm would give. In the CI run of commit 4605128, with the new trim DAC and the shorter held-code runs, the four samples drifted 0.25, 0.0625, 0.1875 and 0.0625 mV.
 
 Mismatch beyond the locked samples
 ----------------------------------

@@ -112,8 +112,8 @@ The landed schematic channel was reviewed as a design review would, with the net
    * - R3
      - ``.ci/run`` took 190 CPU-minutes on a slower machine, too much for 2 cores under the 120-minute cut.
      - high
-     - Trip and drift searches by bisection inside one transient in place of staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, the circuit fault moved from the channel's trim bench to the trim DAC's LVS, and the preamp drawn with half as many fingers (44 devices where it had 64). Wider fingers in the trim DAC cut each bench's CPU time by a third but put the bits out of step at cold corners, and were taken back.
-     - The user CPU time of ``.ci/run``, in the design notes: 161, 129 and 131 CPU-minutes in three runs in a fresh clone on an otherwise idle machine, against the aim of 130 (two thirds of the landed tree's 195), and 169 CPU-minutes once the model, the logic benches and their faults were added. Not held after three attempts, and open in ``signoff/pending``.
+     - Trip and drift searches by bisection inside one transient in place of staircases, bisection steps read at the first clock edge, the delay transient without its 0.1 ns step ceiling, the circuit fault moved from the channel's trim bench to the trim DAC's LVS, and the preamp drawn with half as many fingers (44 devices where it had 64). Wider fingers in the trim DAC cut each bench's CPU time by a third but put the bits out of step at cold corners, and were taken back. Later, xtrtol=7, a 50 ns step ceiling and fewer idle clock edges in the whole-channel decks (R9).
+     - The user CPU time of ``.ci/run``, in the design notes: 161, 129 and 131 CPU-minutes in three runs in a fresh clone on an otherwise idle machine, against the aim of 130 (two thirds of the landed tree's 195), and 169 CPU-minutes once the model, the logic benches and their faults were added, which missed the aim. With R9's cuts and the trim DAC of R8 the whole run cost 6,707 s (112 CPU-minutes) beside the landed tree's 15,307 s, started together, so the aim of 7,784 s is met even on a shared machine.
    * - R4
      - The drift bench ran the nominal netlist, whose drift is zero by construction.
      - medium
@@ -153,17 +153,17 @@ The tree of commit 7a09e2a (extracted preamp, latch and trim DAC, the model, the
      - On other mismatch draws a channel at ff_hot calibrated to code 31 and kept 0.70 mV of offset after calibration, against the stretch limit of 0.75 mV, because its 31 to 32 step was about 1.4 mean steps. The latch's kick reached bit 5's steering switch gates through their gate-drain capacitance, and the gate capacitors only damped it.
      - medium
      - The steering switches sit below the cascodes: unit sources, then the switch pair, then one shared lvt cascode on each output. The outputs see the same two cascode drains at every code, and no switch gate sees the output swing. Bit 5's gate capacitors made no difference to the trip points once the path was gone and were removed.
-     - The trim bench's 31 to 32 step and mean step at every locked corner in CI and at every crossed corner in ``make crossed`` (0.95 to 0.97 mean steps at all eleven corners), the trim DAC's major_carry_error with its outputs held, and offset_after_cal over the trip bench's 24 samples ({CI_OFFSET}).
+     - The trim bench's 31 to 32 step and mean step at every locked corner in CI and at every crossed corner in ``make crossed`` (0.95 to 0.97 mean steps at all eleven corners), the trim DAC's major_carry_error with its outputs held, and offset_after_cal over the trip bench's 24 samples (at most 0.44 mV in the CI run of commit 4605128, where commit 4d8d96d gave 0.54 mV).
    * - R9
      - With a d_cosim device in a deck, ngspice forces trtol to 1, so the recorded trial of ``trtol=20`` tested nothing, and a fresh clone's ``.ci/run`` took 25,582 s of user CPU and 99 minutes on a slower machine of the same kind.
      - high
      - ``set xtrtol=7`` in ``[spice] init`` of ``signoff/empac.toml``, which the model bench's channel deck also reads, a 50 ns step ceiling in the whole-channel decks once the time step was no longer held by trtol, and no clock edge before the one that arms the logic, between searches or after done. Every printed figure of the classify, trip and drift benches was compared on one netlist before and after each change.
-     - The user CPU time of ``.ci/run`` against the landed tree's, started together on one machine ({CI_RATIO}), and the before and after figures, all in the design notes.
+     - The user CPU time of ``.ci/run`` against the landed tree's, started together on one machine (6,707 s against 15,307 s, a ratio of 0.44), and the before and after figures, all in the design notes.
    * - R10
      - ``make crossed`` ended in an error on every run, because ``signoff sim`` judged the power row at 1.98 V and 70 C, where the specification sets it at tt alone.
      - low
      - The target's verdict is the table's: every other row must be met at every crossing, with no figure missing, and power is printed as a figure.
-     - ``make crossed``, run once on this tree ({CROSSED}), and tests of the table in ``tests/test_crossed.py``.
+     - ``make crossed``, run once on commit 6b49e51 (no error, power printed as a figure, 91.2 uW at fs_hot), and tests of the table in ``tests/test_crossed.py``.
    * - R11
      - The model's offset sigma before calibration (1.88 mV at tt) leaves out the latch's cross-coupled pair, and sixteen samples gave 2.22 mV.
      - low
@@ -173,7 +173,7 @@ The tree of commit 7a09e2a (extracted preamp, latch and trim DAC, the model, the
      - ``make channel`` in a fresh clone under ``env -i`` stopped when Magic was killed by signal 11, and ``VCM`` in ``empac/stimulus.py`` was read by nothing.
      - low
      - The Makefile gives HOME a folder under ``build/`` when it is unset, and the constant moved into the measurement tests, the only readers.
-     - ``make channel`` and ``make test`` in a fresh clone under ``env -i`` ({R12_RUN}).
+     - ``make channel`` and ``make test`` in a fresh clone of commit 6b49e51 under ``env -i`` with PATH, PDK_ROOT and PDK alone, both passed. ``signoff extract signoff/preamp.toml preamp`` the same way on commit 7a09e2a failed with Magic killed by signal 11, and passed with HOME set to an empty folder.
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -193,7 +193,7 @@ The plan for the drawn channel, the 32-channel time-multiplexed mode and the CPU
      - A cap of 10,000 s of user CPU equals what ``.ci/run`` already cost, so the mode's runs and the drawn levels would take it past 90 minutes on 2 cores.
      - high
      - The budget is relative: a new tree's ``.ci/run`` may cost no more user CPU than the landed tree's, measured side by side on one machine. The tdm rows share the classify bench's transient, and each new bench is priced from its first run and paid for by a measured cut.
-     - The side-by-side CPU of ``.ci/run`` in the design notes ({CI_RATIO}). The tdm rows are not built yet, so their share of the classify transient is not measured.
+     - The side-by-side CPU of ``.ci/run`` in the design notes (a ratio of 0.44). The tdm rows are not built yet, so their share of the classify transient is not measured.
    * - B2
      - With only the top drawn level listed, the model bench loses its blocks and the trim and delay benches fall back to the schematic, so delay would pass on the wrong netlist.
      - high

@@ -59,45 +59,50 @@ The real-number model `model/empac_model.sv` wraps the unchanged `empac_cal` aro
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on commit 4d8d96d, run on 2026-12-20 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below (signoff's own table calls it "schematic" because the ladder, the cal switch and the kit buffers have no layout). The model takes its parameters from runs of that same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples.
+Every figure below comes from `signoff run` of each configuration on commit 4605128, run on 2026-12-20 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below (signoff's own table calls it "schematic" because the ladder, the cal switch and the kit buffers have no layout). The model takes its parameters from runs of that same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 4d8d96d, with the trim DAC's cascodes above its switches.
 
-| row | limit | worst | where | bench | netlist |
-| --- | --- | --- | --- | --- | --- |
-| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | tt sample 3 (24 samples over three corners) | trip | extracted core |
-| offset_after_cal (stretch), after calibration | 0.75 mV | 0.54 mV | tt, sample 3 of 8 | trip | extracted core |
-| trip_error_model, after calibration, 16 codes | 2 mV | 1.26 mV | ff_hot, worst of 1000 draws (100% within 2 mV at every corner) | model | model, parameters from the extracted core |
-| model_agreement, after calibration, code 8 | 0.5 mV | 0.019 mV | ff_hot (final code 31 in model and channel at every corner) | model | model against the extracted core and logic |
-| trim_range, before calibration | at least 20 mV | 25.26 mV | ss_cold | trim | extracted core |
-| cal_cycles | 120 cycles | 43 cycles | every corner | classify | extracted core and logic |
-| classify_typical | 0 errors | 0 | tt | classify | extracted core and logic |
-| classify | 0 errors | 0 | every corner | classify | extracted core and logic |
-| delay, 1 mV overdrive | 10 ns | 2.49 ns | ss_cold at 0 C | delay | extracted core |
-| noise_estimate, an estimate from .noise | 500 uVrms | 441 uVrms | ff_hot | noise | extracted preamp, trim DAC and latch |
-| power | 90 uW | 78.1 uW | tt | classify | extracted core and logic |
-| drift (stretch), after calibration at 37 C | 1 mV | 0.31 mV | tt, sample 3 of 4 (signoff runs the samples at tt) | drift | extracted core |
-| logic_bench | 0 failures | 0 | one run, 15 cases | logic | model and logic, Verilator |
-| logic_reset | 0 unknown outputs | 0 | one run, VOTES 1 to 19 (odd) | reset | logic in Icarus |
-| flow_route | 0 violations | 0 | one run | flow | logic routed by the stock flow |
-| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.79 ns (slow), 0.24 ns (fast), both hold | one run | flow | logic routed by the stock flow |
+| row | limit | worst | where | before | bench | netlist |
+| --- | --- | --- | --- | --- | --- | --- |
+| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.49 mV | ff_hot samples 5 and 6 (24 samples over three corners) | 0.56 mV | trip | extracted core |
+| offset_after_cal (stretch), after calibration | 0.75 mV | 0.44 mV | ff_hot, sample 5 of 8 | 0.54 mV | trip | extracted core |
+| trip_error_model, after calibration, 16 codes | 2 mV | 1.18 mV | tt, worst of 1000 draws (100% within 2 mV at every corner) | 1.26 mV | model | model, parameters from the extracted core |
+| model_agreement, after calibration, code 8 | 0.5 mV | 0.016 mV | ss_cold (final code 31 in model and channel at every corner) | 0.019 mV | model | model against the extracted core and logic |
+| trim_range, before calibration | at least 20 mV | 26.37 mV | ss_cold | 25.26 mV | trim | extracted core |
+| cal_cycles | 120 cycles | 43 cycles | every corner | 43 cycles | classify | extracted core and logic |
+| classify_typical | 0 errors | 0 | tt | 0 | classify | extracted core and logic |
+| classify | 0 errors | 0 | every corner | 0 | classify | extracted core and logic |
+| delay, 1 mV overdrive | 10 ns | 2.53 ns | ss_cold at 0 C | 2.49 ns | delay | extracted core |
+| noise_estimate, an estimate from .noise | 500 uVrms | 443 uVrms | ff_hot | 441 uVrms | noise | extracted preamp, trim DAC and latch |
+| power | 90 uW | 78.1 uW | tt | 78.1 uW | classify | extracted core and logic |
+| drift (stretch), after calibration at 37 C | 1 mV | 0.25 mV | tt, sample 1 of 4 (signoff runs the samples at tt) | 0.31 mV | drift | extracted core |
+| logic_bench | 0 failures | 0 | one run, 15 cases | 0 | logic | model and logic, Verilator |
+| logic_reset | 0 unknown outputs | 0 | one run, VOTES 1 to 19 (odd) | 0 | reset | logic in Icarus |
+| flow_route | 0 violations | 0 | one run | 0 | flow | logic routed by the stock flow |
+| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.79 ns (slow), 0.24 ns (fast), both hold | one run | the same | flow | logic routed by the stock flow |
 
-The four planted faults were each caught in the same run: the preamp's layout slip and the trim DAC's schematic slip by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, and a ladder segment drawn at w=1 (`tests/faults/ladder_segment_narrow.patch`) by model_agreement at 0.76 to 0.78 mV.
+The four planted faults were each caught in the same run: the preamp's layout slip and the trim DAC's schematic slip by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, and a ladder segment drawn at w=1 (`tests/faults/ladder_segment_narrow.patch`) by model_agreement at 0.76 to 0.80 mV.
 
 Other figures from the same runs:
 
-- Offset before calibration, nominal extracted core: 0.008 to 0.062 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.88 mV (pair 1.04, loads 0.98, latch 1.22 over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 27 to 36.
-- Trim steps, before calibration: 0.78, 0.90 and 1.02 mV for bit 0 and 0.87 to 1.01 mV for the 31 to 32 step at ss_cold, tt and ff_hot (model bench). At the crossed corner sf_cold the 31 to 32 step is 1.44 mean steps, which stays open (design notes).
-- Model, after calibration: residual sigma 0.30 to 0.37 mV over all draws and codes; the common-mode shift from calibration to codes 8 and 15 is within 0.01 mV.
+- Offset before calibration, nominal extracted core: 0.07 to 0.19 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.98 to 2.00 mV (at tt: pair 1.04, loads 0.98, latch input pair 1.22 and its cross-coupled nfets 0.63, both over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 28 to 34.
+- Trim steps, before calibration: 0.82, 0.92 and 1.02 mV for bit 0 and 0.81, 0.91 and 1.03 mV for the 31 to 32 step at ss_cold, tt and ff_hot (model bench). The trim bench gives a 31 to 32 step of 0.95 to 0.97 mean steps at every locked corner and, outside CI, at every crossed corner.
+- Model, after calibration: residual sigma 0.30 to 0.38 mV over all draws and codes; the common-mode shift from calibration to codes 8 and 15 is within 0.01 mV.
+- Trim DAC with its outputs held (its own configuration): major_carry_error of 0.00039, 0.00046 and 0.00037 of a step at tt, ss_cold and ff_hot.
 - Preamplifier output common mode 0.733 V and tail VDS 0.241 V at ss_cold, with the input common mode at 0.9 V (trim bench).
-- Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 mV (delay bench, every corner and temperature).
+- Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 to 0.039 mV (delay bench, every corner and temperature).
 
-Outside CI, on the same netlist (design notes):
+Outside CI (design notes):
 
-- `make crossed`: at the eight crossed corners the trim range is 25.28 mV or more, delay at most 2.49 ns, noise at most 447 uVrms, and classify finds 0 errors in 43 calibration cycles. The 31 to 32 step is 1.44 mean steps at sf_cold and 1.24 at sf_hot. Power reaches 91.2 uW at 1.98 V and 70 C, where the specification sets its 90 uW at the typical corner alone.
-- `make mismatch`: 16 more samples at ss_cold and 16 at ff_hot give trip_error of at most 0.56 mV and offset_after_cal of at most 0.50 mV, after calibration.
+- `make crossed` on commit 6b49e51, the same netlist: at the eight crossed corners the trim range is 26.39 mV or more, the 31 to 32 step 0.96 to 0.97 mean steps, delay at most 2.53 ns and noise at most 448 uVrms, and classify finds 0 errors in 43 calibration cycles. Power reaches 91.2 uW at 1.98 V and 70 C and is printed as a figure, because the specification sets its 90 uW at the typical corner alone.
+- `make offset-spread` on commit 9fb08a9 (the trim DAC before its steering moved below the cascodes): 128 mismatch samples at tt give an offset sigma before calibration of 2.20 mV (95% interval 1.96 to 2.51 mV), against the model's 1.98 mV with the latch's cross-coupled pair counted (1.88 mV without it).
+
+Older records, made on the trim DAC with its cascodes above the switches:
+
+- `make mismatch` (commit adc5eb8): 16 more samples at ss_cold and 16 at ff_hot give trip_error of at most 0.56 mV and offset_after_cal of at most 0.50 mV, after calibration.
 - `make model-draws`: 10,000 model draws at each corner give trip errors after calibration of at most 1.18, 1.11 and 1.31 mV at tt, ss_cold and ff_hot, all within 2 mV.
 - `make model-codes`: the calibrated channel searched at all 16 codes agrees with the model within 0.019, 0.028 and 0.040 mV at tt, ss_cold and ff_hot.
 
-The logic bench calibrates the unchanged logic against the model for offsets of +-10, +-30 and +-45 mV and near zero, resets during the search and held through clock edges, a stopped clock and split votes; every case ends at its computed code in 43 cycles. The major-carry step at sf_cold and the CPU time of CI stay open in `signoff/pending`.
+The logic bench calibrates the unchanged logic against the model for offsets of +-10, +-30 and +-45 mV and near zero, resets during the search and held through clock edges, a stopped clock and split votes; every case ends at its computed code in 43 cycles. `signoff/pending` holds no open item.
 
 ## Tools and set-up
 
