@@ -203,15 +203,15 @@ Before calibration, the nominal extracted core has an offset of 0.07 to 0.19 mV,
 Curves
 ------
 
-Each picture is drawn by ``make datasheet`` and names the run it comes from in its last lines: the command, the commit and date of the run, the corner and the netlist. The pictures below were drawn from runs made before the trim DAC's steering moved below its cascodes and before the cuts to the whole-channel decks, and have not been redrawn since. The results table above gives the figures of this tree.
+Each picture is drawn by ``make datasheet`` and names the run it comes from in its last lines: the command, the commit and date of the run, the corner and the netlist. The pictures below come from runs of commit 309e392, which holds the circuits of the results table.
 
 .. figure:: datasheet_trip_code.png
 
-   Trip point after calibration against threshold code at tt. The line is the model's noise-free agreement case, whose offset is the transistor channel's own before calibration, and the band spans the least to the greatest error over the model's 1000 mismatch draws. The points are the trip bench's codes 0, 8 and 15 on the nominal extracted core. The error falls by about 0.16 mV from code 0 to code 15, almost all of it the drop of the string current in the 100 Ohm vcm and vrefn sources.
+   Trip point after calibration against threshold code at tt. The line is the model's noise-free agreement case, whose offset is the transistor channel's own before calibration, and the band spans the least to the greatest error over the model's 1000 mismatch draws. The points are the trip bench's codes 0, 8 and 15 on the nominal extracted core. The error falls by about 0.15 mV from code 0 to code 15, almost all of it the drop of the string current in the 100 Ohm vcm and vrefn sources.
 
 .. figure:: datasheet_trim_transfer.png
 
-   Trip point of the comparator core before calibration against trim code, from ``benches/trim_sweep.sp``, which runs the trim bench's bisection at 24 codes. A higher code moves the trip point down, towards a spike decision with the inputs shorted. The mean step is 0.81 mV at ss_cold, 0.94 mV at tt and 1.06 mV at ff_hot, and the step from code 31 to 32 is 0.86 to 1.01 mV.
+   Trip point of the comparator core before calibration against trim code, from ``benches/trim_sweep.sp``, which runs the trim bench's bisection at 24 codes. A higher code moves the trip point down, towards a spike decision with the inputs shorted. The mean step is 0.84 mV at ss_cold, 0.96 mV at tt and 1.07 mV at ff_hot, and the step from code 31 to 32 is 0.82 to 1.04 mV, 0.95 to 0.97 of the mean step.
 
 .. figure:: datasheet_calibration.png
 
@@ -219,11 +219,11 @@ Each picture is drawn by ``make datasheet`` and names the run it comes from in i
 
 .. figure:: datasheet_delay.png
 
-   Delay from the clock's rising edge to ``spike`` against overdrive beyond the core's own trip point, from ``benches/delay_sweep.sp``. Each corner runs at its own temperature, so ss_cold is at 0 C and ff_hot at 70 C. At 1 mV the slower polarity (spike rising) takes 1.36 ns at tt, 2.49 ns at ss_cold and 1.02 ns at ff_hot, and at 0.1 mV it takes 2.96 ns at ss_cold.
+   Delay from the clock's rising edge to ``spike`` against overdrive beyond the core's own trip point, from ``benches/delay_sweep.sp``. Each corner runs at its own temperature, so ss_cold is at 0 C and ff_hot at 70 C. At 1 mV the slower polarity (spike rising) takes 1.36 ns at tt, 2.53 ns at ss_cold and 1.02 ns at ff_hot, and at 0.1 mV it takes 2.97 ns at ss_cold.
 
 .. figure:: datasheet_noise.png
 
-   Input-referred noise density of the preamplifier loaded by the latch, from the noise bench's ``.noise`` analysis. ngspice has no periodic noise analysis, so the clocked comparator's noise is an estimate. Integrated from 1 kHz to 1 GHz it is 370 uVrms at ss_cold, 409 uVrms at tt and 441 uVrms at ff_hot.
+   Input-referred noise density of the preamplifier loaded by the latch, from the noise bench's ``.noise`` analysis. ngspice has no periodic noise analysis, so the clocked comparator's noise is an estimate. Integrated from 1 kHz to 1 GHz it is 369 uVrms at ss_cold, 410 uVrms at tt and 443 uVrms at ff_hot.
 
 .. figure:: datasheet_model_residual.png
 
