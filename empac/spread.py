@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from scipy import stats
+
 MEAN_ROW = "offset_mean_before_cal"
 SIGMA_ROW = "offset_sigma_before_cal"
 CONFIDENCE = 0.95
@@ -15,51 +17,10 @@ class SpreadError(Exception):
 
 
 # CHI-SQUARE
-def lower_gamma_ratio(a, x):
-    """P(a, x), the regularized lower incomplete gamma function."""
-    if x <= 0:
-        return 0.0
-    front = math.exp(a * math.log(x) - x - math.lgamma(a))
-    if x < a + 1:
-        term = total = 1 / a
-        count = 0
-        while term > total * 1e-15:
-            count += 1
-            term *= x / (a + count)
-            total += term
-        return front * total
-
-    # Above a + 1 the series converges slowly, so Q(a, x) comes from its continued fraction (modified Lentz).
-    tiny = 1e-300
-    b = x + 1 - a
-    c, d = 1 / tiny, 1 / b
-    fraction = d
-    for count in range(1, 10000):
-        step = -count * (count - a)
-        b += 2
-        d = step * d + b
-        d = 1 / (d if abs(d) > tiny else tiny)
-        c = b + step / c
-        c = c if abs(c) > tiny else tiny
-        fraction *= d * c
-        if abs(d * c - 1) < 1e-15:
-            break
-    return 1 - front * fraction
-
-
 def chi_square_quantile(probability, dof):
     if not 0 < probability < 1 or dof < 1:
         raise SpreadError(f"no chi-square quantile for p = {probability} with {dof} degrees of freedom")
-    low, high = 0.0, dof + 10 * math.sqrt(dof) + 10
-    while lower_gamma_ratio(dof / 2, high / 2) < probability:
-        high *= 2
-    for _ in range(200):
-        middle = (low + high) / 2
-        if lower_gamma_ratio(dof / 2, middle / 2) < probability:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return float(stats.chi2.ppf(probability, dof))
 
 
 def sigma_interval(sigma, samples, confidence=CONFIDENCE):
