@@ -234,7 +234,7 @@ The whole ``.ci/run`` of this tree (commit 4605128) and of the landed tree (comm
      - 31 min 2 s
      - 1,481 s
 
-The ratio is 0.44, against the aim of 0.85. Both figures are higher than the same trees give alone, because the two runs shared the cores: the landed tree took 9,577 to 10,115 s alone on this machine earlier the same day. The ratio of runs started together is the figure to compare. Scaled by it, this tree would take about 4,300 s alone on this machine, about 36 minutes on 2 cores of it, and about 108 minutes on 2 cores of a machine three times slower, inside the 120-minute cut with little to spare. The aim of 7,784 s, open in ``signoff/pending`` since commit a9cf274, is met even by the shared run, so that item has left the list. The cuts that paid for it are those of Time step of the whole-channel decks and the trim DAC's 62 fewer extracted devices. The faults check took 252 s of wall time in this tree's run, while the landed tree's spec check still ran beside it, and 176 s in the landed tree's run, which reached it after this tree's run had ended.
+The ratio is 0.44, against the aim of 0.85. Both figures are higher than the same trees give alone, because the two runs shared the cores: the landed tree took 9,577 to 10,115 s alone on this machine earlier the same day. The ratio of runs started together is the figure to compare. The final commit b16d9bb, which differs from 4605128 in documents, the datasheet's pictures and the offset spread script (outside CI), then ran alone in a fresh clone in a folder from ``mktemp -d``, with HOME unset and the machine otherwise idle. It passed in 13 minutes 59 seconds of wall time and 5,165 s of user CPU. That is about 43 minutes on 2 cores of this machine. The review's slower machine took 25,582 s for the landed tree, 2.6 times this machine's figure alone, so this tree would take about 13,400 s there, about 112 minutes on 2 cores, inside the 120-minute cut with little to spare. Scaled by the side-by-side ratio instead (0.44 of 25,582 s), it would take about 94 minutes there. The aim of 7,784 s, open in ``signoff/pending`` since commit a9cf274, is met even by the shared run, so that item has left the list. The cuts that paid for it are those of Time step of the whole-channel decks and the trim DAC's 62 fewer extracted devices. The faults check took 252 s of wall time in this tree's run, while the landed tree's spec check still ran beside it, and 176 s in the landed tree's run, which reached it after this tree's run had ended.
 
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
