@@ -328,6 +328,9 @@ Control language traps
 Wall-clock time-outs under load
    With three layout workers, a CI run and these benches sharing eight cores, delay, classify and drift runs passed their ``minutes`` and were stopped, and the landed tree's own CI run lost eight trip runs the same way. A bench's minutes are wall-clock time, so they are set with room for a loaded machine.
 
+Magic without HOME
+   ``make channel`` in a fresh clone under ``env -i`` stopped when Magic was killed by signal 11 while signoff extracted the preamp (``signoff extract signoff/preamp.toml preamp`` on commit 7a09e2a fails the same way, and passes with HOME set to an empty folder). ``.ci/run`` sets HOME itself, so CI never met it. The Makefile now sets HOME to ``build/home`` when it is unset, and ``make channel`` and ``make test`` passed under ``env -i`` on commit 6b49e51.
+
 Logic library rebuilt under running benches
    ``make cosim`` empties ``build/cosim`` before it builds, so whole-channel runs that had started before it failed to load the d_cosim library. Build first, then run.
 
