@@ -174,7 +174,7 @@ def channel_deck(title, header, netlist, kit_cells, subckts, vdd, root=spice.ROO
     the next code's first decision, as in the trip bench.
     """
     root = Path(root)
-    bench = (root / "benches/channel.inc").read_text().replace("$ROOT", str(root))
+    bench = "\n".join((root / f"benches/{name}.inc").read_text() for name in ("supply", "channel")).replace("$ROOT", str(root))
     bench = "\n".join(line for line in bench.splitlines() if not line.lower().startswith((".include", ".inc ")))
     cosim = (root / "benches/cosim.inc").read_text().replace("$ROOT", str(root))
     stride = decisions + stimulus.TRIP_SETTLE_EDGES

@@ -107,15 +107,130 @@ def bracket_trip(levels_mv, decisions):
     return float((below + above) / 2)
 
 
-def search_levels_mv(table, edges):
+def search_levels_mv(table, edges, source="v(sig_src)"):
     """Level of sig against common mode applied for each decision edge, in mV."""
     time = column(table, "time")
-    offset = column(table, "v(sig_src)") - column(table, "v(vcm_src)")
+    offset = column(table, source) - column(table, "v(vcm_src)")
     return np.round(level_at(time, offset, stimulus.edge(edges) - 0.05e-6) * 1e3, 4)
 
 
 def trim_code(time, bits, when, vdd):
     return int(sum(logic_at(time, values, when, vdd)[0] << bit for bit, values in enumerate(bits)))
+
+
+# TIME-MULTIPLEXED MODE
+def one_hot(levels, what):
+    """Index of the one high line of each column of a (lines, samples) array."""
+    count = levels.sum(axis=0)
+    if np.any(count != 1):
+        raise MeasureError(f"{what} lines are not one-hot: {int(count[count != 1][0])} high")
+    return np.argmax(levels, axis=0)
+
+
+def selections(table, edges, vdd):
+    """(channel, code) on the select and code lines just ahead of each decision edge."""
+    time = column(table, "time")
+    when = stimulus.edge(np.asarray(edges)) - 0.05e-6
+    sel = np.array([logic_at(time, column(table, f"v(sel{line}_d)"), when, vdd) for line in range(8)])
+    group = np.array([logic_at(time, column(table, f"v(group{line}_d)"), when, vdd) for line in range(4)])
+    code = sum(logic_at(time, column(table, f"v(code{bit}_d)"), when, vdd) << bit for bit in range(4))
+    return 8 * one_hot(group, "group") + one_hot(sel, "sel"), code
+
+
+def check_schedule(table, schedule, vdd):
+    """Fails unless the logic selected each channel and code that the bench expects."""
+    edges = sorted(schedule)
+    channels, codes = selections(table, edges, vdd)
+    for index, channel, code in zip(edges, channels, codes):
+        if (channel, code) != schedule[index]:
+            raise MeasureError(f"edge {index} decided channel {channel} at code {code}, where the bench "
+                               f"expects channel {schedule[index][0]} at code {schedule[index][1]}")
+
+
+def event_errors(table, edges, expected, vdd):
+    """Events read a cycle after each decision edge against [(edge, channel)] expected."""
+    time = column(table, "time")
+    when = stimulus.edge(np.asarray(edges)) + 0.9e-6
+    valid = logic_at(time, column(table, "v(event_valid_d)"), when, vdd)
+    channel = sum(logic_at(time, column(table, f"v(event_channel{bit}_d)"), when, vdd) << bit for bit in range(5))
+    wanted = dict(expected)
+    errors = 0
+    for index, fired, number in zip(edges, valid, channel):
+        if bool(fired) != (index in wanted) or (fired and number != wanted[index]):
+            errors += 1
+    return errors
+
+
+def kick(time, node, reference, start, window):
+    """Peak of node against reference after start, in mV, and the time until it stays within 1 mV."""
+    inside = (time >= start) & (time <= start + window)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no time points in the {window * 1e9:.0f} ns after {start:.4g} s")
+    times, error = time[inside], np.abs(node[inside] - np.broadcast_to(reference, time.shape)[inside]) * 1e3
+    outside = np.nonzero(error > 1.0)[0]
+    if not len(outside):
+        return float(error.max()), 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise MeasureError(f"the node is still {error[-1]:.2f} mV off {window * 1e9:.0f} ns after {start:.4g} s")
+    t0, t1, e0, e1 = times[last], times[last + 1], error[last], error[last + 1]
+    return float(error.max()), float(t0 + (e0 - 1.0) * (t1 - t0) / (e0 - e1) - start)
+
+
+def tdm(table, vdd):
+    time = column(table, "time")
+    vcm = column(table, "v(vcm_src)")
+    schedule = stimulus.scan_schedule(stimulus.tdm_stop_edge())
+    check_schedule(table, schedule, vdd)
+
+    # DECISIONS AND EVENTS
+    _, frames = stimulus.tdm_pattern()
+    edges = np.array([one[0] for one in frames])
+    decided = logic_at(time, column(table, "v(spike)"), stimulus.edge(edges) + stimulus.READ, vdd)
+    samples, _, sample_expected = stimulus.classify_pattern()
+    sequence = [(index, 0, stimulus.CLASSIFY_CODE, int(wanted)) for index, wanted in zip(samples, sample_expected)]
+    events = stimulus.tdm_events(sequence + list(frames), {})
+    figures = {
+        "tdm_classify_errors": classify_errors(decided, [one[3] for one in frames]),
+        "tdm_event_errors": event_errors(table, np.concatenate((samples, edges)), events, vdd),
+        "tdm_events_expected": len(events),
+    }
+
+    # CROSSTALK SEARCHES
+    trips = []
+    for (level, code), search in zip(stimulus.SEARCH_AGGRESSORS, stimulus.search_edges()):
+        decisions = logic_at(time, column(table, "v(spike)"), stimulus.edge(search) + stimulus.READ, vdd)
+        trips.append(bracket_trip(search_levels_mv(table, search, "v(sig1_src)"), decisions))
+        figures[f"tdm_trip_{'high' if level > 0 else 'low'}_mv"] = trips[-1]
+    figures["tdm_crosstalk_mv"] = abs(trips[0] - trips[1])
+    figures["tdm_trip_error_mv"] = max(abs(trip - stimulus.tap_mv(stimulus.SEARCH_CODE)) for trip in trips)
+
+    # POWER
+    start = stimulus.edge(stimulus.FRAME_START) - 0.5 * stimulus.PERIOD
+    stop = stimulus.edge(stimulus.WRAP_EDGE - 1) + 0.5 * stimulus.PERIOD
+    figures["tdm_power_uw"] = mean_power_uw(time, column(table, "v(vdd)"), column(table, "i(vdd)"), start, stop)
+    figures["tdm_power_per_channel_uw"] = figures["tdm_power_uw"] / stimulus.CHANNELS
+
+    # SETTLING
+    # The kick is that of each selection in the frames at the recording channel's own node; the
+    # input and the tap are read just ahead of each decision.
+    peaks, settles, inputs, taps = [], [], [], []
+    inp, inm = column(table, "v(xdut.xchannel.xcore.inp)"), column(table, "v(xdut.xchannel.xcore.inm)")
+    for index, channel, code, _ in frames:
+        selected = stimulus.edge(index - 1) + 0.5 * stimulus.PERIOD
+        points = np.array(stimulus.tdm_source_points(channel))
+        source = vcm + np.interp(time, points[:, 0], points[:, 1])
+        peak, settle = kick(time, column(table, f"v(sig{channel})"), source, selected, 0.45e-6)
+        peaks.append(peak)
+        settles.append(settle)
+        before = stimulus.edge(index) - 2e-9
+        inputs.append(abs(level_at(time, inm - source, before)[0]) * 1e3)
+        taps.append(abs(level_at(time, inp - vcm, before)[0] * 1e3 - stimulus.tap_mv(code)))
+    figures["kick_peak_mv"] = max(peaks)
+    figures["kick_settle_ns"] = max(settles) * 1e9
+    figures["input_error_at_decision_mv"] = max(inputs)
+    figures["tap_error_at_decision_mv"] = max(taps)
+    return figures
 
 
 # BENCHES
@@ -132,7 +247,7 @@ def classify(folder, vdd):
         "classify_errors": classify_errors(decisions, expected),
         "power_uw": mean_power_uw(time, column(table, "v(vdd)"), column(table, "i(vdd)"), start, stop),
         "trim_code": trim_code(time, bits, reads[0], vdd),
-    }
+    } | tdm(table, vdd)
 
 
 def trip(folder, vdd):
