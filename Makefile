@@ -2,7 +2,9 @@ ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 COSIM_DIR := $(ROOT)/build/cosim
-COSIM_RTL := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
+COSIM_RTL_empac_cal_cosim := $(ROOT)/rtl/empac_cal_cosim.v $(ROOT)/rtl/empac_cal.sv
+COSIM_RTL_empac_logic_cosim := $(ROOT)/rtl/empac_logic_cosim.v $(ROOT)/rtl/empac_logic.sv \
+  $(ROOT)/rtl/empac_scan.sv $(ROOT)/rtl/empac_cal.sv
 MODEL_DIR := $(ROOT)/build/model
 MODEL_SOURCES := $(ROOT)/model/empac_model_bench.sv $(ROOT)/model/empac_model.sv $(ROOT)/rtl/empac_cal.sv
 
@@ -22,7 +24,7 @@ all: cosim model layout
 
 layout: $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/$(block).gds)
 
-cosim: $(COSIM_DIR)/empac_cal_cosim.so
+cosim: $(COSIM_DIR)/empac_cal_cosim.so $(COSIM_DIR)/empac_logic_cosim.so
 
 model: $(MODEL_DIR)/empac_model_bench
 
@@ -127,15 +129,18 @@ stimuli:
 	python3 -m empac.stimulus benches
 
 # vlnggen exits with status 0 even when Verilator or the compiler fails, so the
-# library is checked for afterwards. The build starts from an empty folder
-# because vlnggen refuses to run beside a stale inputs.h.
+# library is checked for afterwards. Each library is built in its own empty folder
+# because vlnggen refuses to run beside a stale inputs.h, and then copied up to
+# build/cosim, where the decks name it.
 # --x-initial-edge lets a reset that is already low at time zero act at once,
 # where the two-state model would otherwise wait for the first falling clock edge.
-$(COSIM_DIR)/empac_cal_cosim.so: $(COSIM_RTL)
-	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)
-	cd $(COSIM_DIR) && ngspice -- vlnggen --x-initial-edge --top-module empac_cal_cosim $(COSIM_RTL) </dev/null >vlnggen.log 2>&1
-	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+.SECONDEXPANSION:
+$(COSIM_DIR)/%.so: $$(COSIM_RTL_$$*)
+	rm -rf $(COSIM_DIR)/$* $@
+	mkdir -p $(COSIM_DIR)/$*
+	cd $(COSIM_DIR)/$* && ngspice -- vlnggen --x-initial-edge --top-module $* $(COSIM_RTL_$*) </dev/null >vlnggen.log 2>&1
+	@test -f $(COSIM_DIR)/$*/$*.so || { cat $(COSIM_DIR)/$*/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+	cp $(COSIM_DIR)/$*/$*.so $@
 
 # MODEL BENCH
 # The Verilator bench reads its parameters at run time, so one build serves every corner.
