@@ -12,6 +12,50 @@ module empac_model #(
   output logic       done
 );
 
+  // COMPARATOR
+  empac_comparator_model comparator (
+    .clk   (clk),
+    .code  (code),
+    .v_sig (v_sig),
+    .trim  (trim),
+    .cal   (cal),
+    .spike (spike)
+  );
+
+  function automatic real ideal_tap(input logic [3:0] k);
+    return comparator.ideal_tap(k);
+  endfunction
+
+  function automatic real trip_point(input logic [3:0] k);
+    return comparator.trip_point(k, trim);
+  endfunction
+
+  function automatic real trip_error(input logic [3:0] k);
+    return comparator.trip_error(k, trim);
+  endfunction
+
+  // CALIBRATION LOGIC
+  empac_cal #(.VOTES(VOTES)) calibration (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .spike (spike),
+    .cal   (cal),
+    .trim  (trim),
+    .done  (done)
+  );
+
+endmodule
+
+// Real-number decision of the Empac comparator, taken at each rising clock edge.
+module empac_comparator_model (
+  input  logic       clk,
+  input  logic [3:0] code,
+  input  real        v_sig,   // V
+  input  logic [5:0] trim,
+  input  logic       cal,
+  output logic       spike
+);
+
   // PARAMETERS OF ONE CHANNEL
   // Volts throughout. The bench sets them before reset release, from block runs and draws.
   real v_cm_ref  = 0.9;         // common mode, top of the ladder
@@ -47,13 +91,13 @@ module empac_model #(
     return input_term(k, v, c) + v_os + trim_term(t, c);
   endfunction
 
-  // Noise-free 50% point of v_sig at code k with the present trim, after calibration.
-  function automatic real trip_point(input logic [3:0] k);
-    return ideal_tap(k) + tap_error[k] + cm_shift[k] + v_os + trim_term(trim, 1'b0);
+  // Noise-free 50% point of v_sig at code k with trim t, after calibration.
+  function automatic real trip_point(input logic [3:0] k, input logic [5:0] t);
+    return ideal_tap(k) + tap_error[k] + cm_shift[k] + v_os + trim_term(t, 1'b0);
   endfunction
 
-  function automatic real trip_error(input logic [3:0] k);
-    return trip_point(k) - ideal_tap(k);
+  function automatic real trip_error(input logic [3:0] k, input logic [5:0] t);
+    return trip_point(k, t) - ideal_tap(k);
   endfunction
 
   // DECISION
@@ -66,15 +110,5 @@ module empac_model #(
 
   always_ff @(posedge clk)
     spike <= decision_level(code, v_sig, trim, cal) + (cal ? noise_draw() : 0.0) > 0.0;
-
-  // CALIBRATION LOGIC
-  empac_cal #(.VOTES(VOTES)) calibration (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .spike (spike),
-    .cal   (cal),
-    .trim  (trim),
-    .done  (done)
-  );
 
 endmodule

@@ -81,17 +81,18 @@ module empac_model_bench;
     real segment [16];
     real total, current, below;
 
-    dut.v_os = v_os_nominal;
-    if (draw > 0) dut.v_os += 1.0e-9 * real'($dist_normal(seed, 0, int'(sigma_os * 1.0e9)));
+    dut.comparator.v_os = v_os_nominal;
+    if (draw > 0) dut.comparator.v_os += 1.0e-9 * real'($dist_normal(seed, 0, int'(sigma_os * 1.0e9)));
 
     // Bit j is 2^j unit sources, each with its own draw; the half unit is its own stack.
     for (int j = 0; j < 6; j++) begin
       real sum = 0.0;
       for (int unit = 0; unit < (1 << j); unit++)
         sum += 1.0 + (draw > 0 ? relative_draw(seed, sigma_unit) : 0.0);
-      dut.step[j] = step_nominal[j] * sum / real'(1 << j);
+      dut.comparator.step[j] = step_nominal[j] * sum / real'(1 << j);
     end
-    dut.step_half = step_half_nominal * (1.0 + (draw > 0 ? relative_draw(seed, sigma_half) : 0.0));
+    dut.comparator.step_half = step_half_nominal *
+                               (1.0 + (draw > 0 ? relative_draw(seed, sigma_half) : 0.0));
 
     // Ladder from the drawn segments, with the drop of its current in both reference sources
     total = 2.0 * source_ohms;
@@ -102,15 +103,15 @@ module empac_model_bench;
     current = (v_top - v_bottom) / total;
     below = source_ohms;
     for (int k = 0; k < 16; k++) begin
-      dut.tap_error[k] = (v_top - current * below) - (v_top - pitch * real'(k));
+      dut.comparator.tap_error[k] = (v_top - current * below) - (v_top - pitch * real'(k));
       below += segment[k];
     end
 
-    for (int k = 0; k < 16; k++) dut.cm_shift[k] = cm_shift_nominal[k];
-    dut.v_cm_ref  = v_top;
-    dut.tap_pitch = pitch;
-    dut.noise_rms = draw > 0 ? noise_rms : 0.0;
-    dut.seed      = seed ^ 32'h5a5a_0000;
+    for (int k = 0; k < 16; k++) dut.comparator.cm_shift[k] = cm_shift_nominal[k];
+    dut.comparator.v_cm_ref  = v_top;
+    dut.comparator.tap_pitch = pitch;
+    dut.comparator.noise_rms = draw > 0 ? noise_rms : 0.0;
+    dut.comparator.seed      = seed ^ 32'h5a5a_0000;
   endtask
 
   // RUNS
@@ -135,9 +136,12 @@ module empac_model_bench;
     for (int draw = 0; draw <= draws; draw++) begin
       int cycles;
       draw_channel(draw, seed);
-      $fwrite(draws_file, "%0d,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f\n", draw, 1.0e3 * dut.v_os,
-              1.0e3 * dut.step[0], 1.0e3 * dut.step[1], 1.0e3 * dut.step[2], 1.0e3 * dut.step[3],
-              1.0e3 * dut.step[4], 1.0e3 * dut.step[5], 1.0e3 * dut.step_half, 1.0e3 * dut.tap_error[8]);
+      $fwrite(draws_file, "%0d,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f,%.6f\n", draw,
+              1.0e3 * dut.comparator.v_os, 1.0e3 * dut.comparator.step[0],
+              1.0e3 * dut.comparator.step[1], 1.0e3 * dut.comparator.step[2],
+              1.0e3 * dut.comparator.step[3], 1.0e3 * dut.comparator.step[4],
+              1.0e3 * dut.comparator.step[5], 1.0e3 * dut.comparator.step_half,
+              1.0e3 * dut.comparator.tap_error[8]);
 
       // Reset is released between falling edges, as in the channel benches.
       @(posedge clk);

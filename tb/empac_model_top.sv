@@ -41,12 +41,12 @@ module empac_model_top;
     int tap_code;
     int cycles = 0;
 
-    dut.v_os = millivolts("v_os_mv", 1'b1);
-    for (int j = 0; j < 6; j++) dut.step[j] = millivolts($sformatf("step%0d_mv", j), 1'b1);
-    dut.step_half = millivolts("step_half_mv", 1'b1);
-    dut.noise_rms = 0.0;
+    dut.comparator.v_os = millivolts("v_os_mv", 1'b1);
+    for (int j = 0; j < 6; j++) dut.comparator.step[j] = millivolts($sformatf("step%0d_mv", j), 1'b1);
+    dut.comparator.step_half = millivolts("step_half_mv", 1'b1);
+    dut.comparator.noise_rms = 0.0;
     if ($value$plusargs("tap_error_code=%d", tap_code))
-      dut.tap_error[tap_code] = millivolts("tap_error_mv", 1'b1);
+      dut.comparator.tap_error[tap_code] = millivolts("tap_error_mv", 1'b1);
 
     #10 rst_n = 1'b0;
     #2000 rst_n = 1'b1;

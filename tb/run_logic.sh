@@ -8,8 +8,8 @@ command -v verilator >/dev/null || { echo "missing tool: verilator"; exit 1; }
 rm -rf "$work"
 mkdir -p "$work"
 if ! verilator --binary -j 1 --top-module empac_logic_tb -Wno-fatal -Mdir "$work" \
-    -o empac_logic_tb "$root/rtl/empac_cal.sv" "$root/model/empac_model.sv" \
-    "$root/tb/empac_logic_tb.sv" >"$work/verilator.log" 2>&1; then
+    -o empac_logic_tb "$root/rtl/empac_cal.sv" "$root/rtl/empac_scan.sv" "$root/rtl/empac_logic.sv" \
+    "$root/model/empac_model.sv" "$root/tb/empac_logic_tb.sv" >"$work/verilator.log" 2>&1; then
   tail -n 30 "$work/verilator.log"
   echo "Verilator did not build the logic testbench"
   exit 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs the reset test of the calibration logic in Icarus.
+# Runs the reset test of the calibration and scan logic in Icarus.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-${SIGNOFF_DIR:?run folder not given}}/reset_build")
@@ -9,7 +9,7 @@ done
 
 mkdir -p "$work"
 iverilog -g2012 -Wall -o "$work/empac_reset_tb.vvp" "$root/tb/empac_reset_tb.sv" \
-  "$root/rtl/empac_cal.sv" 2>&1 | tee "$work/iverilog.log"
+  "$root/rtl/empac_cal.sv" "$root/rtl/empac_scan.sv" "$root/rtl/empac_logic.sv" 2>&1 | tee "$work/iverilog.log"
 
 # vvp exits 0 after $fatal, so the log is read for the error and the count.
 vvp -n "$work/empac_reset_tb.vvp" | tee "$work/run.log"
