@@ -1,4 +1,4 @@
-"""Figures of the calibration logic's run through the stock OpenROAD flow."""
+"""Figures of the calibration and scan logic's run through the stock OpenROAD flow."""
 
 import argparse
 import json
@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-DESIGN = "sky130hd/empac_cal/base"
+DESIGN = "sky130hd/empac_logic/base"
 CORNERS = ("slow", "fast")
 
 # Beyond this the slack is OpenSTA's infinity: no path reached the check.

@@ -1,10 +1,10 @@
-export DESIGN_NAME = empac_cal
-export DESIGN_NICKNAME = empac_cal
+export DESIGN_NAME = empac_logic
+export DESIGN_NICKNAME = empac_logic
 export PLATFORM = sky130hd
 
 EMPAC_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
-export VERILOG_FILES = $(EMPAC_FLOW)/../rtl/empac_cal.sv
-export SDC_FILE = $(EMPAC_FLOW)/empac_cal.sdc
+export VERILOG_FILES = $(addprefix $(EMPAC_FLOW)/../rtl/,empac_logic.sv empac_scan.sv empac_cal.sv)
+export SDC_FILE = $(EMPAC_FLOW)/empac_logic.sdc
 export EMPAC_SDC = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
 
