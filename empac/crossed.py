@@ -17,14 +17,19 @@ COLUMNS = (
     ("cal_cycles", "cal cycles", "cal_cycles"),
     ("classify_errors", "classify errors", "classify"),
     ("power_uw", "power (uW)", None),
+    ("tdm_classify_errors", "tdm classify errors", "tdm_classify"),
+    ("tdm_event_errors", "tdm event errors", "tdm_events"),
+    ("tdm_crosstalk_mv", "crosstalk (mV)", "tdm_crosstalk"),
+    ("tdm_trip_error_mv", "tdm trip error (mV)", "tdm_trip_error"),
+    ("tdm_power_uw", "tdm power (uW)", None),
 )
 WORST = {"trim_range_mv": min}
 LINE = re.compile(r"^(?P<bench>\w+) (?P<where>\w+)(?: (?P<at>[\w=.,-]+))?: (?P<figures>.+)$")
 VERDICT = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+):")
 
-# The specification sets power at the typical corner alone, so signoff's verdict on the power row
-# at a crossing is printed as a figure and judges nothing here.
-FIGURE_ONLY = {"power"}
+# Power is set at the typical corner alone, so signoff's verdict on the power rows at a crossing
+# is printed as a figure and judges nothing here.
+FIGURE_ONLY = {"power", "tdm_power"}
 
 
 class CrossedError(Exception):
@@ -70,8 +75,9 @@ def worst(name, values):
     return WORST.get(name, max)(values)
 
 
-def limits(path):
-    rows = tomllib.loads(Path(path).read_text())["spec"]
+def limits(paths):
+    """(min, max) of every row in the given files; the locked file and our own rows."""
+    rows = [row for path in paths for row in tomllib.loads(Path(path).read_text()).get("spec", [])]
     return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
 
 
@@ -106,11 +112,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log")
     parser.add_argument("--corners", required=True)
-    parser.add_argument("--limits", default="signoff/empac.limits.toml")
+    parser.add_argument("--limits", action="append", help="a file with [[spec]] rows; the default is the locked file and signoff/empac.toml")
     args = parser.parse_args(argv)
     try:
         log = Path(args.log).read_text()
-        text, misses = table(read_log(log), args.corners.split(","), limits(args.limits))
+        files = args.limits or ["signoff/empac.limits.toml", "signoff/empac.toml"]
+        text, misses = table(read_log(log), args.corners.split(","), limits(files))
         rows = unmet(verdicts(log))
     except (CrossedError, OSError, KeyError) as error:
         print(f"crossed table failed: {error}", file=sys.stderr)

@@ -14,7 +14,7 @@ Empac is a spike-trigger comparator channel for a SKY130 microelectrode-array ch
  empac_cal (SystemVerilog): clk, rst_n, spike -> cal, trim[5:0], done
 ```
 
-The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file under `spice/`. The comparator core `spice/comparator.spice` holds the cal switch, preamp, trim DAC and latch with the kit buffers (`sky130_fd_sc_hd__buf_2`) that carry the logic's outputs and the wire loads between blocks, and the top `spice/empac.spice` adds the ladder. The core benches include the same file. The calibration logic `rtl/empac_cal.sv` runs inside ngspice through d_cosim and Verilator.
+The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file under `spice/`. The comparator core `spice/comparator.spice` holds the cal switch, preamp, trim DAC and latch with the kit buffers (`sky130_fd_sc_hd__buf_2`) that carry the logic's outputs and the wire loads between blocks, and the top `spice/empac.spice` adds the ladder. The core benches include the same file. The calibration logic `rtl/empac_cal.sv` runs inside ngspice through d_cosim and Verilator. The classify bench runs the 32-channel top `spice/empac32.spice` with the whole logic `rtl/empac_logic.sv` (below); the trip, drift and model benches run `empac` with `empac_cal` alone.
 
 The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `layout/`, and every channel bench simulates them as Magic extracts them (capacitance only). The ladder and the cal switch stay schematics with estimated wire loads.
 
@@ -26,8 +26,10 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 | latch | `spice/latch.spice` | clock buffer, StrongARM with an nfet_01v8_lvt pair, decision buffers, NAND SR latch, output inverters |
 | trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits and a half unit steered by cal, steering switches below one shared lvt cascode on each output |
 | empac_cal | `rtl/empac_cal.sv` | SAR search over trim, 7 votes a bit, done and cal released after bit 0 (43 cycles) |
+| input_mux | `spice/input_mux.spice` | 32 lvt transmission gates in four groups of eight, one gate a group, local inverters (schematic with estimated wire loads) |
+| empac_scan | `rtl/empac_scan.sv` | channel scan of the time-multiplexed mode: code file, last_channel, previous decisions, events |
 
-The real-number model `model/empac_model.sv` wraps the unchanged `empac_cal` around the decision equation of the plan, with public per-channel parameters. The model bench (`python3 -m empac.model`) measures those parameters on the extracted core at its corner, calibrates 1000 mismatched model channels in Verilator (`model/empac_model_bench.sv`) and compares the nominal model's trip point at code 8 with the calibrated channel's. It writes `model_errors.csv` (`draw,code,final_trim,trip_error_mv`) and `model_codes.csv` (`code,trip_error_mv`, the nominal case) in its run folder, every error taken after calibration.
+The real-number model `model/empac_model.sv` holds the decision equation of the plan in `empac_comparator_model`, with public per-channel parameters, and `empac_model` wraps the unchanged `empac_cal` around it. The model bench (`python3 -m empac.model`) measures those parameters on the extracted core at its corner, calibrates 1000 mismatched model channels in Verilator (`model/empac_model_bench.sv`) and compares the nominal model's trip point at code 8 with the calibrated channel's. It writes `model_errors.csv` (`draw,code,final_trim,trip_error_mv`) and `model_codes.csv` (`code,trip_error_mv`, the nominal case) in its run folder, every error taken after calibration.
 
 ## Ports
 
@@ -42,6 +44,59 @@ The real-number model `model/empac_model.sv` wraps the unchanged `empac_cal` aro
 | code0 to code3 | in | threshold code k, threshold vcm - 4k mV |
 | cal, trim0 to trim5 | in | from `empac_cal`, buffered inside the top |
 | spike, spike_b | out | SR outputs, spike high when sig is below the threshold |
+
+## Time-multiplexed mode
+
+In this mode one Empac channel is the event front end for 32 switch-matrix recording channels. An input mux in front of the channel selects one recording channel a clock cycle, and the channel scan `empac_scan` gives each its own 4-bit threshold code. With all 32 channels active each is decided once a frame of 32 cycles, 31.25 kS/s at 1 MHz. A decision of spike after one of no spike on the same channel is a crossing, and it is reported as an event with the channel's number. The number of active channels is set from 1 to 32, so fewer channels are decided more often, and one active channel is the single-channel mode.
+
+```
+ sig0 ─┐  input_mux          sig ┌───────────────────────────┐ spike
+  ...  ├─ 4 groups of 8 TGs ─────┤ empac (ladder, cal switch,├──────┐
+ sig31─┘  then 1 of 4 groups     │ preamp, trim_dac, latch)  │      │
+          ▲ sel[7:0] group[3:0]  └──▲ code[3:0]──▲ cal,trim──┘      │
+          │                         │            │                  ▼
+ empac_scan: channel counter, 32 x 4-bit code file, last_channel, previous decisions ◄─ spike
+            ─► event_valid, event_channel[4:0], decision          empac_cal (unchanged)
+```
+
+`spice/empac32.spice` holds the mux, the channel `empac` with its ports unchanged, and the kit buffers on code[3:0], sel[7:0] and group[3:0]. `spice/input_mux.spice` has one lvt transmission gate an input (nfet w=2 l=0.15, pfet w=4 l=0.35) on eight one-hot select lines shared by four groups of eight, then one gate a group on four one-hot group lines, and local inverters for the complements. `rtl/empac_logic.sv` joins the unchanged `empac_cal` and `empac_scan`, and the classify bench runs it through d_cosim with Verilator (`rtl/empac_logic_cosim.v`).
+
+Ports of `empac32`, in the order of the subcircuit line:
+
+| port | direction | meaning |
+| --- | --- | --- |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vcm, vrefn | in | common mode and ladder bottom, as in `empac` |
+| sig0 to sig31 | in | outputs of the 32 recording channels |
+| ibias | in | 2 uA bias current sunk into the channel from vdd |
+| clk | in | 1 MHz clock, decision at the rising edge |
+| code0 to code3 | in | threshold code of the selected channel, from `empac_logic` |
+| sel0 to sel7 | in | one-hot, channel number bits 2 to 0 |
+| group0 to group3 | in | one-hot, channel number bits 4 and 3 |
+| cal, trim0 to trim5 | in | from `empac_logic`, buffered inside `empac` |
+| spike, spike_b | out | SR outputs of the channel |
+
+Ports of `empac_logic`:
+
+| port | direction | meaning |
+| --- | --- | --- |
+| clk | in | comparator clock; every register acts on its falling edge |
+| rst_n | in | asynchronous reset, low; starts a new calibration and resets the scan |
+| spike | in | decision of the latch |
+| cfg_we, cfg_addr[5:0], cfg_data[4:0] | in | host write port, sampled at the falling edge |
+| cal, trim[5:0], done | out | calibration, as from `empac_cal` |
+| code[3:0], sel[7:0], group[3:0] | out | code and select lines of the selected channel |
+| event_valid | out | high for one cycle after a crossing (`event` is a reserved word) |
+| event_channel[4:0], decision | out | channel and result of the last decision |
+| cfg_rdata[4:0] | out | read-back of the address on cfg_addr at the falling edge before |
+
+| address | contents | reset |
+| --- | --- | --- |
+| 0 to 31 | threshold code of that channel, cfg_data[3:0] | 8 |
+| 32 | last_channel, the highest active channel number | 0 |
+| 33 to 63 | none; writes are ignored and read back 0 | |
+
+A reset leaves code 8 (32 mV below vcm) in every channel and last_channel at 0, so the channel comes up in the single-channel mode at channel 0. It also sets every channel's previous decision to spike, so the first frame after calibration reports no event. While done is low the scan holds channel 0. From the falling edge after done rises, each falling edge takes the decision of the rising edge before as that of the channel selected then, updates event_valid, event_channel and decision, and selects the next channel with its code. Code and select lines therefore change 500 ns ahead of the decision that uses them, and an event is valid from the falling edge after its decision to the next falling edge. The host changes the write port within 200 ns after a rising edge, and a write takes effect at the channel's next selection. A channel count lowered below the channel in use wraps the scan at once.
 
 ## Layout
 
@@ -125,11 +180,11 @@ Longer runs stay out of CI:
     make pictures   # the layout pictures in doc/
     make datasheet  # runs for the datasheet's curves, then their pictures in doc/
 
-The calibration logic's benches run one at a time at tt:
+The logic's benches run one at a time at tt:
 
-    make logic      # Verilator testbench around the model (tb/empac_logic_tb.sv)
-    make reset      # Icarus reset test of empac_cal for odd VOTES from 1 to 19
-    make flow       # stock OpenROAD flow on sky130hd, slack at the slow and fast corners
+    make logic      # Verilator testbench of empac_cal and empac_logic around the model (tb/empac_logic_tb.sv)
+    make reset      # Icarus reset test of empac_cal for odd VOTES from 1 to 19, empac_scan and empac_logic
+    make flow       # stock OpenROAD flow on sky130hd for empac_logic, slack at the slow and fast corners
 
 `.ci/run` installs the Python packages, builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. One bench at one corner runs with `signoff sim signoff/empac.toml BENCH --corner tt`.
 
