@@ -14,7 +14,7 @@ export HOME := $(ROOT)/build/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws model-codes offset-spread pictures clean logic reset flow
+.PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws model-codes offset-spread mux pictures clean logic reset flow
 .PHONY: datasheet datasheet-plots datasheet-trip datasheet-trim datasheet-delay datasheet-noise datasheet-model
 
 BLOCKS := preamp latch trim_dac
@@ -71,6 +71,11 @@ model-draws: deps all
 
 model-codes: deps all
 	signoff sim model/empac_model_records.toml model_codes --corner $(MODEL_CORNERS) -j 1 --out build/model-codes | tee build/model-codes.log
+
+# The input mux at the three corners: pass error, settling of a 0.9 V step and the kick into the
+# newly selected recording channel, with the comparator as its load.
+mux: deps all
+	signoff sim $(SHEET_CONFIG) mux --corner $(SHEET_CORNERS) -j $(JOBS) --out build/mux | tee build/mux.log
 
 # Offset before calibration at tt. The trim sweep deck searches trim code 32 alone (13 decisions,
 # a last bracket of 0.015 mV) on each mismatch sample, and signoff gives the mean and sigma over
