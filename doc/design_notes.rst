@@ -236,6 +236,29 @@ The whole ``.ci/run`` of this tree (commit 4605128) and of the landed tree (comm
 
 The ratio is 0.44, against the aim of 0.85. Both figures are higher than the same trees give alone, because the two runs shared the cores: the landed tree took 9,577 to 10,115 s alone on this machine earlier the same day. The ratio of runs started together is the figure to compare. The final commit b16d9bb, which differs from 4605128 in documents, the datasheet's pictures and the offset spread script (outside CI), then ran alone in a fresh clone in a folder from ``mktemp -d``, with HOME unset and the machine otherwise idle. It passed in 13 minutes 59 seconds of wall time and 5,165 s of user CPU. That is about 43 minutes on 2 cores of this machine. The review's slower machine took 25,582 s for the landed tree, 2.6 times this machine's figure alone, so this tree would take about 13,400 s there, about 112 minutes on 2 cores, inside the 120-minute cut with little to spare. Scaled by the side-by-side ratio instead (0.44 of 25,582 s), it would take about 94 minutes there. The aim of 7,784 s, open in ``signoff/pending`` since commit a9cf274, is met even by the shared run, so that item has left the list. The cuts that paid for it are those of Time step of the whole-channel decks and the trim DAC's 62 fewer extracted devices. The faults check took 252 s of wall time in this tree's run, while the landed tree's spec check still ran beside it, and 176 s in the landed tree's run, which reached it after this tree's run had ended.
 
+The tree with the time-multiplexed mode (commit 34c4a69) was timed the same way against the landed tree (commit 7a09e2a): two fresh clones under ``/work/sbs``, each with a copy of ``shared/`` beside it, each run as ``env -u HOME CI=true /usr/bin/time bash .ci/run``, both started together on the otherwise idle machine (8 cores). Both passed, with every configuration at SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - User CPU (s)
+     - Wall time
+     - Wall time of the empac rows (spec check)
+     - Faults check
+   * - landed, commit 7a09e2a
+     - 13,666
+     - 49 min 3 s
+     - 2,633 s
+     - 211 s
+   * - this tree, commit 34c4a69
+     - 7,891
+     - 42 min 38 s
+     - 2,021 s
+     - 386 s
+
+The ratio is 0.58, inside the budget of 1. The classify bench, now three times as long and on a larger netlist, is most of the rise from 0.44. Its runs set the wall time of the spec check, and the faults check grew because the scan's planted slip reruns the logic bench. Scaled by the ratio, the review's slower machine (25,582 s for the landed tree) would take about 14,800 s for this tree, about 123 minutes on 2 cores, and the cut is 120 minutes. The ratio alone therefore leaves no room there, and the next bench must be paid for by a cut.
+
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
 Failures and fixes
@@ -1068,3 +1091,37 @@ The model bench at tt on commit 9d2d1e4 (``signoff sim signoff/empac.toml model 
      - 0.011
 
 The transistor figures of that run (steps, half unit, nominal offset of +0.062 mV, gain 2.574, noise 409 uVrms) are those of the table above, since only the sigma of the draw moved. The new sigma of 1.984 mV lies inside the 128-sample interval (1.961 to 2.511 mV), and 95% of 128-sample sigmas of a true 1.984 mV would fall between 1.74 and 2.23 mV, which holds the measured 2.20 mV. The remaining difference, about 0.96 mV in quadrature at the point estimate, is therefore not shown. The model bench was not rerun at ss_cold or ff_hot, and the spread was measured at tt alone.
+
+Time-multiplexed mode
+---------------------
+
+The mode adds the input mux (``spice/input_mux.spice``), the top ``spice/empac32.spice`` with 16 kit buffers on code, sel and group, and the scan logic (``rtl/empac_scan.sv``, joined with the unchanged ``empac_cal`` in ``rtl/empac_logic.sv``). The classify bench now runs ``empac32`` with ``empac_logic`` in d_cosim, and goes on after its 64 single-channel samples with the code file written, two frames of 32 channels, one wrap decision and two searches of channel 1's trip point with two channels active. One calibration serves it all.
+
+Price of the longer classify run
+   Before the rest was built around it, the first cut of the bench ran at tt on a working copy of the merged first cuts (mux, top, logic and bench, not yet committed), with other runs on the machine: 453 s of user CPU, where the single-channel classify run of commit 4605128 took 212 s at tt. The run is 223 us long against 117 us, and the netlist adds 96 mux devices and 96 buffer devices. Three corners therefore add about 750 s to a ``.ci/run`` that took 5,165 s alone, against the landed tree's 9,577 to 10,115 s. The run at three corners on commit 06d3c05 (``signoff sim signoff/empac.toml classify --corner ss_cold,tt,ff_hot -j 3``) took 1,345 s of user CPU in all.
+
+Bench schedule
+   The scan selects channels by the same rule in the bench's generator (``empac/stimulus.py``, ``scan_schedule``) as in the logic, and the measurement fails unless the select and code lines at every decision are those of the schedule. The writes of the 32 codes fall in the cycles of the single-channel samples, since only channel 0 is active then, so they cost no cycles. The codes are each of the 16 codes twice, with neighbours at least five codes apart, wrap included.
+
+Aggressor written over a victim
+   The first pattern gave channel 31 an aggressor's level in frame 1. The aggressor before each victim was set by edge, and channel 0's victim decision that opens frame 2 follows channel 31's victim decision of frame 1, so that victim level was overwritten. A test of the pattern found it before any run: every victim must sit 3 mV from its own tap. Aggressor levels are now set only where the decision before is not itself a victim. The wrap decision after frame 2 still follows channel 31 as an aggressor.
+
+Ladder tap settling at ss_cold (tdm_crosstalk)
+   * Attempt 1, commit 2d62489, tree gates w=1: tdm_crosstalk was 0.356 mV at ss_cold against 0.1 mV, with channel 1's trip point at -32.497 mV after channel 0 at code 15 and -32.141 mV after code 0. tt and ff_hot gave 0.019 and 0 mV. The input had settled within 0.005 mV at every decision, but the tap at inp settled with a time constant of about 87 ns at ss_cold and was still 0.23 mV off at the decision. The body effect leaves the tree's lvt gates little overdrive at mid-rail at 1.62 V, and the tap drives the cal switch's 0.5 pF and the preamp's gates, about 0.8 pF in all. A deck of the ladder alone into 0.8 pF at ss_cold gave 0.14 mV left 500 ns after a 28 mV step with w=1 gates, and 0.0004 mV with w=4.
+   * Attempt 2, commit 06d3c05, tree gates w=4 (nfet and pfet): tdm_crosstalk 0 mV at ss_cold and tt and 0.019 mV (one step of the search) at ff_hot, and the tap is within 0.073 to 0.091 mV of its ideal level at every decision, most of it the string current's drop in the 100 Ohm sources at the codes far from 8. With the wider gates the tap at code 8 during the single-channel samples of the same runs lies within 0.0004 mV of vcm - 32 mV at every corner, so the off gates' leakage stays far inside the ladder's 0.15 mV budget.
+
+Mux gates
+   With the cal switch's sizes (pfet w=2) a rising 0.9 V step between channels took 93 ns to settle to 0.05 mV at ss_cold, because near vcm + 0.45 V the pfets carry the step alone. The mux pfets are w=4, which settles it in 66 ns and makes the kick about 8% larger (mux bench, ``make mux``, on the schematic mux with the extracted preamp, trim DAC and latch). An earlier version of that bench loaded the mux with the preamp alone, whose far output drifted without the trim DAC and stretched settling to 131 ns at tt, so the bench loads the mux with the whole comparator.
+
+Kick into the recording channel
+   The plan expected the first step at the newly selected channel's node to be about a quarter of the difference between the two channels. The mux bench gave 27 to 54%, because the gates are 2 to 5 kOhm in all rather than 6 kOhm and the source node has almost no capacitance of its own. The classify bench prints the worst kick at each corner (``kick_peak_mv``, ``kick_settle_ns``); it gates nothing.
+
+Model split
+   The logic bench needs the model's equation with 32 signal levels and the scan's code, so the equation moved into ``empac_comparator_model`` and ``empac_model`` wraps ``empac_cal`` around it as before. The model bench's output files were identical before and after on 200 draws.
+
+Port name
+   ``event`` is a reserved word in SystemVerilog, so the event output is ``event_valid``.
+
+Scan logic and its benches
+   The logic bench (``tb/empac_logic_tb.sv``) now runs 24 cases: the 15 calibration cases, and 9 through ``empac_logic`` with a model of 32 recording channels whose signal the bench picks from sel and group (select lines that are not one-hot give vcm + 0.45 V). The scan cases cover the code file written and read back with a pattern, one, two and 32 active channels, the count lowered below the channel in use and raised in mid-frame, a reset in mid-frame, events on crossings alone and none in the first frame. On branch commits before the merge (2d62489) it gave 0 failures, the reset test 0 unknown bits of 144 output bits, and the flow 1633 placed cells (219 flip-flops, 13,459 um2 of cells at 30% utilisation), no routing violation and 0.771 and 0.243 ns of hold slack at the slow and fast corners.
+   The planted slip ``tests/faults/scan_wraps_one_late.patch`` (wrap only past last_channel) failed the logic bench with 168 failures in five cases. Three other slips were tried by hand on copies of the tree and each failed the bench: previous decisions reset to no spike, events on the falling crossing, and the code taken from the channel in use. They are not kept as patches, since one planted slip in the scan is what the plan asks for.

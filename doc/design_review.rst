@@ -193,7 +193,7 @@ The plan for the drawn channel, the 32-channel time-multiplexed mode and the CPU
      - A cap of 10,000 s of user CPU equals what ``.ci/run`` already cost, so the mode's runs and the drawn levels would take it past 90 minutes on 2 cores.
      - high
      - The budget is relative: a new tree's ``.ci/run`` may cost no more user CPU than the landed tree's, measured side by side on one machine. The tdm rows share the classify bench's transient, and each new bench is priced from its first run and paid for by a measured cut.
-     - The side-by-side CPU of ``.ci/run`` in the design notes (a ratio of 0.44). The tdm rows are not built yet, so their share of the classify transient is not measured.
+     - The side-by-side CPU of ``.ci/run`` in the design notes: commit 4605128 took 0.44 of the landed tree's, and commit 34c4a69, with the time-multiplexed mode, was timed the same way against commit 7a09e2a (Simulation cost). The tdm rows share the classify bench's transient and calibration, whose price was measured at tt before the rest was built (453 s against 212 s, Time-multiplexed mode).
    * - B2
      - With only the top drawn level listed, the model bench loses its blocks and the trim and delay benches fall back to the schematic, so delay would pass on the wrong netlist.
      - high
@@ -208,9 +208,9 @@ The plan for the drawn channel, the 32-channel time-multiplexed mode and the CPU
      - A crosstalk search with channel 0's code held cannot see the ladder tap's settling, so a tap 2.2 mV off at the decision would pass.
      - medium
      - Channel 0 sits at vcm + 0.45 V with code 15 in one search and at vcm - 0.45 V with code 0 in the other, and a tdm_trip_error row holds channel 1's trip point within 2 mV of its tap.
-     - Not built yet: tdm_crosstalk and tdm_trip_error come with the 32-channel mode.
+     - tdm_crosstalk and tdm_trip_error at every corner in the classify bench, in the CI run of commit 34c4a69. Their first run found the case: channel 1's trip point moved by 0.356 mV at ss_cold between the two searches, from a ladder tap still 0.23 mV off at the decision, and the tree's gates were widened (design notes, Ladder tap settling at ss_cold).
    * - B5
      - Channel 0's victim decision always follows channel 31 as a victim, so the wrap never sees an overloaded predecessor.
      - low
      - One more decision puts channel 0 as a victim right after channel 31 as an aggressor.
-     - Not built yet: tdm_classify comes with the 32-channel mode.
+     - tdm_classify at every corner, in the CI run of commit 34c4a69: the decision after frame 2 puts channel 0 as a victim right after channel 31 as an aggressor, and ``tests/test_tdm.py`` checks that the generated pattern does so.

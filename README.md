@@ -114,37 +114,44 @@ A reset leaves code 8 (32 mV below vcm) in every channel and last_channel at 0, 
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on commit 4605128, run on 2026-12-20 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below (signoff's own table calls it "schematic" because the ladder, the cal switch and the kit buffers have no layout). The model takes its parameters from runs of that same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 4d8d96d, with the trim DAC's cascodes above its switches.
+Every figure below comes from `signoff run` of each configuration on commit 34c4a69, run on 2026-12-20 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below (signoff's own table calls it "schematic" because the ladder, the cal switch and the kit buffers have no layout). The model takes its parameters from runs of that same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 4605128, before the time-multiplexed mode and with the ladder's tree gates at w=1. The classify bench now runs `empac32`, so its rows also hold the schematic input mux and its buffers. The tdm rows are our own, beyond the specification.
 
 | row | limit | worst | where | before | bench | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.49 mV | ff_hot samples 5 and 6 (24 samples over three corners) | 0.56 mV | trip | extracted core |
-| offset_after_cal (stretch), after calibration | 0.75 mV | 0.44 mV | ff_hot, sample 5 of 8 | 0.54 mV | trip | extracted core |
-| trip_error_model, after calibration, 16 codes | 2 mV | 1.18 mV | tt, worst of 1000 draws (100% within 2 mV at every corner) | 1.26 mV | model | model, parameters from the extracted core |
-| model_agreement, after calibration, code 8 | 0.5 mV | 0.016 mV | ss_cold (final code 31 in model and channel at every corner) | 0.019 mV | model | model against the extracted core and logic |
-| trim_range, before calibration | at least 20 mV | 26.37 mV | ss_cold | 25.26 mV | trim | extracted core |
-| cal_cycles | 120 cycles | 43 cycles | every corner | 43 cycles | classify | extracted core and logic |
-| classify_typical | 0 errors | 0 | tt | 0 | classify | extracted core and logic |
-| classify | 0 errors | 0 | every corner | 0 | classify | extracted core and logic |
-| delay, 1 mV overdrive | 10 ns | 2.53 ns | ss_cold at 0 C | 2.49 ns | delay | extracted core |
-| noise_estimate, an estimate from .noise | 500 uVrms | 443 uVrms | ff_hot | 441 uVrms | noise | extracted preamp, trim DAC and latch |
-| power | 90 uW | 78.1 uW | tt | 78.1 uW | classify | extracted core and logic |
-| drift (stretch), after calibration at 37 C | 1 mV | 0.25 mV | tt, sample 1 of 4 (signoff runs the samples at tt) | 0.31 mV | drift | extracted core |
-| logic_bench | 0 failures | 0 | one run, 15 cases | 0 | logic | model and logic, Verilator |
-| logic_reset | 0 unknown outputs | 0 | one run, VOTES 1 to 19 (odd) | 0 | reset | logic in Icarus |
-| flow_route | 0 violations | 0 | one run | 0 | flow | logic routed by the stock flow |
-| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.79 ns (slow), 0.24 ns (fast), both hold | one run | the same | flow | logic routed by the stock flow |
+| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | ff_hot sample 5 (24 samples over three corners) | 0.49 mV | trip | extracted core |
+| offset_after_cal (stretch), after calibration | 0.75 mV | 0.47 mV | ff_hot, sample 5 of 8 | 0.44 mV | trip | extracted core |
+| trip_error_model, after calibration, 16 codes | 2 mV | 1.18 mV | tt, worst of 1000 draws (100% within 2 mV at every corner) | 1.18 mV | model | model, parameters from the extracted core |
+| model_agreement, after calibration, code 8 | 0.5 mV | 0.009 mV | tt (final code 31 in model and channel at every corner) | 0.016 mV | model | model against the extracted core and logic |
+| trim_range, before calibration | at least 20 mV | 26.37 mV | ss_cold | 26.37 mV | trim | extracted core |
+| cal_cycles | 120 cycles | 43 cycles | every corner | 43 cycles | classify | empac32, extracted core and logic |
+| classify_typical | 0 errors | 0 | tt | 0 | classify | empac32, extracted core and logic |
+| classify | 0 errors | 0 | every corner | 0 | classify | empac32, extracted core and logic |
+| delay, 1 mV overdrive | 10 ns | 2.53 ns | ss_cold at 0 C | 2.53 ns | delay | extracted core |
+| noise_estimate, an estimate from .noise | 500 uVrms | 443 uVrms | ff_hot | 443 uVrms | noise | extracted preamp, trim DAC and latch |
+| power, single-channel samples | 90 uW | 78.1 uW | tt | 78.1 uW | classify | empac32, extracted core and logic |
+| drift (stretch), after calibration at 37 C | 1 mV | 0.25 mV | tt, sample 1 of 4 (signoff runs the samples at tt) | 0.25 mV | drift | extracted core |
+| tdm_classify, after calibration, two frames and the wrap | 0 errors | 0 | every corner | | classify | empac32, extracted core and logic |
+| tdm_events, events against the crossings | 0 errors | 0 of 23 expected events | every corner | | classify | empac32, extracted core and logic |
+| tdm_crosstalk, after calibration | 0.1 mV | 0.019 mV (one step of the search) | ff_hot; 0 at tt and ss_cold | | classify | empac32, extracted core and logic |
+| tdm_trip_error, after calibration, channel 1 at code 8 | 2 mV | 0.48 mV | ff_hot | | classify | empac32, extracted core and logic |
+| tdm_power, during the two frames | 90 uW | 79.3 uW (2.48 uW a recording channel) | tt | | classify | empac32, extracted core and logic |
+| logic_bench | 0 failures | 0 | one run, 24 cases (15 of calibration, 9 of the scan) | 0 (15 cases) | logic | model and logic, Verilator |
+| logic_reset | 0 unknown outputs | 0 | one run, empac_cal at VOTES 1 to 19 (odd), empac_scan and empac_logic | 0 (empac_cal alone) | reset | logic in Icarus |
+| flow_route | 0 violations | 0 | one run | 0 | flow | empac_logic routed by the stock flow |
+| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.77 ns (slow), 0.24 ns (fast), both hold | one run | 0.79 and 0.24 ns (empac_cal alone) | flow | empac_logic routed by the stock flow |
 
-The four planted faults were each caught in the same run: the preamp's layout slip and the trim DAC's schematic slip by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, and a ladder segment drawn at w=1 (`tests/faults/ladder_segment_narrow.patch`) by model_agreement at 0.76 to 0.80 mV.
+The five planted faults were each caught in the same run: the preamp's layout slip and the trim DAC's schematic slip by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, the scan's late wrap (`tests/faults/scan_wraps_one_late.patch`) by logic_bench with 168 failures, and a ladder segment drawn at w=1 (`tests/faults/ladder_segment_narrow.patch`) by model_agreement at 0.78 to 0.80 mV.
 
 Other figures from the same runs:
 
-- Offset before calibration, nominal extracted core: 0.07 to 0.19 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.98 to 2.00 mV (at tt: pair 1.04, loads 0.98, latch input pair 1.22 and its cross-coupled nfets 0.63, both over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 28 to 34.
+- Offset before calibration, nominal extracted core: 0.05 to 0.20 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.98 to 2.00 mV (at tt: pair 1.04, loads 0.98, latch input pair 1.22 and its cross-coupled nfets 0.63, both over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 28 to 34.
 - Trim steps, before calibration: 0.82, 0.92 and 1.02 mV for bit 0 and 0.81, 0.91 and 1.03 mV for the 31 to 32 step at ss_cold, tt and ff_hot (model bench). The trim bench gives a 31 to 32 step of 0.95 to 0.97 mean steps at every locked corner and, outside CI, at every crossed corner.
 - Model, after calibration: residual sigma 0.30 to 0.38 mV over all draws and codes; the common-mode shift from calibration to codes 8 and 15 is within 0.01 mV.
 - Trim DAC with its outputs held (its own configuration): major_carry_error of 0.00039, 0.00046 and 0.00037 of a step at tt, ss_cold and ff_hot.
 - Preamplifier output common mode 0.733 V and tail VDS 0.241 V at ss_cold, with the input common mode at 0.9 V (trim bench).
 - Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 to 0.039 mV (delay bench, every corner and temperature).
+- Time-multiplexed mode (classify bench): the worst kick into a recording channel's node when it is selected is 166, 219 and 270 mV at ss_cold, tt and ff_hot, and it settles within 1 mV 58, 28 and 20 ns after the falling edge. At every decision of the frames the input is within 0.002 mV of its source and the tap within 0.073 to 0.091 mV of vcm - 4k mV, most of it the drop of the string current in the 100 Ohm sources.
+- Widening the ladder's tree gates moved the trip points after calibration by up to 0.07 mV: the worst trip_error went from 0.49 to 0.56 mV and offset_after_cal from 0.44 to 0.47 mV, on the same ff_hot sample.
 
 Outside CI (design notes):
 
@@ -157,7 +164,7 @@ Older records, made on the trim DAC with its cascodes above the switches:
 - `make model-draws`: 10,000 model draws at each corner give trip errors after calibration of at most 1.18, 1.11 and 1.31 mV at tt, ss_cold and ff_hot, all within 2 mV.
 - `make model-codes`: the calibrated channel searched at all 16 codes agrees with the model within 0.019, 0.028 and 0.040 mV at tt, ss_cold and ff_hot.
 
-The logic bench calibrates the unchanged logic against the model for offsets of +-10, +-30 and +-45 mV and near zero, resets during the search and held through clock edges, a stopped clock and split votes; every case ends at its computed code in 43 cycles. `signoff/pending` holds no open item.
+The logic bench calibrates the unchanged logic against the model for offsets of +-10, +-30 and +-45 mV and near zero, resets during the search and held through clock edges, a stopped clock and split votes; every case ends at its computed code in 43 cycles. Through `empac_logic` it writes and reads back the code file, scans one, two and 32 active channels, lowers and raises the count in mid-frame, resets in mid-frame, and checks events on crossings alone and none in the first frame. `signoff/pending` holds no open item.
 
 ## Tools and set-up
 
@@ -177,6 +184,7 @@ Longer runs stay out of CI:
     make model-draws  # the model bench with 10,000 draws at each locked corner
     make model-codes  # the model bench with the channel searched at all 16 codes
     make offset-spread  # offset before calibration at trim code 32 on 128 mismatch samples at tt
+    make mux        # the input mux at the three corners: pass error, settling and kick
     make pictures   # the layout pictures in doc/
     make datasheet  # runs for the datasheet's curves, then their pictures in doc/
 
