@@ -155,7 +155,8 @@ Other figures from the same runs:
 
 Outside CI (design notes):
 
-- `make crossed` on commit 6b49e51, the same netlist: at the eight crossed corners the trim range is 26.39 mV or more, the 31 to 32 step 0.96 to 0.97 mean steps, delay at most 2.53 ns and noise at most 448 uVrms, and classify finds 0 errors in 43 calibration cycles. Power reaches 91.2 uW at 1.98 V and 70 C and is printed as a figure, because the specification sets its 90 uW at the typical corner alone.
+- `make crossed` was not rerun after the time-multiplexed mode was added. Its classify runs now hold the mode's rows, and `empac/crossed.py` tables them with tdm_power printed as a figure.
+- `make crossed` on commit 6b49e51, the single-channel netlist before the mode: at the eight crossed corners the trim range is 26.39 mV or more, the 31 to 32 step 0.96 to 0.97 mean steps, delay at most 2.53 ns and noise at most 448 uVrms, and classify finds 0 errors in 43 calibration cycles. Power reaches 91.2 uW at 1.98 V and 70 C and is printed as a figure, because the specification sets its 90 uW at the typical corner alone.
 - `make offset-spread` on commit 9fb08a9 (the trim DAC before its steering moved below the cascodes): 128 mismatch samples at tt give an offset sigma before calibration of 2.20 mV (95% interval 1.96 to 2.51 mV), against the model's 1.98 mV with the latch's cross-coupled pair counted (1.88 mV without it).
 
 Older records, made on the trim DAC with its cascodes above the switches:
