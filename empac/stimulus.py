@@ -167,6 +167,9 @@ SEARCH_DECISIONS = 10    # both ends of the window, then 8 halvings to 0.019 mV
 SEARCH_WINDOW_MV = 2.4
 SEARCH_START = WRAP_EDGE + 3    # channel 1's first counted decision; the one at WRAP_EDGE + 1 follows a victim
 SEARCH_ARM = FRAME_START + CHANNELS + 6   # the search source leaves zero after channel 1's frame-2 decision
+# Channel 0 takes each search's level, and the write of its code, after these decisions of its own.
+AGGRESSOR_SWITCHES = (WRAP_EDGE, SEARCH_START + 2 * SEARCH_DECISIONS - 3)
+FRAME_LEVELS_EDGE = CLASSIFY_EDGE + 13   # channels 1 to 31 leave vcm after this edge, during the samples
 
 
 def tdm_writes():
@@ -175,8 +178,7 @@ def tdm_writes():
     writes.append((FRAME_START - 1, LAST_CHANNEL_ADDRESS, CHANNELS - 1))
     writes.append((FRAME_START + CHANNELS + SEARCH_CHANNEL, SEARCH_CHANNEL, SEARCH_CODE))
     writes.append((WRAP_EDGE - 1, LAST_CHANNEL_ADDRESS, SEARCH_CHANNEL))
-    writes.append((WRAP_EDGE, 0, SEARCH_AGGRESSORS[0][1]))
-    writes.append((SEARCH_START + 2 * SEARCH_DECISIONS - 3, 0, SEARCH_AGGRESSORS[1][1]))
+    writes += [(index, 0, code) for index, (_, code) in zip(AGGRESSOR_SWITCHES, SEARCH_AGGRESSORS)]
     return writes
 
 
@@ -248,14 +250,12 @@ def tdm_pattern():
         if channel == 0 and index == FRAME_START:
             levels[0].append((index, offsets[index]))
         elif channel not in previous:
-            levels[channel].append((CLASSIFY_EDGE + 13, offsets[index]))
+            levels[channel].append((FRAME_LEVELS_EDGE, offsets[index]))
         else:
             levels[channel].append((previous[channel], offsets[index]))
         previous[channel] = index
     levels[SEARCH_CHANNEL].append((previous[SEARCH_CHANNEL], tap_mv(SEARCH_CODE)))
-    first_search = search_edges()[0][0]
-    for search, (level, _) in enumerate(SEARCH_AGGRESSORS):
-        levels[0].append((WRAP_EDGE if search == 0 else first_search + 2 * SEARCH_DECISIONS - 3, level))
+    levels[0] += [(index, level) for index, (level, _) in zip(AGGRESSOR_SWITCHES, SEARCH_AGGRESSORS)]
     return levels, decisions
 
 

@@ -88,7 +88,6 @@ def classify_table(path, trips_mv=(-32.2, -32.1), flip=None, drop_event=None, sw
         columns[f"v(sig{channel})"] = node
     columns["v(sig1_src)"] = sources[1] + steps(time, sig1_offset)
     columns["v(sig1)"] = columns["v(sig1_src)"] + (columns["v(sig1)"] - sources[1])
-    columns["v(xdut.xchannel.xcore.inm)"] = steps(time, [(falling(index - 1), 0.0) for index in schedule]) + VCM
     columns["v(xdut.xchannel.xcore.inp)"] = VCM + steps(time, [(falling(index - 1), (stimulus.tap_mv(code) + tap_error_mv) * 1e-3)
                                                   for index, (_, code) in schedule.items()])
     inm = np.full_like(time, VCM)

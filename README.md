@@ -123,18 +123,18 @@ Every figure below comes from `signoff run` of each configuration on commit 34c4
 | trip_error_model, after calibration, 16 codes | 2 mV | 1.18 mV | tt, worst of 1000 draws (100% within 2 mV at every corner) | 1.18 mV | model | model, parameters from the extracted core |
 | model_agreement, after calibration, code 8 | 0.5 mV | 0.009 mV | tt (final code 31 in model and channel at every corner) | 0.016 mV | model | model against the extracted core and logic |
 | trim_range, before calibration | at least 20 mV | 26.37 mV | ss_cold | 26.37 mV | trim | extracted core |
-| cal_cycles | 120 cycles | 43 cycles | every corner | 43 cycles | classify | empac32, extracted core and logic |
-| classify_typical | 0 errors | 0 | tt | 0 | classify | empac32, extracted core and logic |
-| classify | 0 errors | 0 | every corner | 0 | classify | empac32, extracted core and logic |
+| cal_cycles | 120 cycles | 43 cycles | every corner | 43 cycles | classify | empac32: extracted core, schematic mux and buffers, logic |
+| classify_typical | 0 errors | 0 | tt | 0 | classify | empac32: extracted core, schematic mux and buffers, logic |
+| classify | 0 errors | 0 | every corner | 0 | classify | empac32: extracted core, schematic mux and buffers, logic |
 | delay, 1 mV overdrive | 10 ns | 2.53 ns | ss_cold at 0 C | 2.53 ns | delay | extracted core |
 | noise_estimate, an estimate from .noise | 500 uVrms | 443 uVrms | ff_hot | 443 uVrms | noise | extracted preamp, trim DAC and latch |
-| power, single-channel samples | 90 uW | 78.1 uW | tt | 78.1 uW | classify | empac32, extracted core and logic |
+| power, single-channel samples | 90 uW | 78.1 uW | tt | 78.1 uW | classify | empac32: extracted core, schematic mux and buffers, logic |
 | drift (stretch), after calibration at 37 C | 1 mV | 0.25 mV | tt, sample 1 of 4 (signoff runs the samples at tt) | 0.25 mV | drift | extracted core |
-| tdm_classify, after calibration, two frames and the wrap | 0 errors | 0 | every corner | | classify | empac32, extracted core and logic |
-| tdm_events, events against the crossings | 0 errors | 0 of 23 expected events | every corner | | classify | empac32, extracted core and logic |
-| tdm_crosstalk, after calibration | 0.1 mV | 0.019 mV (one step of the search) | ff_hot; 0 at tt and ss_cold | | classify | empac32, extracted core and logic |
-| tdm_trip_error, after calibration, channel 1 at code 8 | 2 mV | 0.48 mV | ff_hot | | classify | empac32, extracted core and logic |
-| tdm_power, during the two frames | 90 uW | 79.3 uW (2.48 uW a recording channel) | tt | | classify | empac32, extracted core and logic |
+| tdm_classify, after calibration, two frames and the wrap | 0 errors | 0 | every corner | | classify | empac32: extracted core, schematic mux and buffers, logic |
+| tdm_events, events against the crossings | 0 errors | 0 of 23 expected events | every corner | | classify | empac32: extracted core, schematic mux and buffers, logic |
+| tdm_crosstalk, after calibration | 0.1 mV | 0.019 mV (one step of the search) | ff_hot; 0 at tt and ss_cold | | classify | empac32: extracted core, schematic mux and buffers, logic |
+| tdm_trip_error, after calibration, channel 1 at code 8 | 2 mV | 0.48 mV | ff_hot | | classify | empac32: extracted core, schematic mux and buffers, logic |
+| tdm_power, during the two frames | 90 uW | 79.3 uW (2.48 uW a recording channel) | tt | | classify | empac32: extracted core, schematic mux and buffers, logic |
 | logic_bench | 0 failures | 0 | one run, 24 cases (15 of calibration, 9 of the scan) | 0 (15 cases) | logic | model and logic, Verilator |
 | logic_reset | 0 unknown outputs | 0 | one run, empac_cal at VOTES 1 to 19 (odd), empac_scan and empac_logic | 0 (empac_cal alone) | reset | logic in Icarus |
 | flow_route | 0 violations | 0 | one run | 0 | flow | empac_logic routed by the stock flow |
