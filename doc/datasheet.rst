@@ -334,27 +334,27 @@ The rows of the mode are our own and go beyond the specification. They are held 
      - 0 errors
      - 0
      - every corner
-     - empac32, extracted core and logic
+     - empac32: extracted core, schematic mux and buffers, logic
    * - tdm_events, events missing, extra or on the wrong channel
      - 0 errors
      - 0, of 23 expected events
      - every corner
-     - empac32, extracted core and logic
+     - empac32: extracted core, schematic mux and buffers, logic
    * - tdm_crosstalk, after calibration, channel 1's trip point between the two searches
      - at most 0.1 mV
      - 0.019 mV, one step of the search
      - ff_hot (0 at tt and ss_cold)
-     - empac32, extracted core and logic
+     - empac32: extracted core, schematic mux and buffers, logic
    * - tdm_trip_error, after calibration, channel 1 at code 8 in both searches
      - at most 2 mV
      - 0.48 mV
      - ff_hot
-     - empac32, extracted core and logic
+     - empac32: extracted core, schematic mux and buffers, logic
    * - tdm_power, during the two frames
      - at most 90 uW
      - 79.3 uW, 2.48 uW a recording channel
      - tt
-     - empac32, extracted core and logic
+     - empac32: extracted core, schematic mux and buffers, logic
 
 These figures come from the same run of commit 34c4a69. At every decision of the frames the input was within 0.002 mV of its recording channel's source and the tap within 0.073 to 0.091 mV of vcm - 4k mV, most of that the drop of the string current in the 100 Ohm reference sources.
 

@@ -257,7 +257,7 @@ The tree with the time-multiplexed mode (commit 34c4a69) was timed the same way 
      - 2,021 s
      - 386 s
 
-The ratio is 0.58, inside the budget of 1. The same commit then ran alone in a fresh clone in a folder from ``mktemp -d``, with HOME unset and the machine otherwise idle: it passed in 22 minutes 37 seconds of wall time and 7,033 s of user CPU, against 5,165 s for commit b16d9bb alone, so the mode costs about 1,870 s. That is still under the earlier aim of 7,784 s, two thirds of the landed tree's CPU alone. The three classify runs are the longest of the spec check (519 to 620 s of wall time each, against about 90 to 150 s for a trip run), and the scan's planted slip adds a rerun of the logic bench to the faults check. On the review's slower machine, 2.6 times this one's CPU time, the tree would take about 18,300 s, which is about 152 minutes on 2 cores against the 120-minute cut, where the landed tree would take 213 minutes. The relative budget holds, but the absolute cut on such a machine does not, so the next bench must be paid for by a cut, and the classify and trip runs are where the time is.
+The ratio is 0.58, inside the budget of 1. The same commit then ran alone in a fresh clone in a folder from ``mktemp -d``, with HOME unset and the machine otherwise idle: it passed in 22 minutes 37 seconds of wall time and 7,033 s of user CPU, against 5,165 s for commit b16d9bb alone, so the mode costs about 1,870 s. That is still under the earlier aim of 7,784 s, two thirds of the landed tree's CPU alone. A last fresh clone of commit c73deb1, which only renames constants in the classify pattern's generator (the generated stimulus is unchanged) and drops a dead line from its test, passed alone in 19 minutes 21 seconds and 5,882 s of user CPU, every configuration at SIGNOFF PASS. The two runs alone differ by 1,150 s for the same circuits and benches, which shows how far a run alone on this machine moves with what else the host is doing; the side-by-side ratio is the figure to compare. The three classify runs are the longest of the spec check (519 to 620 s of wall time each, against about 90 to 150 s for a trip run), and the scan's planted slip adds a rerun of the logic bench to the faults check. On the review's slower machine, 2.6 times this one's CPU time, the tree would take about 18,300 s, which is about 152 minutes on 2 cores against the 120-minute cut, where the landed tree would take 213 minutes. The relative budget holds, but the absolute cut on such a machine does not, so the next bench must be paid for by a cut, and the classify and trip runs are where the time is.
 
 Each bench's ``minutes`` in ``signoff/empac.toml`` is a wall-clock limit with room for a loaded machine: in the CI run of commit 9750ec8 a trip run at tt took 33 minutes while 19 runs shared the eight cores, and 16 minutes at ss_cold with eight.
 
