@@ -140,7 +140,7 @@ Every figure below comes from `signoff run` of each configuration on commit 34c4
 | flow_route | 0 violations | 0 | one run | 0 | flow | empac_logic routed by the stock flow |
 | flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.77 ns (slow), 0.24 ns (fast), both hold | one run | 0.79 and 0.24 ns (empac_cal alone) | flow | empac_logic routed by the stock flow |
 
-Each bench's run folder names what it simulates (`cells.spice`, read in the CI run of commit c73deb1 at every bench): the preamp, trim DAC and latch as extracted by Magic in every bench; as schematics, the input mux, ladder, cal switch and kit buffer in classify, the ladder, cal switch and kit buffer in trip and drift, the cal switch and kit buffer in trim and delay, the kit buffer in noise, and the ladder and cal switch in the model bench.
+Each bench's run folder names what it simulates (`cells.spice`, read in the CI run of commit c73deb1): the preamp, trim DAC and latch as extracted by Magic in classify, trip, drift, trim, delay, noise and model; as schematics, the input mux, ladder, cal switch and kit buffer in classify, the ladder, cal switch and kit buffer in trip, the cal switch and kit buffer in trim, the kit buffer in noise, and the ladder and cal switch in the model bench. The schematic lists of drift and delay were not read; they include the same tops as trip and trim.
 
 The five planted faults were each caught in the same run: the preamp's layout slip and the trim DAC's schematic slip by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, the scan's late wrap (`tests/faults/scan_wraps_one_late.patch`) by logic_bench with 168 failures, and a ladder segment drawn at w=1 (`tests/faults/ladder_segment_narrow.patch`) by model_agreement at 0.78 to 0.80 mV.
 
