@@ -22,8 +22,4 @@ XPCM vcm calb inm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 XCP inp vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF at 2 fF/um2
 XCM inm vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF at 2 fF/um2
 
-* WIRE LOADS
-* estimated wire loads, until drawn
-Cwcal cal vss 3f
-Cwcalb calb vss 3f
 .ends cal_switch
