@@ -1125,3 +1125,43 @@ Port name
 Scan logic and its benches
    The logic bench (``tb/empac_logic_tb.sv``) now runs 24 cases: the 15 calibration cases, and 9 through ``empac_logic`` with a model of 32 recording channels whose signal the bench picks from sel and group (select lines that are not one-hot give vcm + 0.45 V). The scan cases cover the code file written and read back with a pattern, one, two and 32 active channels, the count lowered below the channel in use and raised in mid-frame, a reset in mid-frame, events on crossings alone and none in the first frame. On branch commits before the merge (2d62489) it gave 0 failures, the reset test 0 unknown bits of 144 output bits, and the flow 1633 placed cells (219 flip-flops, 13,459 um2 of cells at 30% utilisation), no routing violation and 0.771 and 0.243 ns of hold slack at the slow and fast corners.
    The planted slip ``tests/faults/scan_wraps_one_late.patch`` (wrap only past last_channel) failed the logic bench with 168 failures in five cases. Three other slips were tried by hand on copies of the tree and each failed the bench: previous decisions reset to no spike, events on the falling crossing, and the code taken from the channel in use. They are not kept as patches, since one planted slip in the scan is what the plan asks for.
+
+Cal switch layout
+-----------------
+
+The cal switch is drawn by ``layout/cal_switch.py``. The eight lvt switches sit in one row of nfets under one row of pfets, the inm side is the mirror image of the inp side about the axis between them, and the cal inverter sits on the axis. Each column pairs an nfet and a pfet with the same gate, so one met1 line takes cal or calb across the middle channel. The two 15.8 um MIM capacitors sit side by side below the switches, both placed from one cell in one orientation. inp and inm reach their top plates (met4) from a via3 at the foot of their risers, and each bottom plate (met3) reaches the vss rail through two met3 tabs. ``signoff run signoff/cal_switch.toml`` on commit 46e8472 passed DRC in both decks and LVS (12 devices and 8 ports), and gave the figures below from the extracted block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - input_settle_ns (limit 400 ns)
+     - 47.01
+     - 140.84
+     - 34.77
+   * - after cal falls, sig 60 mV below vcm (ns)
+     - 43.47
+     - 132.58
+     - 31.50
+   * - after cal falls, sig 60 mV above vcm (ns)
+     - 47.01
+     - 140.84
+     - 34.77
+   * - after a 60 mV sig step with cal low (ns)
+     - 34.94
+     - 103.84
+     - 26.48
+
+The block is 33.85 by 29.73 um (1006.2 um2) with 74.97 fF of extracted wiring. inp is the slower input at every corner, because the ladder's tap at code 15 has about 5 kOhm of string and four tree gates behind it, against the 2 kOhm of sig. A sig step kicks inp by 3.6 to 3.8 mV through the preamplifier's shared tail, and that kick, not inm, sets the settling after a sig step.
+
+vcm riser on one side
+   The first drawing kept its risers in a table keyed by net, so vcm, which is its own mirror image, kept only the riser on the inm side. LVS passed, because the tracks join both sides, but ``signoff extract signoff/cal_switch.toml cal_switch`` on that drawing (not committed) gave inp 0.90 fF to vcm against 1.21 fF for inm, and 0.34 fF to calb against 0.26 fF. With a riser on each side, inp and inm now have the same extracted coupling to every net within 0.6 aF. The largest difference left is to calb (0.2618 against 0.2624 fF), from the inverter's single output riser beside the axis.
+
+Top plate counted as wiring
+   Magic's extraction counts the met4 top plate's overlap and edges over the met3 bottom plate as wiring beside the MIM device, so inp and inm each carry 24.1 fF to vss, 4.8% of the 0.5 pF and most of the block's wiring. The capm plate lies between them and is on the same net as the met4, so the extracted inputs are somewhat slower than the drawn ones and input_settle errs on the safe side. The plate's insets and via3 array follow the kit's Magic generator.
+
+Channel with the extracted cal switch
+   ``signoff sim signoff/empac.toml trip --corner tt`` on commit 46e8472, with the cal switch, preamp, trim DAC and latch as extracted by Magic, gave trip_error of at most 0.4125 mV (samples 2 and 8) and offset_after_cal of at most 0.3418 mV (sample 8), after calibration. The same run with the cal switch's schematic (without its former 3 fF wire loads) gave the same trip errors in all eight samples and offset_after_cal within 0.0001 mV of each, so the drawn switch leaves the channel's figures where they were.
