@@ -108,67 +108,4 @@ XPG2 g2 group2b out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 XNG3 g3 group3 out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNG0
 XPG3 g3 group3b out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XPG0
 
-* WIRE LOADS
-* estimated wire loads, until drawn
-Cwin0 in0 vss 2f
-Cwin1 in1 vss 2f
-Cwin2 in2 vss 2f
-Cwin3 in3 vss 2f
-Cwin4 in4 vss 2f
-Cwin5 in5 vss 2f
-Cwin6 in6 vss 2f
-Cwin7 in7 vss 2f
-Cwin8 in8 vss 2f
-Cwin9 in9 vss 2f
-Cwin10 in10 vss 2f
-Cwin11 in11 vss 2f
-Cwin12 in12 vss 2f
-Cwin13 in13 vss 2f
-Cwin14 in14 vss 2f
-Cwin15 in15 vss 2f
-Cwin16 in16 vss 2f
-Cwin17 in17 vss 2f
-Cwin18 in18 vss 2f
-Cwin19 in19 vss 2f
-Cwin20 in20 vss 2f
-Cwin21 in21 vss 2f
-Cwin22 in22 vss 2f
-Cwin23 in23 vss 2f
-Cwin24 in24 vss 2f
-Cwin25 in25 vss 2f
-Cwin26 in26 vss 2f
-Cwin27 in27 vss 2f
-Cwin28 in28 vss 2f
-Cwin29 in29 vss 2f
-Cwin30 in30 vss 2f
-Cwin31 in31 vss 2f
-Cwg0 g0 vss 5f
-Cwg1 g1 vss 5f
-Cwg2 g2 vss 5f
-Cwg3 g3 vss 5f
-Cwout out vss 5f
-Cwsel0 sel0 vss 8f
-Cwsel0b sel0b vss 8f
-Cwsel1 sel1 vss 8f
-Cwsel1b sel1b vss 8f
-Cwsel2 sel2 vss 8f
-Cwsel2b sel2b vss 8f
-Cwsel3 sel3 vss 8f
-Cwsel3b sel3b vss 8f
-Cwsel4 sel4 vss 8f
-Cwsel4b sel4b vss 8f
-Cwsel5 sel5 vss 8f
-Cwsel5b sel5b vss 8f
-Cwsel6 sel6 vss 8f
-Cwsel6b sel6b vss 8f
-Cwsel7 sel7 vss 8f
-Cwsel7b sel7b vss 8f
-Cwgroup0 group0 vss 3f
-Cwgroup0b group0b vss 3f
-Cwgroup1 group1 vss 3f
-Cwgroup1b group1b vss 3f
-Cwgroup2 group2 vss 3f
-Cwgroup2b group2b vss 3f
-Cwgroup3 group3 vss 3f
-Cwgroup3b group3b vss 3f
 .ends input_mux
