@@ -1125,3 +1125,34 @@ Port name
 Scan logic and its benches
    The logic bench (``tb/empac_logic_tb.sv``) now runs 24 cases: the 15 calibration cases, and 9 through ``empac_logic`` with a model of 32 recording channels whose signal the bench picks from sel and group (select lines that are not one-hot give vcm + 0.45 V). The scan cases cover the code file written and read back with a pattern, one, two and 32 active channels, the count lowered below the channel in use and raised in mid-frame, a reset in mid-frame, events on crossings alone and none in the first frame. On branch commits before the merge (2d62489) it gave 0 failures, the reset test 0 unknown bits of 144 output bits, and the flow 1633 placed cells (219 flip-flops, 13,459 um2 of cells at 30% utilisation), no routing violation and 0.771 and 0.243 ns of hold slack at the slow and fast corners.
    The planted slip ``tests/faults/scan_wraps_one_late.patch`` (wrap only past last_channel) failed the logic bench with 168 failures in five cases. Three other slips were tried by hand on copies of the tree and each failed the bench: previous decisions reset to no spike, events on the falling crossing, and the code taken from the channel in use. They are not kept as patches, since one planted slip in the scan is what the plan asks for.
+
+Input mux layout
+----------------
+
+The mux is drawn by ``layout/input_mux.py`` as one row of nfets under one row of pfets, 82.36 um by 24.85 um (2046.6 um2 in LVS). The four groups stand side by side, each with its eight transmission gates in order and its group gate at the right end. The select and group lines run on met2 under the nfets, their complements above the pfets, and the twelve inverters sit at the left end. The first drawing passed both DRC decks and LVS (96 devices and 47 ports), so the schematic lost its estimated wire loads and ``signoff/empac.toml`` now simulates the extracted mux in every bench. The figures below come from ``signoff run signoff/input_mux.toml`` and ``signoff sim signoff/empac.toml classify --corner tt`` on commit 9547580, both on the extracted mux. The select-swap slip (``tests/faults/mux_select_swapped.patch``) was caught by LVS in the same ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Falling step (ns)
+     - Rising step (ns)
+     - mux_settle (limit 200 ns)
+   * - tt
+     - 19.8
+     - 31.2
+     - 31.2
+   * - ss_cold
+     - 24.2
+     - 34.5
+     - 34.5
+   * - ff_hot
+     - 18.0
+     - 27.3
+     - 27.3
+
+Wiring load against the estimates
+   Magic gives 473 fF of wiring in all, where the estimates summed to 241 fF. Counting each coupling capacitor at both of its nets, a group node carries 19.6 to 19.7 fF against the 5 fF estimated, out 14.8 fF against 5 fF and a select line or its complement 15.7 to 21.8 fF against 8 fF. The inputs stay at 1.9 to 2.2 fF. The classify run at tt gave the same calibration (43 cycles, code 31), 0 errors in every classify and tdm row, tdm_crosstalk 0 mV, tdm_trip_error 0.347 mV, power 78.1 uW and tdm_power 79.4 uW, against 79.3 uW with the schematic mux in the CI run of commit 34c4a69. The run took 611 s of user CPU with other runs on the machine.
+
+Kick settling stretched by a neighbour's move
+   The classify bench's kick_settle_ns went from 28 ns at tt with the schematic mux (CI run of commit 34c4a69) to 101 ns with the extracted mux, while kick_peak_mv stayed near 215 mV. Two selections set it, channels 12 and 28. Both were within 0.7 mV of their sources 30 ns after selection, but 100 ns after the falling edge the source of the channel decided just before moves 0.45 V in 1 ns, and the node went 1.0 mV off for about a nanosecond. That source reaches the selected group node through its own gate, which is off, and the extraction puts 1.8 fF between each input and its group node. Most of that is the transmission gate's own source and drain strips, because a trial drawing with the links narrowed to the strips (not kept) still gave 1.69 fF. The figure gates nothing, and the input at every decision stays within 0.0017 mV of its source, so the drawing was left as it is.
