@@ -1152,7 +1152,7 @@ The mux is drawn by ``layout/input_mux.py`` as one row of nfets under one row of
      - 27.3
 
 Wiring load against the estimates
-   Magic gives 473 fF of wiring in all, where the estimates summed to 241 fF. Counting each coupling capacitor at both of its nets, a group node carries 19.6 to 19.7 fF against the 5 fF estimated, out 14.8 fF against 5 fF and a select line or its complement 15.7 to 21.8 fF against 8 fF. The inputs stay at 1.9 to 2.2 fF. The classify run at tt gave the same calibration (43 cycles, code 31), 0 errors in every classify and tdm row, tdm_crosstalk 0 mV, tdm_trip_error 0.347 mV, power 78.1 uW and tdm_power 79.4 uW, against 79.3 uW with the schematic mux in the CI run of commit 34c4a69. The run took 611 s of user CPU with other runs on the machine.
+   Magic gives 473 fF of wiring in all, where the estimates summed to 241 fF. Counting each coupling capacitor at both of its nets, a group node carries 18.6 to 19.7 fF against the 5 fF estimated, out 14.8 fF against 5 fF, a select line or its complement 15.7 to 23.3 fF against 8 fF and a group line or its complement 8.3 to 18.4 fF against 3 fF. The inputs stay at 1.9 to 2.2 fF against 2 fF. The classify run at tt gave the same calibration (43 cycles, code 31), 0 errors in every classify and tdm row, tdm_crosstalk 0 mV, tdm_trip_error 0.347 mV, power 78.1 uW and tdm_power 79.4 uW, against 79.3 uW with the schematic mux in the CI run of commit 34c4a69. The run took 611 s of user CPU with other runs on the machine.
 
 Kick settling stretched by a neighbour's move
    The classify bench's kick_settle_ns went from 28 ns at tt with the schematic mux (CI run of commit 34c4a69) to 101 ns with the extracted mux, while kick_peak_mv stayed near 215 mV. Two selections set it, channels 12 and 28. Both were within 0.7 mV of their sources 30 ns after selection, but 100 ns after the falling edge the source of the channel decided just before moves 0.45 V in 1 ns, and the node went 1.0 mV off for about a nanosecond. That source reaches the selected group node through its own gate, which is off, and the extraction puts 1.8 fF between each input and its group node. Most of that is the transmission gate's own source and drain strips, because a trial drawing with the links narrowed to the strips (not kept) still gave 1.69 fF. The figure gates nothing, and the input at every decision stays within 0.0017 mV of its source, so the drawing was left as it is.
