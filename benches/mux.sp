@@ -148,26 +148,28 @@ alterparam level16 = 1.35
 alterparam rest = 0.9
 reset
 tran 0.1n 5u 0 0.5n
-let settle = vector(4)
-let kick = vector(4)
-let kick_settle = vector(4)
+* Each step's measures carry the channel's number, so a measure that fails leaves its step at
+* -1 instead of the step before's value, and no figure is printed.
+let settle = vector(4) * 0 - 1
+let kick = vector(4) * 0 - 1
+let kick_settle = vector(4) * 0 - 1
 let step = 0
 foreach channel 8 9 10 16
   let start = (step + 1) * 1e-6
   let finish = start + 0.99e-6
   let window = (time gt start) * (time lt finish)
-  meas tran inm_final find v(xcore.inm) at=$&finish
-  let inm_band = abs(v(xcore.inm) - inm_final) * window
-  meas tran inm_settled when inm_band=50u fall=last
-  meas tran input_before find v(sig$channel) at=$&start
-  meas tran input_final find v(sig$channel) at=$&finish
-  let input_kick = abs(v(sig$channel) - input_before) * window
-  meas tran input_peak max input_kick from=$&start to=$&finish
-  let input_band = abs(v(sig$channel) - input_final) * window
-  meas tran input_settled when input_band=1m fall=last
-  let settle[step] = (inm_settled - start) * 1e9
-  let kick[step] = input_peak * 1000
-  let kick_settle[step] = (input_settled - start) * 1e9
+  meas tran inm_final_$channel find v(xcore.inm) at=$&finish
+  let inm_band = abs(v(xcore.inm) - inm_final_$channel) * window
+  meas tran inm_settled_$channel when inm_band=50u fall=last
+  meas tran input_before_$channel find v(sig$channel) at=$&start
+  meas tran input_final_$channel find v(sig$channel) at=$&finish
+  let input_kick = abs(v(sig$channel) - input_before_$channel) * window
+  meas tran input_peak_$channel max input_kick from=$&start to=$&finish
+  let input_band = abs(v(sig$channel) - input_final_$channel) * window
+  meas tran input_settled_$channel when input_band=1m fall=last
+  let settle[step] = (inm_settled_$channel - start) * 1e9
+  let kick[step] = input_peak_$channel * 1000
+  let kick_settle[step] = (input_settled_$channel - start) * 1e9
   let step = step + 1
 end
 
@@ -192,8 +194,12 @@ let kick_select_fall_mv = kick[2]
 let kick_group_rise_mv = kick[3]
 let kick_mv = vecmax(kick)
 let kick_settle_ns = vecmax(kick_settle)
-print pass_error_low_mv pass_error_mid_mv pass_error_high_mv pass_error_mv pass_error_inm_mv
-print settle_group_fall_ns settle_select_rise_ns settle_select_fall_ns settle_group_rise_ns settle_ns
-print kick_group_fall_mv kick_select_rise_mv kick_select_fall_mv kick_group_rise_mv kick_mv kick_settle_ns
+if vecmin(settle) lt 0 or vecmin(kick) lt 0 or vecmin(kick_settle) lt 0
+  echo Error: a step between channels left a measure undefined
+else
+  print pass_error_low_mv pass_error_mid_mv pass_error_high_mv pass_error_mv pass_error_inm_mv
+  print settle_group_fall_ns settle_select_rise_ns settle_select_fall_ns settle_group_rise_ns settle_ns
+  print kick_group_fall_mv kick_select_rise_mv kick_select_fall_mv kick_group_rise_mv kick_mv kick_settle_ns
+end
 .endc
 .end
