@@ -17,7 +17,7 @@ endif
 .PHONY: all deps cosim model layout stimuli test channel crossed mismatch model-draws model-codes offset-spread mux pictures clean logic reset flow
 .PHONY: datasheet datasheet-plots datasheet-trip datasheet-trim datasheet-delay datasheet-noise datasheet-model
 
-BLOCKS := preamp latch trim_dac
+BLOCKS := preamp latch trim_dac threshold_ladder
 LAYOUT_DIR := $(ROOT)/build/layout
 
 all: cosim model layout

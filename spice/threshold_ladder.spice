@@ -106,44 +106,4 @@ XN4_00 l3_0 c3b vth vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 p
 XP4_00 l3_0 c3 vth vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tree gate, lvt minimum length
 XN4_01 l3_1 c3 vth vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tree gate, short for low on-resistance
 XP4_01 l3_1 c3b vth vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tree gate, lvt minimum length
-
-* WIRE LOADS
-* estimated wire loads, until drawn
-Cw1 t1 vss 2f
-Cw2 t2 vss 2f
-Cw3 t3 vss 2f
-Cw4 t4 vss 2f
-Cw5 t5 vss 2f
-Cw6 t6 vss 2f
-Cw7 t7 vss 2f
-Cw8 t8 vss 2f
-Cw9 t9 vss 2f
-Cw10 t10 vss 2f
-Cw11 t11 vss 2f
-Cw12 t12 vss 2f
-Cw13 t13 vss 2f
-Cw14 t14 vss 2f
-Cw15 t15 vss 2f
-Cwl10 l1_0 vss 1f
-Cwl11 l1_1 vss 1f
-Cwl12 l1_2 vss 1f
-Cwl13 l1_3 vss 1f
-Cwl14 l1_4 vss 1f
-Cwl15 l1_5 vss 1f
-Cwl16 l1_6 vss 1f
-Cwl17 l1_7 vss 1f
-Cwl20 l2_0 vss 1.5f
-Cwl21 l2_1 vss 1.5f
-Cwl22 l2_2 vss 1.5f
-Cwl23 l2_3 vss 1.5f
-Cwl30 l3_0 vss 2f
-Cwl31 l3_1 vss 2f
-Cwc0 c0 vss 5f
-Cwc0b c0b vss 5f
-Cwc1 c1 vss 3f
-Cwc1b c1b vss 3f
-Cwc2 c2 vss 2f
-Cwc2b c2b vss 2f
-Cwc3 c3 vss 2f
-Cwc3b c3b vss 2f
 .ends threshold_ladder
