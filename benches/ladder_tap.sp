@@ -27,11 +27,11 @@ Xladder vdd 0 vcm vrefn code0 code1 code2 code3 vth threshold_ladder
 .include ../spice/threshold_ladder.spice
 
 .control
-let errors = vector(16)
-let taps = vector(16)
+* A code whose operating point fails keeps its tap at -1 V, far outside the row's limit.
+let taps = vector(16) * 0 - 1
 
 * CODES
-* One operating point a code is the settled tap. A failed one leaves no v(vth) and stops the run.
+* One operating point a code is the settled tap.
 let index = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let rest = $code
