@@ -1125,3 +1125,40 @@ Port name
 Scan logic and its benches
    The logic bench (``tb/empac_logic_tb.sv``) now runs 24 cases: the 15 calibration cases, and 9 through ``empac_logic`` with a model of 32 recording channels whose signal the bench picks from sel and group (select lines that are not one-hot give vcm + 0.45 V). The scan cases cover the code file written and read back with a pattern, one, two and 32 active channels, the count lowered below the channel in use and raised in mid-frame, a reset in mid-frame, events on crossings alone and none in the first frame. On branch commits before the merge (2d62489) it gave 0 failures, the reset test 0 unknown bits of 144 output bits, and the flow 1633 placed cells (219 flip-flops, 13,459 um2 of cells at 30% utilisation), no routing violation and 0.771 and 0.243 ns of hold slack at the slow and fast corners.
    The planted slip ``tests/faults/scan_wraps_one_late.patch`` (wrap only past last_channel) failed the logic bench with 168 failures in five cases. Three other slips were tried by hand on copies of the tree and each failed the bench: previous decisions reset to no spike, events on the falling crossing, and the code taken from the channel in use. They are not kept as patches, since one planted slip in the scan is what the plan asks for.
+
+Drawn threshold ladder
+----------------------
+
+The ladder (``layout/threshold_ladder.py``) is one row of 18 res_high_po segments, w=1.41 l=20.5, upright at a 1.89 um pitch from XR1 at the vcm end to XR16 at the vrefn end, with a dummy of the same size at each end whose two heads are tied to vss. The joints alternate between the bottom heads (odd taps) and the top heads (vcm, even taps and vrefn), and each tap drops on met3 to the input of its first-level gate. The 30 transmission gates stand in one row under the segments, nfets below and pfets above, two gates a pair mirrored about the pair's output at twice the segment pitch, so that each first-level input lies under its own tap. The second to fourth levels and then the eight code inverters continue the row to the right. The tree's nets run on met2 between the nfets and the pfets, and the code lines on met2 under the nfets and above the pfets. The segment widths sit in a table in the script, one line a segment.
+
+Magic extracts the 1.41 um segments as ``sky130_fd_pr__res_high_po_1p41`` with l=20.5, netgen matches them to the schematic's ``res_high_po`` and drops the two dummies (all three terminals on vss). Every channel bench now simulates the extracted ladder, whose wires add 359 fF in all.
+
+Figures from ``signoff run signoff/threshold_ladder.toml`` on commit 3b9b0be (extracted ladder), which ended SIGNOFF PASS with both DRC decks clean and LVS matched:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ladder_tap_error (limit 0.15 mV)
+     - 0.079 mV
+     - 0.072 mV
+     - 0.091 mV
+   * - area
+     - 4085 um2 (78.3 by 52.2 um)
+     -
+     -
+   * - wiring capacitance
+     - 359 fF
+     -
+     -
+
+The worst tap is code 0 at every corner, and almost all of it is the string current's drop in the 100 Ohm vcm source. Code 8 lies within 0.0001 mV of vcm - 32 mV.
+
+Implants and a notch in the first drawing
+   The first run of the configuration, on the working copy before commit 08ae719, failed DRC with three faults. The two pfets of a pair left 0.08 um between their psdm boxes (psdm.1, 0.38 um), the via pad on a pair's output bar left a 0.07 um notch of met1 beside the pfet drain strips above the bar (KLayout m1.2 and Magic met1.2), and via stacks at the head centres fell on 2.5 nm (OFFGRID). One psdm box now covers each pair's pfets, the output bar is as tall as a via pad, and the head centres are snapped to the 5 nm grid. LVS and ladder_tap_error passed in that first run.
+
+Planted narrow segment
+   ``tests/faults/ladder_segment_narrow.patch`` now narrows XR5 to w=1 in the schematic and in the script's table, and its fault entry rebuilds the layout, because the benches simulate the ladder's extraction and LVS does not compare resistor bodies. On a scratch copy of commit 08ae719 with the patch applied and the layout rebuilt, ``signoff sim signoff/empac.toml model --corner tt`` gave agreement_mv = 0.788 mV against the 0.5 mV limit. The channel's trip point at code 8 moved from -32.350 to -33.130 mV, while the model's stayed at -32.343 mV (final code 31 in both). The unpatched tree of that commit gave agreement_mv = 0.0094 mV in the same command with the ladder extracted, where the CI run of commit 34c4a69 gave 0.009 mV with the ladder as a schematic. The ladder's own row also catches the slip, since ``signoff sim signoff/threshold_ladder.toml ladder_tap --corner tt`` on the patched copy gave ladder_tap_error = 1.12 mV at code 5. The ladder's configuration therefore plants the same patch against its own row, and ``signoff run signoff/threshold_ladder.toml`` on commit 3b9b0be saw it fail at every corner (1.106 to 1.136 mV).
