@@ -183,7 +183,7 @@ class Ladder:
         self.top.label("met1", "vcm", self.centres[1], middle)
         self.top.label("met1", "vrefn", self.centres[16], middle)
 
-        # dummies: both heads of each on vss, along the left side to the vss rail
+        # dummies: both heads of each on vss, joined above the row and down the left side to the vss rail
         line_y = RES_BOTTOM + height + 340
         left_x, right_x = -700, self.centres[-1] + 1200
         for centre, outer in ((self.centres[0], left_x), (self.centres[-1], right_x)):
@@ -192,6 +192,16 @@ class Ladder:
         self.box("met1", left_x - 150, VSS_RAIL[0], left_x + 150, line_y + 150)
         self.box("met1", right_x - 150, self.bottom_head[0], right_x + 150, line_y + 150)
         self.box("met1", left_x - 150, line_y - 150, right_x + 150, line_y + 150)
+
+        # Each even tap's drop crosses the body of the segment after it. The other segments get a
+        # met3 line on vss at the same place, so that every body lies under one met3 line.
+        crossed = {tap_index + 1 for tap_index in range(0, 16, 2)}
+        shield_bottom = snap((self.bottom_head[0] + self.bottom_head[1]) // 2) + 700
+        for column in range(len(SEGMENTS)):
+            if column not in crossed:
+                x = (column - 1) * PITCH + DROP_OFFSET
+                via_stack(self.top, x, line_y, "met3")
+                self.box("met3", x - 150, shield_bottom, x + 150, line_y)
 
     # TREE
     def draw_tree(self):
