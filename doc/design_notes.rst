@@ -1129,11 +1129,11 @@ Scan logic and its benches
 Drawn threshold ladder
 ----------------------
 
-The ladder (``layout/threshold_ladder.py``) is one row of 18 res_high_po segments, w=1.41 l=20.5, upright at a 1.89 um pitch from XR1 at the vcm end to XR16 at the vrefn end, with a dummy of the same size at each end whose two heads are tied to vss. The joints alternate between the bottom heads (odd taps) and the top heads (vcm, even taps and vrefn), and each tap drops on met3 to the input of its first-level gate. The 30 transmission gates stand in one row under the segments, nfets below and pfets above, two gates a pair mirrored about the pair's output at twice the segment pitch, so that each first-level input lies under its own tap. The second to fourth levels and then the eight code inverters continue the row to the right. The tree's nets run on met2 between the nfets and the pfets, and the code lines on met2 under the nfets and above the pfets. The segment widths sit in a table in the script, one line a segment.
+The ladder (``layout/threshold_ladder.py``) is one row of 18 res_high_po segments, w=1.41 l=20.5, upright at a 1.89 um pitch from XR1 at the vcm end to XR16 at the vrefn end, with a dummy of the same size at each end whose two heads are tied to vss. The joints alternate between the bottom heads (odd taps) and the top heads (vcm, even taps and vrefn), and each tap drops on met3 to the input of its first-level gate. An even tap's drop crosses the body of the segment after it, so every other segment carries a met3 line on vss at the same place, and each body lies under exactly one met3 line. The 30 transmission gates stand in one row under the segments, nfets below and pfets above, two gates a pair mirrored about the pair's output at twice the segment pitch, so that each first-level input lies under its own tap. The second to fourth levels and then the eight code inverters continue the row to the right. The tree's nets run on met2 between the nfets and the pfets, and the code lines on met2 under the nfets and above the pfets. The segment widths sit in a table in the script, one line a segment.
 
-Magic extracts the 1.41 um segments as ``sky130_fd_pr__res_high_po_1p41`` with l=20.5, netgen matches them to the schematic's ``res_high_po`` and drops the two dummies (all three terminals on vss). Every channel bench now simulates the extracted ladder, whose wires add 359 fF in all.
+Magic extracts the 1.41 um segments as ``sky130_fd_pr__res_high_po_1p41`` with l=20.5, and netgen matches them to the schematic's ``res_high_po`` and drops the two dummies (all three terminals on vss). Every channel bench now simulates the extracted ladder. Its wiring adds 367 fF in all, against 72 fF of estimated wire loads in the schematic. The largest signal nets are c0 and c0b (36 and 39 fF, 14 fF of it between the two) and the tree's inner nets (9 to 14 fF against 1 to 2 fF estimated), and the taps carry 6 to 9 fF. vth carries 4.9 fF besides the 0.8 pF of the cal switch and the preamplifier.
 
-Figures from ``signoff run signoff/threshold_ladder.toml`` on commit 3b9b0be (extracted ladder), which ended SIGNOFF PASS with both DRC decks clean and LVS matched:
+Figures from ``signoff run signoff/threshold_ladder.toml`` on commit 6bba3eb (extracted ladder), which ended SIGNOFF PASS with both DRC decks clean and LVS matched:
 
 .. list-table::
    :header-rows: 1
@@ -1147,18 +1147,20 @@ Figures from ``signoff run signoff/threshold_ladder.toml`` on commit 3b9b0be (ex
      - 0.072 mV
      - 0.091 mV
    * - area
-     - 4085 um2 (78.3 by 52.2 um)
+     - 4088 um2 (78.3 by 52.2 um)
      -
      -
    * - wiring capacitance
-     - 359 fF
+     - 367 fF
      -
      -
 
 The worst tap is code 0 at every corner, and almost all of it is the string current's drop in the 100 Ohm vcm source. Code 8 lies within 0.0001 mV of vcm - 32 mV.
 
+``signoff sim signoff/empac.toml model`` on the same commit, with the ladder extracted, gave agreement_mv = 0.0094 mV at tt, 0.00053 mV at ss_cold and 0.00034 mV at ff_hot (final code 31 in model and channel at each corner). The CI run of commit 34c4a69 gave 0.009 mV at tt with the ladder as a schematic. ``signoff sim signoff/empac.toml classify --corner ss_cold`` on that commit met every classify row with the extracted ladder, among them tdm_crosstalk at 0 mV, and the tap lay within 0.073 mV of its ideal level at every decision. The other channel benches were not rerun with the extracted ladder.
+
 Implants and a notch in the first drawing
    The first run of the configuration, on the working copy before commit 08ae719, failed DRC with three faults. The two pfets of a pair left 0.08 um between their psdm boxes (psdm.1, 0.38 um), the via pad on a pair's output bar left a 0.07 um notch of met1 beside the pfet drain strips above the bar (KLayout m1.2 and Magic met1.2), and via stacks at the head centres fell on 2.5 nm (OFFGRID). One psdm box now covers each pair's pfets, the output bar is as tall as a via pad, and the head centres are snapped to the 5 nm grid. LVS and ladder_tap_error passed in that first run.
 
 Planted narrow segment
-   ``tests/faults/ladder_segment_narrow.patch`` now narrows XR5 to w=1 in the schematic and in the script's table, and its fault entry rebuilds the layout, because the benches simulate the ladder's extraction and LVS does not compare resistor bodies. On a scratch copy of commit 08ae719 with the patch applied and the layout rebuilt, ``signoff sim signoff/empac.toml model --corner tt`` gave agreement_mv = 0.788 mV against the 0.5 mV limit. The channel's trip point at code 8 moved from -32.350 to -33.130 mV, while the model's stayed at -32.343 mV (final code 31 in both). The unpatched tree of that commit gave agreement_mv = 0.0094 mV in the same command with the ladder extracted, where the CI run of commit 34c4a69 gave 0.009 mV with the ladder as a schematic. The ladder's own row also catches the slip, since ``signoff sim signoff/threshold_ladder.toml ladder_tap --corner tt`` on the patched copy gave ladder_tap_error = 1.12 mV at code 5. The ladder's configuration therefore plants the same patch against its own row, and ``signoff run signoff/threshold_ladder.toml`` on commit 3b9b0be saw it fail at every corner (1.106 to 1.136 mV).
+   ``tests/faults/ladder_segment_narrow.patch`` now narrows XR5 to w=1 in the schematic and in the script's table, and its fault entry rebuilds the layout, because the benches simulate the ladder's extraction and LVS does not compare resistor bodies. On a scratch copy of commit 6bba3eb with the patch applied and the layout rebuilt, ``signoff sim signoff/empac.toml model --corner tt`` gave agreement_mv = 0.788 mV against the 0.5 mV limit. The channel's trip point at code 8 moved from -32.350 to -33.130 mV, while the model's stayed at -32.342 mV (final code 31 in both). The ladder's own row also catches the slip, since ``signoff sim signoff/threshold_ladder.toml ladder_tap --corner tt`` on such a copy of commit 08ae719 gave ladder_tap_error = 1.12 mV at code 5. The ladder's configuration therefore plants the same patch against its own row, and ``signoff run signoff/threshold_ladder.toml`` on commit 6bba3eb saw it fail at every corner (1.106 to 1.136 mV).
