@@ -1235,3 +1235,89 @@ Implants and a notch in the first drawing
 
 Planted narrow segment
    ``tests/faults/ladder_segment_narrow.patch`` now narrows XR5 to w=1 in the schematic and in the script's table, and its fault entry rebuilds the layout, because the benches simulate the ladder's extraction and LVS does not compare resistor bodies. On a scratch copy of commit 6bba3eb with the patch applied and the layout rebuilt, ``signoff sim signoff/empac.toml model --corner tt`` gave agreement_mv = 0.788 mV against the 0.5 mV limit. The channel's trip point at code 8 moved from -32.350 to -33.130 mV, while the model's stayed at -32.342 mV (final code 31 in both). The ladder's own row also catches the slip, since ``signoff sim signoff/threshold_ladder.toml ladder_tap --corner tt`` on such a copy of commit 08ae719 gave ladder_tap_error = 1.12 mV at code 5. The ladder's configuration therefore plants the same patch against its own row, and ``signoff run signoff/threshold_ladder.toml`` on commit 6bba3eb saw it fail at every corner (1.106 to 1.136 mV).
+
+Every block drawn
+-----------------
+
+With the ladder, cal switch and mux drawn, every bench simulates each block it holds as Magic extracts it. The kit buffers still come from the kit's netlist, and the wire loads between blocks in ``spice/comparator.spice``, ``spice/empac.spice`` and ``spice/empac32.spice`` stay estimates until the macro is assembled. The CI run of commit 7d78cfc (fresh clone, HOME unset, started together with the landed tree's run below) ended SIGNOFF PASS in every configuration, with 20 of 20 empac rows, 3 of 3 empac faults and the three new block configurations. Each channel row against the CI run of commit 34c4a69, where the ladder, cal switch and mux were schematics with estimated wire loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before (34c4a69)
+     - Extracted blocks (7d78cfc)
+   * - trip_error, after calibration
+     - 0.56 mV (ff_hot sample 5)
+     - 0.79 mV (ff_hot sample 8)
+   * - offset_after_cal (stretch), after calibration
+     - 0.47 mV (ff_hot sample 5)
+     - 0.70 mV (ff_hot sample 8)
+   * - trip_error_model, after calibration
+     - 1.18 mV
+     - 1.16 mV
+   * - model_agreement, after calibration
+     - 0.009 mV
+     - 0.009 mV
+   * - trim_range, before calibration
+     - 26.37 mV
+     - 26.37 mV
+   * - cal_cycles, classify_typical, classify
+     - 43 cycles, 0, 0
+     - 43 cycles, 0, 0
+   * - delay
+     - 2.53 ns
+     - 2.53 ns
+   * - noise_estimate
+     - 443 uVrms
+     - 443 uVrms
+   * - power
+     - 78.1 uW
+     - 78.1 uW
+   * - drift (stretch), after calibration
+     - 0.25 mV
+     - 0.19 mV
+   * - tdm_classify, tdm_events
+     - 0, 0
+     - 0, 0
+   * - tdm_crosstalk, after calibration
+     - 0.019 mV
+     - 0.019 mV
+   * - tdm_trip_error, after calibration
+     - 0.48 mV
+     - 0.48 mV
+   * - tdm_power
+     - 79.3 uW
+     - 79.7 uW
+
+The logic, reset and flow rows did not change. Of the other rows only tdm_power (0.4 uW) and trip_error_model (0.02 mV) moved, besides the trip and drift rows, whose samples are new draws (below). The classify bench's printed kick settling moved too (below).
+
+New mismatch draws in the trip and drift samples
+   The extracted ladder holds 18 resistors (the two dummies too) as the kit's ``res_high_po_1p41``, where the schematic has 16 ``res_high_po``, so the kit's mismatch draws fall differently on the devices after it, and every trip and drift sample became a new draw. We ran ``signoff sim signoff/empac.toml trip --corner ff_hot`` on copies of commit 7d78cfc with ``[[cell]]`` entries taken out. With the ladder and cal switch as schematics the worst offset after calibration was 0.47 mV at sample 5, as in the CI run of commit 34c4a69, and sample 8 gave 0.20 mV at code 31. The cal switch alone extracted gave every sample's offset to 0.0001 mV. The ladder alone extracted gave every sample the final code of the CI run of commit 7d78cfc, with each offset within one step of the trip search (0.075 mV) of it. In that draw ff_hot sample 8 ends calibration at code 31 with 0.70 mV left, 0.05 mV inside the stretch limit. Its seven votes at code 32 and its seven at code 31 were unanimous, so the search found the code where the decision turns in calibration, and the residual is larger than the half step of about 0.52 mV at ff_hot. The calibration's offset and the offset in use therefore differ there, or the channel's 31 to 32 step is wider than the mean step for that draw. We did not separate the two. ``make mismatch`` on commit 7d78cfc (16 more samples at ss_cold and at ff_hot, seed 7) gave trip_error of at most 0.64 mV and offset_after_cal of at most 0.58 mV (ff_hot, code 29), so residuals above the half step also occur away from the major carry.
+
+Kick settling and a neighbour's step
+   The classify bench's kick_settle_ns is 101 ns at every corner, where the schematic mux gave 58, 28 and 20 ns at ss_cold, tt and ff_hot. The mux notes above trace it to the bench's own stimulus: 100 ns after the falling edge the previous channel's source moves 0.45 V in 1 ns and reaches the selected node through the off gate's extracted coupling as a 1 mV blip of about 1 ns. The kick peaks (161, 215 and 254 mV) are within 6% of those with the schematic mux, and the input at every decision stays within 0.002 mV of its source.
+
+Failed measures in the mux bench
+   The mux bench (``benches/mux.sp``, outside CI) reused its measure names for each of the four steps between channels, so a measure that failed at one step would have kept the value of the step before. Each step's measures now carry the channel's number, and a step left undefined prints no figure. Its run at tt with the extracted mux (``signoff sim datasheet/empac_datasheet.toml mux --corner tt``, commit 72ae5b9) gave a settling time at inm of 54.6 ns, a kick of 384 mV and a kick settling time of 30.9 ns.
+
+CPU of the drawn blocks
+   The whole ``.ci/run`` of commit 7d78cfc and of the landed tree (commit 7a09e2a) ran side by side, in fresh clones under ``/tmp/sbs`` with a copy of ``shared/`` beside each, as ``env -u HOME CI=true /usr/bin/time bash .ci/run``, both started together on the otherwise idle machine (8 cores). Both passed with every configuration at SIGNOFF PASS.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Tree
+        - User CPU (s)
+        - Wall time
+        - Wall time of the empac rows (spec check)
+      * - landed, commit 7a09e2a
+        - 17,870
+        - 64 min 40 s
+        - 3,573 s
+      * - this tree, commit 7d78cfc
+        - 11,406
+        - 61 min 17 s
+        - 2,953 s
+
+   The ratio is 0.64, so the budget holds. In the same kind of run the tree of commit 34c4a69 gave 0.58 (7,891 s against 13,666 s). Both trees took more CPU than in that run, because the two runs shared the cores more. The three block configurations cost 308 s of user CPU together when each ran alone afterwards on the same clone (``signoff run``: ladder 22 s, cal switch 118 s, mux 167 s), of which the row benches took 8, 99 and 119 s at three corners. No other cut was made in this change to pay for them. The rest of the growth is the larger extracted netlist in every whole-channel run. Scaled by the side-by-side ratio to the review's slower machine (0.64 of 25,582 s), the tree would take about 16,400 s there, about 137 minutes on 2 cores, which is over the 120-minute cut. As before, the next bench must come with a measured cut.

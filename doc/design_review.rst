@@ -193,17 +193,17 @@ The plan for the drawn channel, the 32-channel time-multiplexed mode and the CPU
      - A cap of 10,000 s of user CPU equals what ``.ci/run`` already cost, so the mode's runs and the drawn levels would take it past 90 minutes on 2 cores.
      - high
      - The budget is relative: a new tree's ``.ci/run`` may cost no more user CPU than the landed tree's, measured side by side on one machine. The tdm rows share the classify bench's transient, and each new bench is priced from its first run and paid for by a measured cut.
-     - The side-by-side CPU of ``.ci/run`` in the design notes: commit 4605128 took 0.44 of the landed tree's, and commit 34c4a69, with the time-multiplexed mode, was timed the same way against commit 7a09e2a (Simulation cost). The tdm rows share the classify bench's transient and calibration, whose price was measured at tt before the rest was built (453 s against 212 s, Time-multiplexed mode).
+     - The side-by-side CPU of ``.ci/run`` in the design notes: commit 4605128 took 0.44 of the landed tree's, and commit 34c4a69, with the time-multiplexed mode, was timed the same way against commit 7a09e2a (Simulation cost), and commit 7d78cfc, with every block drawn, took 0.64 of it (Every block drawn). The tdm rows share the classify bench's transient and calibration, whose price was measured at tt before the rest was built (453 s against 212 s, Time-multiplexed mode).
    * - B2
      - With only the top drawn level listed, the model bench loses its blocks and the trim and delay benches fall back to the schematic, so delay would pass on the wrong netlist.
      - high
      - Every drawn level is listed with its layout, and each bench instantiates the highest drawn level that holds what it drives.
-     - Not built yet: the comparator and empac levels are not drawn. Today every bench lists the three drawn blocks, and each run folder's ``cells.spice`` names them as extracted by Magic.
+     - Not built yet: the comparator and empac levels are not drawn. Today every bench lists all six drawn blocks, and in the CI run of commit 7d78cfc each run folder's ``cells.spice`` named every block it holds as extracted by Magic (the README lists them by bench).
    * - B3
      - Once the ladder is drawn, ``ladder_segment_narrow.patch`` changes only the schematic, LVS does not compare resistor bodies, and the fault escapes.
      - medium
      - The patch changes the ladder's drawing script too, and its ``[[fault]]`` entry rebuilds the layout.
-     - Not built yet: the ladder is still a schematic, and the fault is caught by model_agreement as before.
+     - The faults check of ``signoff run`` in the CI run of commit 7d78cfc: with the segment narrowed in the drawing and the layout rebuilt, model_agreement failed at 0.78 to 0.80 mV at every corner, and the ladder's own ladder_tap_error at 1.11 to 1.14 mV.
    * - B4
      - A crosstalk search with channel 0's code held cannot see the ladder tap's settling, so a tap 2.2 mV off at the decision would pass.
      - medium

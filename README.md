@@ -16,7 +16,7 @@ Empac is a spike-trigger comparator channel for a SKY130 microelectrode-array ch
 
 The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file under `spice/`. The comparator core `spice/comparator.spice` holds the cal switch, preamp, trim DAC and latch with the kit buffers (`sky130_fd_sc_hd__buf_2`) that carry the logic's outputs and the wire loads between blocks, and the top `spice/empac.spice` adds the ladder. The core benches include the same file. The calibration logic `rtl/empac_cal.sv` runs inside ngspice through d_cosim and Verilator. The classify bench runs the 32-channel top `spice/empac32.spice` with the whole logic `rtl/empac_logic.sv` (below); the trip, drift and model benches run `empac` with `empac_cal` alone.
 
-The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `layout/`, and every channel bench simulates them as Magic extracts them (capacitance only). The ladder and the cal switch stay schematics with estimated wire loads.
+Every block is drawn by a short `klayout.db` script under `layout/`, and every bench simulates the blocks as Magic extracts them (capacitance only). The wire loads between blocks in `spice/comparator.spice`, `spice/empac.spice` and `spice/empac32.spice` stay estimates until the blocks are assembled into one macro.
 
 | block | file | contents |
 | --- | --- | --- |
@@ -26,7 +26,7 @@ The preamp, latch and trim DAC are drawn by short `klayout.db` scripts under `la
 | latch | `spice/latch.spice` | clock buffer, StrongARM with an nfet_01v8_lvt pair, decision buffers, NAND SR latch, output inverters |
 | trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits and a half unit steered by cal, steering switches below one shared lvt cascode on each output |
 | empac_cal | `rtl/empac_cal.sv` | SAR search over trim, 7 votes a bit, done and cal released after bit 0 (43 cycles) |
-| input_mux | `spice/input_mux.spice` | 32 lvt transmission gates in four groups of eight, one gate a group, local inverters (schematic with estimated wire loads) |
+| input_mux | `spice/input_mux.spice` | 32 lvt transmission gates in four groups of eight, one gate a group, local inverters |
 | empac_scan | `rtl/empac_scan.sv` | channel scan of the time-multiplexed mode: code file, last_channel, previous decisions, events |
 
 The real-number model `model/empac_model.sv` holds the decision equation of the plan in `empac_comparator_model`, with public per-channel parameters, and `empac_model` wraps the unchanged `empac_cal` around it. The model bench (`python3 -m empac.model`) measures those parameters on the extracted core at its corner, calibrates 1000 mismatched model channels in Verilator (`model/empac_model_bench.sv`) and compares the nominal model's trip point at code 8 with the calibrated channel's. It writes `model_errors.csv` (`draw,code,final_trim,trip_error_mv`) and `model_codes.csv` (`code,trip_error_mv`, the nominal case) in its run folder, every error taken after calibration.
@@ -100,64 +100,96 @@ A reset leaves code 8 (32 mV below vcm) in every channel and last_channel at 0, 
 
 ## Layout
 
-`make layout` runs one script a block and writes the GDS under `build/layout/`; none is committed. `layout/mosfet.py` draws one MOSFET with its fingers, contacts and gate bar, and the taps; each block script places and routes its devices by hand. Each block has a configuration of kind analog (`signoff/preamp.toml`, `signoff/latch.toml`, `signoff/trim_dac.toml`) with KLayout and Magic DRC, LVS, extraction and one row on the block alone. The figures are from `signoff run` of each configuration on this tree.
+`make layout` runs one script a block and writes the GDS under `build/layout/`; none is committed. `layout/mosfet.py` draws one MOSFET with its fingers, contacts and gate bar, and the taps; each block script places and routes its devices, resistors and capacitors by hand. Each block has a configuration of kind analog (`signoff/NAME.toml`) with KLayout and Magic DRC, LVS, extraction and one row on the block alone. The figures are from `signoff run` of each configuration in the CI run of commit 7d78cfc, on the extracted block.
 
 | block | area | matching | row of its configuration, extracted, tt / ss_cold / ff_hot |
 | --- | --- | --- | --- |
 | preamp | 1714 um2 | pair in ABBA units of two 16 um fingers with a dummy at each end, loads as a cross-coupled quad with dummies, outputs routed as mirror images | preamp_gain 2.57 / 2.55 / 2.58 (at least 1.8) |
 | latch | 358 um2 | StrongARM mirrored about its axis, clock brought to both sides at mirrored places | latch_delay 1.39 / 2.66 / 1.05 ns at 2 mV (at most 10 ns) |
 | trim_dac | 8689 um2 | 5 by 13 unit array, every bit point-symmetric about the centre, ring of dummy units; the two output cascodes under the left dummy column | major_carry_error 0.00039 / 0.00046 / 0.00037 LSB (at most 0.3) |
+| threshold_ladder | 4088 um2 (78.3 by 52.2 um) | 16 segments upright in one row in tap order, one orientation, a dummy tied to vss at each end, every body under one met3 line; tree in one row under the taps, code drivers at the end of the row | ladder_tap_error 0.079 / 0.072 / 0.091 mV, worst at code 0 (at most 0.15 mV) |
+| cal_switch | 1006 um2 (33.9 by 29.7 um) | the inm side the mirror image of the inp side about the axis, cal inverter on the axis; the two MIM capacitors side by side, placed from one cell in one orientation | input_settle 46.4 / 140.6 / 34.2 ns (at most 400 ns) |
+| input_mux | 2047 um2 (82.4 by 24.9 um) | four groups side by side, each group's eight gates in one row with its group gate at the end; select and group lines across all groups on met2, complements above the pfets | mux_settle 31.2 / 34.5 / 27.3 ns (at most 200 ns) |
 
 ![preamp](doc/preamp_layout.png) ![latch](doc/latch_layout.png) ![trim_dac](doc/trim_dac_layout.png)
 
-`make pictures` redraws these pictures from the GDS. A planted layout slip (`tests/faults/pair_finger_on_wrong_output.patch`, one pair unit's drain on the wrong output) is caught by the preamp's LVS, and a schematic slip (`tests/faults/msb_steering_swapped.patch`) by the trim DAC's. A ladder slip (`tests/faults/ladder_segment_narrow.patch`, one segment at w=1 in place of 1.41) moves the channel's trip point at code 8 by about 0.8 mV and not the model's, and fails model_agreement.
+![threshold_ladder](doc/threshold_ladder_layout.png) ![cal_switch](doc/cal_switch_layout.png) ![input_mux](doc/input_mux_layout.png)
+
+The block rows are these:
+
+- ladder_tap_error is the worst settled tap over the 16 codes against vcm - 4k mV, with vcm and vrefn each through 100 Ohm, the code pins through 1 kOhm and 0.8 pF on vth (`benches/ladder_tap.sp`, one operating point a code). LVS does not compare resistor bodies, so this row guards the segments' widths. Almost all of the error at code 0 is the string current's drop in the vcm source.
+- input_settle is the time for inp and inm to come within 0.1 mV after cal falls with vth at code 15 (60 mV below vcm) from the ladder's schematic and sig 60 mV from vcm through 2 kOhm, and after a 60 mV step of sig with cal low, loaded by the schematic preamp with its trim DAC and latch (`benches/input_settle.sp`). inp, behind the ladder, is the slower input.
+- mux_settle is the time for a 0.9 V step between channels 7 and 8 (a select line and a group line switch together), each through 2 kOhm, to settle within 0.1 mV at the output loaded by 0.6 pF, rising and falling, with the select and group lines driven by kit buffers (`benches/mux_settle.sp`).
+
+Magic counts the MIM's met4 top plate over its met3 plate as 24 fF of wiring on each of inp and inm besides the 0.5 pF device, so the extracted inputs are a little slower than the drawn ones. The extracted wiring is 367 fF in the ladder, 75 fF in the cal switch and 473 fF in the mux, against 72, 6 and 241 fF of estimated wire loads in their schematics before.
+
+`make pictures` redraws these pictures from the GDS. The planted faults of the blocks are these:
+
+- `tests/faults/pair_finger_on_wrong_output.patch`, one preamp pair unit's drain on the wrong output, is caught by the preamp's LVS.
+- `tests/faults/msb_steering_swapped.patch`, a schematic slip in the trim DAC, is caught by its LVS.
+- `tests/faults/mux_select_swapped.patch`, channels 16 and 17 drawn on each other's select lines, is caught by the mux's LVS.
+- `tests/faults/ladder_segment_narrow.patch` narrows one segment to w=1 in the schematic and in the drawing script alike, and its fault entries rebuild the layout. It moves the channel's trip point at code 8 by about 0.8 mV and not the model's, so it fails model_agreement, and it fails the ladder's own ladder_tap_error.
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on commit 34c4a69, run on 2026-12-20 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS. The channel rows ran with the preamp, latch and trim DAC as extracted by Magic (capacitance only) and with the ladder and cal switch as schematics with estimated wire loads; that netlist is called "extracted core" below (signoff's own table calls it "schematic" because the ladder, the cal switch and the kit buffers have no layout). The model takes its parameters from runs of that same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 4605128, before the time-multiplexed mode and with the ladder's tree gates at w=1. The classify bench now runs `empac32`, so its rows also hold the schematic input mux and its buffers. The tdm rows are our own, beyond the specification.
+Every figure below comes from `signoff run` of each configuration on commit 7d78cfc, run on 2026-12-21 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS. Every bench ran with every block it holds as extracted by Magic (capacitance only): the threshold ladder, cal switch, preamp, trim DAC, latch and, in classify, the input mux. The kit buffers come from the kit's netlist, and the wire loads between blocks are still estimates in `spice/comparator.spice`, `spice/empac.spice` and `spice/empac32.spice`. signoff's own table calls these runs "schematic" because the kit buffers have no layout. The model takes its parameters from runs of the same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 34c4a69, with the ladder, cal switch and mux as schematics with estimated wire loads. The tdm rows are our own, beyond the specification.
 
 | row | limit | worst | where | before | bench | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | ff_hot sample 5 (24 samples over three corners) | 0.49 mV | trip | extracted core |
-| offset_after_cal (stretch), after calibration | 0.75 mV | 0.47 mV | ff_hot, sample 5 of 8 | 0.44 mV | trip | extracted core |
-| trip_error_model, after calibration, 16 codes | 2 mV | 1.18 mV | tt, worst of 1000 draws (100% within 2 mV at every corner) | 1.18 mV | model | model, parameters from the extracted core |
-| model_agreement, after calibration, code 8 | 0.5 mV | 0.009 mV | tt (final code 31 in model and channel at every corner) | 0.016 mV | model | model against the extracted core and logic |
+| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.79 mV | ff_hot sample 8 (24 samples over three corners) | 0.56 mV | trip | extracted channel |
+| offset_after_cal (stretch), after calibration | 0.75 mV | 0.70 mV | ff_hot, sample 8 of 8 | 0.47 mV | trip | extracted channel |
+| trip_error_model, after calibration, 16 codes | 2 mV | 1.16 mV | ff_hot, worst of 1000 draws (100% within 2 mV at every corner) | 1.18 mV | model | model, parameters from the extracted channel |
+| model_agreement, after calibration, code 8 | 0.5 mV | 0.009 mV | tt (final code 31 in model and channel at every corner) | 0.009 mV | model | model against the extracted channel and logic |
 | trim_range, before calibration | at least 20 mV | 26.37 mV | ss_cold | 26.37 mV | trim | extracted core |
-| cal_cycles | 120 cycles | 43 cycles | every corner | 43 cycles | classify | empac32: extracted core, schematic mux and buffers, logic |
-| classify_typical | 0 errors | 0 | tt | 0 | classify | empac32: extracted core, schematic mux and buffers, logic |
-| classify | 0 errors | 0 | every corner | 0 | classify | empac32: extracted core, schematic mux and buffers, logic |
+| cal_cycles | 120 cycles | 43 cycles | every corner | 43 cycles | classify | empac32: extracted blocks, logic |
+| classify_typical | 0 errors | 0 | tt | 0 | classify | empac32: extracted blocks, logic |
+| classify | 0 errors | 0 | every corner | 0 | classify | empac32: extracted blocks, logic |
 | delay, 1 mV overdrive | 10 ns | 2.53 ns | ss_cold at 0 C | 2.53 ns | delay | extracted core |
 | noise_estimate, an estimate from .noise | 500 uVrms | 443 uVrms | ff_hot | 443 uVrms | noise | extracted preamp, trim DAC and latch |
-| power, single-channel samples | 90 uW | 78.1 uW | tt | 78.1 uW | classify | empac32: extracted core, schematic mux and buffers, logic |
-| drift (stretch), after calibration at 37 C | 1 mV | 0.25 mV | tt, sample 1 of 4 (signoff runs the samples at tt) | 0.25 mV | drift | extracted core |
-| tdm_classify, after calibration, two frames and the wrap | 0 errors | 0 | every corner | | classify | empac32: extracted core, schematic mux and buffers, logic |
-| tdm_events, events against the crossings | 0 errors | 0 of 23 expected events | every corner | | classify | empac32: extracted core, schematic mux and buffers, logic |
-| tdm_crosstalk, after calibration | 0.1 mV | 0.019 mV (one step of the search) | ff_hot; 0 at tt and ss_cold | | classify | empac32: extracted core, schematic mux and buffers, logic |
-| tdm_trip_error, after calibration, channel 1 at code 8 | 2 mV | 0.48 mV | ff_hot | | classify | empac32: extracted core, schematic mux and buffers, logic |
-| tdm_power, during the two frames | 90 uW | 79.3 uW (2.48 uW a recording channel) | tt | | classify | empac32: extracted core, schematic mux and buffers, logic |
-| logic_bench | 0 failures | 0 | one run, 24 cases (15 of calibration, 9 of the scan) | 0 (15 cases) | logic | model and logic, Verilator |
-| logic_reset | 0 unknown outputs | 0 | one run, empac_cal at VOTES 1 to 19 (odd), empac_scan and empac_logic | 0 (empac_cal alone) | reset | logic in Icarus |
+| power, single-channel samples | 90 uW | 78.1 uW | tt | 78.1 uW | classify | empac32: extracted blocks, logic |
+| drift (stretch), after calibration at 37 C | 1 mV | 0.19 mV | tt, sample 2 of 4 (signoff runs the samples at tt) | 0.25 mV | drift | extracted channel |
+| tdm_classify, after calibration, two frames and the wrap | 0 errors | 0 | every corner | 0 | classify | empac32: extracted blocks, logic |
+| tdm_events, events against the crossings | 0 errors | 0 of 23 expected events | every corner | 0 | classify | empac32: extracted blocks, logic |
+| tdm_crosstalk, after calibration | 0.1 mV | 0.019 mV (one step of the search) | ff_hot; 0 at tt and ss_cold | 0.019 mV | classify | empac32: extracted blocks, logic |
+| tdm_trip_error, after calibration, channel 1 at code 8 | 2 mV | 0.48 mV | ff_hot | 0.48 mV | classify | empac32: extracted blocks, logic |
+| tdm_power, during the two frames | 90 uW | 79.7 uW (2.49 uW a recording channel) | tt | 79.3 uW | classify | empac32: extracted blocks, logic |
+| logic_bench | 0 failures | 0 | one run, 24 cases (15 of calibration, 9 of the scan) | 0 | logic | model and logic, Verilator |
+| logic_reset | 0 unknown outputs | 0 | one run, empac_cal at VOTES 1 to 19 (odd), empac_scan and empac_logic | 0 | reset | logic in Icarus |
 | flow_route | 0 violations | 0 | one run | 0 | flow | empac_logic routed by the stock flow |
-| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.77 ns (slow), 0.24 ns (fast), both hold | one run | 0.79 and 0.24 ns (empac_cal alone) | flow | empac_logic routed by the stock flow |
+| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.77 ns (slow), 0.24 ns (fast), both hold | one run | 0.77 and 0.24 ns | flow | empac_logic routed by the stock flow |
 
-Each bench's run folder names what it simulates (`cells.spice`, read in the CI run of commit c73deb1): the preamp, trim DAC and latch as extracted by Magic in classify, trip, drift, trim, delay, noise and model; as schematics, the input mux, ladder, cal switch and kit buffer in classify, the ladder, cal switch and kit buffer in trip, the cal switch and kit buffer in trim, the kit buffer in noise, and the ladder and cal switch in the model bench. The schematic lists of drift and delay were not read; they include the same tops as trip and trim.
+"Extracted channel" is `empac` with every block extracted, and "extracted core" is `comparator` (cal switch, preamp, trim DAC and latch, all extracted).
 
-The five planted faults were each caught in the same run: the preamp's layout slip and the trim DAC's schematic slip by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, the scan's late wrap (`tests/faults/scan_wraps_one_late.patch`) by logic_bench with 168 failures, and a ladder segment drawn at w=1 (`tests/faults/ladder_segment_narrow.patch`) by model_agreement at 0.78 to 0.80 mV.
+The extracted ladder holds 18 resistors (the two dummies too) as the kit's res_high_po_1p41, where the schematic has 16 res_high_po, so the kit's mismatch draws fall differently on the devices after it in the netlist, and every trip and drift sample is a new draw. The trip bench at ff_hot on the same commit (`signoff sim signoff/empac.toml trip --corner ff_hot`, in copies with `[[cell]]` entries taken out) shows it. With the ladder and cal switch as schematics (without their former wire loads) the worst offset after calibration was that of the CI run of commit 34c4a69 (0.47 mV at sample 5) and sample 8 gave 0.20 mV. With the cal switch alone extracted every sample gave the same offset to 0.0001 mV. With the ladder alone extracted every sample ended calibration at the code of the CI run above, with an offset within one step of the trip search (0.075 mV) of its offset there. The new worst sample, ff_hot sample 8, ends calibration at code 31 with 0.70 mV left, within the stretch limit of 0.75 mV but above the half step (about 0.52 mV at ff_hot) that a calibration ending at the right code leaves. Its seven votes at code 32 and at code 31 were each unanimous. The design notes say what this points to.
+
+Each bench's run folder names what it simulates (`cells.spice`, read in the CI run of commit 7d78cfc):
+
+| bench | extracted by Magic | from the kit's netlist |
+| --- | --- | --- |
+| classify | input mux, threshold ladder, cal switch, preamp, trim DAC, latch | buf_2 |
+| trip, drift | threshold ladder, cal switch, preamp, trim DAC, latch | buf_2 |
+| trim, delay | cal switch, preamp, trim DAC, latch | buf_2 |
+| noise | preamp, trim DAC, latch | buf_2 |
+| model | threshold ladder, cal switch, preamp, latch, trim DAC | buf_2 |
+
+No bench simulates a schematic block. The block rows' own benches (`ladder_tap`, `input_settle`, `mux_settle`) simulate their block extracted, and input_settle loads it with the schematic preamp, trim DAC and latch and drives it from the schematic ladder.
+
+The seven planted faults were each caught in the same run: the preamp's layout slip, the trim DAC's schematic slip and the mux's select swap by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, the scan's late wrap (`tests/faults/scan_wraps_one_late.patch`) by logic_bench with 168 failures, and the narrow ladder segment by model_agreement at 0.78 to 0.80 mV and by ladder_tap_error at 1.11 to 1.14 mV.
 
 Other figures from the same runs:
 
 - Offset before calibration, nominal extracted core: 0.05 to 0.20 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.98 to 2.00 mV (at tt: pair 1.04, loads 0.98, latch input pair 1.22 and its cross-coupled nfets 0.63, both over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 28 to 34.
-- Trim steps, before calibration: 0.82, 0.92 and 1.02 mV for bit 0 and 0.81, 0.91 and 1.03 mV for the 31 to 32 step at ss_cold, tt and ff_hot (model bench). The trim bench gives a 31 to 32 step of 0.95 to 0.97 mean steps at every locked corner and, outside CI, at every crossed corner.
+- Trim steps, before calibration: 0.82, 0.92 and 1.04 mV for bit 0 and 0.81, 0.91 and 1.03 mV for the 31 to 32 step at ss_cold, tt and ff_hot (model bench). The trim bench gives a 31 to 32 step of 0.95 to 0.97 mean steps at every locked corner and, outside CI on commit 6b49e51, at every crossed corner.
 - Model, after calibration: residual sigma 0.30 to 0.38 mV over all draws and codes; the common-mode shift from calibration to codes 8 and 15 is within 0.01 mV.
 - Trim DAC with its outputs held (its own configuration): major_carry_error of 0.00039, 0.00046 and 0.00037 of a step at tt, ss_cold and ff_hot.
 - Preamplifier output common mode 0.733 V and tail VDS 0.241 V at ss_cold, with the input common mode at 0.9 V (trim bench).
-- Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 to 0.039 mV (delay bench, every corner and temperature).
-- Time-multiplexed mode (classify bench): the worst kick into a recording channel's node when it is selected is 166, 219 and 270 mV at ss_cold, tt and ff_hot, and it settles within 1 mV 58, 28 and 20 ns after the falling edge. At every decision of the frames the input is within 0.002 mV of its source and the tap within 0.073 to 0.091 mV of vcm - 4k mV, most of it the drop of the string current in the 100 Ohm sources.
-- Widening the ladder's tree gates moved the trip points after calibration by up to 0.07 mV: the worst trip_error went from 0.49 to 0.56 mV and offset_after_cal from 0.44 to 0.47 mV, on the same ff_hot sample.
+- Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 to 0.023 mV (delay bench, every corner and temperature).
+- Time-multiplexed mode (classify bench): the worst kick into a recording channel's node when it is selected is 161, 215 and 254 mV at ss_cold, tt and ff_hot (166, 219 and 270 mV with the schematic mux). The printed settling time to 1 mV is 101 ns at every corner, where the schematic mux gave 58, 28 and 20 ns. Every selected node is within 1 mV of its source well before that, but 100 ns after the falling edge the bench moves the source of the channel decided just before by 0.45 V in 1 ns, and that step reaches the selected node through the off gate's 1.8 fF of extracted coupling as a 1 mV blip of about 1 ns. A recording channel's own signal moves far slower. At every decision of the frames the input is within 0.002 mV of its source and the tap within 0.073 to 0.091 mV of vcm - 4k mV, most of it the drop of the string current in the 100 Ohm sources.
 
 Outside CI (design notes):
 
-- `make crossed` was not rerun after the time-multiplexed mode was added. Its classify runs now hold the mode's rows, and `empac/crossed.py` tables them with tdm_power printed as a figure.
+- `make mismatch` on commit 7d78cfc, every block extracted: 16 more samples at ss_cold and 16 at ff_hot (seed 7) give trip_error of at most 0.64 mV and offset_after_cal of at most 0.58 mV (ff_hot, code 29), after calibration.
+- `make crossed` was not rerun after the time-multiplexed mode was added, nor after the blocks were drawn. Its classify runs now hold the mode's rows, and `empac/crossed.py` tables them with tdm_power printed as a figure.
 - `make crossed` on commit 6b49e51, the single-channel netlist before the mode: at the eight crossed corners the trim range is 26.39 mV or more, the 31 to 32 step 0.96 to 0.97 mean steps, delay at most 2.53 ns and noise at most 448 uVrms, and classify finds 0 errors in 43 calibration cycles. Power reaches 91.2 uW at 1.98 V and 70 C and is printed as a figure, because the specification sets its 90 uW at the typical corner alone.
 - `make offset-spread` on commit 9fb08a9 (the trim DAC before its steering moved below the cascodes): 128 mismatch samples at tt give an offset sigma before calibration of 2.20 mV (95% interval 1.96 to 2.51 mV), against the model's 1.98 mV with the latch's cross-coupled pair counted (1.88 mV without it).
 
