@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mosfet import Canvas, Mosfet, tap, via_stack  # noqa: E402
+from mosfet import Canvas, Mosfet, tap, via, via2, via_stack  # noqa: E402
 
 # FLOOR PLAN
 # One row of nfets under one row of pfets. The nfet gates face down into the bottom channel,
@@ -41,19 +41,6 @@ BOTTOM_TRACKS = {line: BOTTOM_NEAREST - index * TRACK_PITCH for index, line in e
 TOP_TRACKS = {line + "b": TOP_NEAREST + (index + 1) * TRACK_PITCH for index, line in enumerate(LINES)}
 INPUT_PIECE = TOP_NEAREST
 NTAP_Y = TOP_NEAREST + (len(LINES) + 1) * TRACK_PITCH + 100
-
-
-def via(canvas, x, y):
-    """met1 to a met2 track."""
-    canvas.box("via", x - 75, y - 75, x + 75, y + 75)
-    canvas.box("met1", x - 130, y - 160, x + 130, y + 160)
-
-
-def via2(canvas, x, y):
-    """met2 track to a met3 riser."""
-    canvas.box("via2", x - 100, y - 100, x + 100, y + 100)
-    canvas.box("met2", x - 185, y - 140, x + 185, y + 140)
-    canvas.box("met3", x - 165, y - 165, x + 165, y + 165)
 
 
 def track(canvas, y, left, right):

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mosfet import Canvas, Mosfet, tap  # noqa: E402
+from mosfet import Canvas, Mosfet, check_spacing, tap, via, via2  # noqa: E402
 
 # FLOOR PLAN
 # One row of nfets under one row of pfets whose gates face each other across the middle channel.
@@ -150,27 +150,6 @@ def place_devices(layout, canvas):
             box = device.gates[0].transformed(trans)
             terminals.append(Terminal(gate, "middle", centre_x(box), (box.bottom + box.top) // 2))
     return terminals
-
-
-def via(canvas, x, y):
-    """met1 stub end to a met2 track."""
-    canvas.box("via", x - 75, y - 75, x + 75, y + 75)
-    canvas.box("met1", x - 130, y - 160, x + 130, y + 160)
-
-
-def via2(canvas, x, y):
-    """met2 track to a met3 riser."""
-    canvas.box("via2", x - 100, y - 100, x + 100, y + 100)
-    canvas.box("met2", x - 185, y - 140, x + 185, y + 140)
-    canvas.box("met3", x - 165, y - 165, x + 165, y + 165)
-
-
-def check_spacing(spans, space, what):
-    """Spans are (left, right, name); neighbours of different names must keep their space."""
-    spans = sorted(spans)
-    for (left_a, right_a, name_a), (left_b, right_b, name_b) in zip(spans, spans[1:]):
-        if name_a != name_b and left_b - right_a < space:
-            raise ValueError(f"{what}: {name_a} and {name_b} are {left_b - right_a} nm apart")
 
 
 def route(canvas, terminals):
