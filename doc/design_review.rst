@@ -208,9 +208,9 @@ The plan for the drawn channel, the 32-channel time-multiplexed mode and the CPU
      - A crosstalk search with channel 0's code held cannot see the ladder tap's settling, so a tap 2.2 mV off at the decision would pass.
      - medium
      - Channel 0 sits at vcm + 0.45 V with code 15 in one search and at vcm - 0.45 V with code 0 in the other, and a tdm_trip_error row holds channel 1's trip point within 2 mV of its tap.
-     - tdm_crosstalk and tdm_trip_error at every corner in the classify bench, in the CI run of commit 34c4a69. Their first run found the case: channel 1's trip point moved by 0.356 mV at ss_cold between the two searches, from a ladder tap still 0.23 mV off at the decision, and the tree's gates were widened (design notes, Ladder tap settling at ss_cold).
+     - tdm_crosstalk and tdm_trip_error at every corner in the classify bench, in the CI run of commit 34c4a69 and again with every block extracted in the CI run of commit 7d78cfc (0.019 and 0.48 mV at worst). Their first run found the case: channel 1's trip point moved by 0.356 mV at ss_cold between the two searches, from a ladder tap still 0.23 mV off at the decision, and the tree's gates were widened (design notes, Ladder tap settling at ss_cold).
    * - B5
      - Channel 0's victim decision always follows channel 31 as a victim, so the wrap never sees an overloaded predecessor.
      - low
      - One more decision puts channel 0 as a victim right after channel 31 as an aggressor.
-     - tdm_classify at every corner, in the CI run of commit 34c4a69: the decision after frame 2 puts channel 0 as a victim right after channel 31 as an aggressor, and ``tests/test_tdm.py`` checks that the generated pattern does so.
+     - tdm_classify at every corner, in the CI runs of commits 34c4a69 and 7d78cfc (0 errors): the decision after frame 2 puts channel 0 as a victim right after channel 31 as an aggressor, and ``tests/test_tdm.py`` checks that the generated pattern does so.
