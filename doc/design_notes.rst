@@ -1322,4 +1322,4 @@ CPU of the drawn blocks
 
    The ratio is 0.64, so the budget holds. In the same kind of run the tree of commit 34c4a69 gave 0.58 (7,891 s against 13,666 s). Both trees took more CPU than in that run, because the two runs shared the cores more. The three block configurations cost 308 s of user CPU together when each ran alone afterwards on the same clone (``signoff run``: ladder 22 s, cal switch 118 s, mux 167 s), of which the row benches took 8, 99 and 119 s at three corners. No other cut was made in this change to pay for them. The rest of the growth is the larger extracted netlist in every whole-channel run. Scaled by the side-by-side ratio to the review's slower machine (0.64 of 25,582 s), the tree would take about 16,400 s there, about 137 minutes on 2 cores, which is over the 120-minute cut. As before, the next bench must come with a measured cut.
 
-   The final code commit 0125cb6, which differs from 7d78cfc in the layout scripts' shared helpers (every GDS identical in KLayout's LayoutDiff) and in documents, then ran alone in a fresh clone in a folder from ``mktemp -d``, with HOME unset and the machine otherwise idle. It passed in 18 minutes 7 seconds of wall time and 5,280 s of user CPU, with 137 tests, every configuration at SIGNOFF PASS and every figure of the empac and block reports equal to that of the side-by-side run. The tree of commit c73deb1 took 5,882 s alone the day before, and a single run on this machine varies by about 20%.
+   The final code commit 0125cb6, which differs from 7d78cfc in the layout scripts' shared helpers (every GDS identical in KLayout's LayoutDiff) and in documents, then ran alone in a fresh clone in a folder from ``mktemp -d``, with HOME unset and the machine otherwise idle. It passed in 18 minutes 7 seconds of wall time and 5,280 s of user CPU, with 137 tests, every configuration at SIGNOFF PASS and every figure of the empac and block reports equal to that of the side-by-side run. Commit cf0ffae, which only refits the mux fault patch to the script's present line numbers, passed the same way in 19 minutes 10 seconds and 5,413 s, with the same figures and the fault caught by LVS. The tree of commit c73deb1 took 5,882 s alone the day before, and a single run on this machine varies by about 20%.
