@@ -1,8 +1,12 @@
 // Bench wrapper that packs empac_logic into one input and one output vector for d_cosim.
+// ngspice's Verilator shim tests each output bit with a mask on a 32-bit int, so bits above 30
+// of a vector read wrong. The output vector therefore carries the 30 bits that the analog
+// blocks and the benches use; decision and cfg_rdata stay out of the transistor runs, and the
+// logic bench checks the read-back.
 module empac_logic_cosim (
   input  wire [14:0] din,   // {cfg_data[4:0], cfg_addr[5:0], cfg_we, spike, rst_n, clk}
-  output wire [35:0] dout   // {cfg_rdata[4:0], decision, event_channel[4:0], event_valid,
-                            //  group[3:0], sel[7:0], code[3:0], done, cal, trim[5:0]}
+  output wire [29:0] dout   // {event_channel[4:0], event_valid, group[3:0], sel[7:0], code[3:0],
+                            //  done, cal, trim[5:0]}
 );
 
   empac_logic logic_top (
@@ -20,8 +24,8 @@ module empac_logic_cosim (
     .group         (dout[23:20]),
     .event_valid   (dout[24]),
     .event_channel (dout[29:25]),
-    .decision      (dout[30]),
-    .cfg_rdata     (dout[35:31])
+    .decision      (),
+    .cfg_rdata     ()
   );
 
 endmodule
