@@ -1,4 +1,6 @@
 Empac classify: calibration, 64 samples at code 8 on one channel, then two frames of 32 channels and two crosstalk searches
+* KLU solves these runs faster than the default sparse solver, with every printed figure the same.
+.option klu
 .include channel32.inc
 Xdut vdd 0 vcm vrefn sig0 sig1 sig2 sig3 sig4 sig5 sig6 sig7 sig8 sig9 sig10 sig11 sig12 sig13 sig14 sig15
 + sig16 sig17 sig18 sig19 sig20 sig21 sig22 sig23 sig24 sig25 sig26 sig27 sig28 sig29 sig30 sig31 ibias clk

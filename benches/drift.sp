@@ -1,4 +1,6 @@
 Empac drift: calibration at 37 C, then the trip point at code 8 with the code held at 37, 0 and 70 C
+* KLU solves these runs faster than the default sparse solver, with every printed figure the same.
+.option klu
 .include channel.inc
 .include drift_stimulus.inc
 .param hold=0 f0=0 f1=0 f2=0 f3=0 f4=0 f5=0

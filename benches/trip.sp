@@ -1,4 +1,6 @@
 Empac trip: calibration, then a search for the trip point at codes 0, 8 and 15
+* KLU solves these runs faster than the default sparse solver, with every printed figure the same.
+.option klu
 .include channel.inc
 Xdut vdd 0 vcm vrefn sig ibias clk code0 code1 code2 code3 cal_d trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d spike spike_b empac
 .include trip_stimulus.inc

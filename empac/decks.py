@@ -52,11 +52,16 @@ def header_lines(header, netlist, kit_cells):
     return [f".include {header}", f".include {netlist}", f".include {kit_cells}"]
 
 
+# KLU solves the two transient decks faster than the default sparse solver, with every printed
+# figure the same. The amplifier deck keeps the default, because KLU breaks .noise.
+KLU = ".option klu"
+
+
 # SPLIT CORE
 def core_deck(title, header, netlist, kit_cells, subckts, vdd, searches=CORE_SEARCHES):
     """Ladder and split core in one transient; each search bisects the trip point of sig."""
     first = searches[0]
-    lines = [title] + header_lines(header, netlist, kit_cells) + [f".include {subckts}", ""]
+    lines = [title] + header_lines(header, netlist, kit_cells) + [f".include {subckts}", KLU, ""]
     lines += [
         "* SUPPLY AND REFERENCES",
         "Vdd vdd 0 pwl(0 0 1u {vdd})",
@@ -181,7 +186,7 @@ def channel_deck(title, header, netlist, kit_cells, subckts, vdd, root=spice.ROO
     starts = [CHANNEL_EDGE + index * stride for index in range(len(codes))]
     stop = stimulus.edge(starts[-1] + decisions - 1) + stimulus.SEARCH_READ + 0.1e-6
     trims = " ".join(f"v(trim{bit}_d)" for bit in range(6))
-    lines = [title] + header_lines(header, netlist, kit_cells) + [f".include {subckts}", "", bench, cosim, ""]
+    lines = [title] + header_lines(header, netlist, kit_cells) + [f".include {subckts}", KLU, "", bench, cosim, ""]
     lines += ["Xdut vdd 0 vcm vrefn sig ibias clk code0 code1 code2 code3 cal_d trim0_d trim1_d trim2_d trim3_d"
               " trim4_d trim5_d spike spike_b empac"]
     for bit, level in enumerate(bits(codes[0], 4)):

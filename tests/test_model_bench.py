@@ -155,6 +155,15 @@ def test_core_searches_reach_the_resolution():
         assert search.resolution() <= 0.02e-3
 
 
+def test_klu_in_the_transients_and_never_in_the_noise_deck():
+    """KLU breaks .noise, so the amplifier deck keeps the default solver."""
+    core = decks.core_deck("core", "h", "n", "k", "s", 1.8)
+    channel = decks.channel_deck("channel", "h", "n", "k", "s", 1.8)
+    amplifier = decks.amplifier_deck("amplifier", "h", "n", "k", "s", ["m.xamp.xpreamp.m1.msky130_fd_pr__nfet_01v8"])
+    assert decks.KLU in core.splitlines() and decks.KLU in channel.splitlines()
+    assert "noise v(" in amplifier and "klu" not in amplifier.lower()
+
+
 # MODEL BENCH
 def nominal_values(**changes):
     values = {"v_os": 0.0, "sigma_os": 0.0, "step_half": HALF, "sigma_unit": 0.0, "sigma_half": 0.0,
