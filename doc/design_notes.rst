@@ -1323,3 +1323,273 @@ CPU of the drawn blocks
    The ratio is 0.64, so the budget holds. In the same kind of run the tree of commit 34c4a69 gave 0.58 (7,891 s against 13,666 s). Both trees took more CPU than in that run, because the two runs shared the cores more. The three block configurations cost 308 s of user CPU together when each ran alone afterwards on the same clone (``signoff run``: ladder 22 s, cal switch 118 s, mux 167 s), of which the row benches took 8, 99 and 119 s at three corners. No other cut was made in this change to pay for them. The rest of the growth is the larger extracted netlist in every whole-channel run. Scaled by the side-by-side ratio to the review's slower machine (0.64 of 25,582 s), the tree would take about 16,400 s there, about 137 minutes on 2 cores, which is over the 120-minute cut. As before, the next bench must come with a measured cut.
 
    The final code commit 0125cb6, which differs from 7d78cfc in the layout scripts' shared helpers (every GDS identical in KLayout's LayoutDiff) and in documents, then ran alone in a fresh clone in a folder from ``mktemp -d``, with HOME unset and the machine otherwise idle. It passed in 18 minutes 7 seconds of wall time and 5,280 s of user CPU, with 137 tests, every configuration at SIGNOFF PASS and every figure of the empac and block reports equal to that of the side-by-side run. Commit cf0ffae, which only refits the mux fault patch to the script's present line numbers, passed the same way in 19 minutes 10 seconds and 5,413 s, with the same figures and the fault caught by LVS. The tree of commit c73deb1 took 5,882 s alone the day before, and a single run on this machine varies by about 20%.
+
+CI on two cores
+---------------
+
+CI is cut at 120 minutes, and a later machine may have two cores and run ngspice two to three times slower than this one. Here the aim is a fresh clone's ``.ci/run`` on two cores (``taskset -c 0,1``) whose wall time, scaled to the slowest machine measured, is under 80 minutes, without cutting a row, a sample, a corner or a resolution.
+
+Baseline
+   On the slowest machine measured (kit notes, CPU on the slowest machine), ``.ci/run`` of commit bea74ce took 53 minutes and 15,541 s of user CPU on eight cores with every configuration at SIGNOFF PASS. With its cores shared, signoff stopped classify at its 45-minute limit and the model bench at its 20-minute limit, and CI failed with every circuit sound. Restricted to two of its cores, the same ``.ci/run`` had not finished after 120 minutes: it was still in the channel configuration's planted faults after all 20 rows had passed, with six block configurations still to run, and a classify run took about 1,650 s there.
+
+   The yardstick is the nominal trip run of commit bea74ce at tt, ``signoff sim signoff/empac.toml trip --corner tt --samples 0``, which took 162 to 165 s there. On this machine (8 cores) it took 196 s alone at 09:15, 178 and 168 s as two runs started together at 10:04, and 131 s alone at 11:08, all on the same day. The machine's speed therefore moves by half within a morning, and a wall time is scaled only by yardstick runs made around it: the 2-core run below was scaled by yardstick runs made during it on a core that CI did not use.
+
+Where the CPU goes
+   A fresh clone of commit bea74ce ran ``.ci/run`` on this machine's eight cores with HOME unset: every configuration at SIGNOFF PASS, 40 minutes 55 seconds of wall time and 12,824 s of CPU (12,715 s user, 108 s system). For that run alone, ``ngspice``, ``magic``, ``netgen``, ``klayout``, ``verilator``, ``yosys``, ``openroad``, ``iverilog`` and ``vvp`` were found on PATH through a folder of one-line wrappers, outside the repository, that ran each under ``/usr/bin/time`` and wrote its CPU with its working folder, which is the run folder. The table gives that CPU (user and system) by configuration and bench; "fault" lines are the reruns inside the faults check. The flow calls its own OpenROAD and Yosys by their paths, so it is timed alone below, and the unattributed remainder is the flow, the tests' Python, the post scripts, the layout scripts and signoff itself.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Configuration: bench
+        - Runs
+        - CPU of a run (s)
+        - CPU (s)
+        - Share
+      * - empac: trip
+        - 24
+        - 152 to 203
+        - 4,304
+        - 33.6%
+      * - empac: classify
+        - 3
+        - 1,020 to 1,077
+        - 3,127
+        - 24.4%
+      * - empac: model (split core, channel, amplifier decks)
+        - 3
+        - 361 to 391
+        - 1,134
+        - 8.8%
+      * - empac fault: narrow ladder segment, model reruns
+        - 3
+        - 273 to 334
+        - 901
+        - 7.0%
+      * - empac: drift
+        - 4
+        - 194 to 206
+        - 800
+        - 6.2%
+      * - empac: delay (two temperatures a corner)
+        - 6
+        - 91 to 110
+        - 610
+        - 4.8%
+      * - empac: trim
+        - 3
+        - 108 to 122
+        - 338
+        - 2.6%
+      * - empac: logic (Verilator build), and its two faults
+        - 3
+        - 65 to 89
+        - 220
+        - 1.7%
+      * - input_mux: mux_settle
+        - 3
+        - 53 to 58
+        - 165
+        - 1.3%
+      * - cal_switch: input_settle
+        - 3
+        - 43 to 47
+        - 133
+        - 1.0%
+      * - latch: latch_delay
+        - 3
+        - 16 to 17
+        - 49
+        - 0.4%
+      * - build: cosim libraries, model bench, model test build
+        - 
+        - 
+        - 107
+        - 0.8%
+      * - DRC, LVS and extraction of every configuration and fault, the other block rows, noise, reset
+        - 
+        - 
+        - 116
+        - 0.9%
+      * - flow, tests, post scripts, layout scripts, signoff (not attributed)
+        - 
+        - 
+        - 819
+        - 6.4%
+
+   The model bench's three decks cost, at tt, ss_cold and ff_hot: split core 254, 233 and 240 s, channel 134, 125 and 139 s, amplifier 4, 3 and 2 s. In the ladder fault's reruns the split core took 190, 174 and 218 s and the channel 100, 97 and 114 s. The flow alone (``signoff sim signoff/empac.toml flow --corner tt``) took 658 s of user CPU, of which OpenROAD's pin access took 106 s in global routing and 125 s again in detailed routing, and each of the detailed router's repair iterations about 90 s.
+
+   The whole-channel transients (trip, classify, drift, the model's decks and the fault's model reruns) are 80% of the whole.
+
+The model bench and the planted ladder fault
+   model_agreement compares draw 0 of the model, which has no mismatch and no noise, at code 8 with the calibrated channel's trip point at code 8. Draw 0 takes the offset, the six bit steps, the half unit and the common-mode shift at code 8 from the split core's searches, so the fault's row needs the split core deck and the channel deck. The amplifier deck (operating point, gain and noise, for the model's sigmas) is not needed by that row and costs 2 to 4 s. Of the split core's 69 clock edges only the seven of the code 15 search feed no figure of that row. A command bench is not told which row its run serves, so the fault reruns the whole bench at each corner; no ngspice run can be left out without a switch in the product, and none was added. The three decks repeat no work: they share only their 1 us supply ramp, the split core and the channel are different netlists (the split core has the trim DAC's cal line on a port of its own), and the channel deck's calibration is the thing compared. The cut is therefore KLU in the split core and channel decks (below), which applies to the fault's reruns too.
+
+Measured cuts
+   Each cut was run on one netlist before and after, side by side on this machine with ``signoff sim ... --corner tt`` (trip and drift with ``--samples 0``, the nominal channel), and every printed figure was compared.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change, bench at tt
+        - Before (s)
+        - After (s)
+        - Change
+        - Printed figures
+        - Kept
+      * - KLU (``.option klu``), trip
+        - 201
+        - 163
+        - -19%
+        - all the same
+        - yes
+      * - KLU, drift
+        - 196
+        - 168
+        - -15%
+        - all the same
+        - yes
+      * - KLU, classify
+        - 1,166
+        - 802
+        - -31%
+        - all 17 the same
+        - yes
+      * - KLU, model bench (split core deck, channel deck)
+        - 296, 154
+        - 234, 128
+        - -21%, -17%
+        - all 33 the same, at tt, ss_cold and ff_hot against CI's
+        - yes
+      * - KLU, trim (two pairs)
+        - 121, 132
+        - 124, 121
+        - +3%, -8%
+        - all the same
+        - no: within what one run varies
+      * - KLU, delay (two pairs, two temperatures each)
+        - 264, 209
+        - 249, 217
+        - -6%, +4%
+        - all the same
+        - no: within what one run varies
+      * - KLU, mux_settle (two pairs)
+        - 108, 88
+        - 99, 83
+        - -8%, -5%
+        - all the same
+        - no: about 8 s a CI run
+      * - KLU, input_settle
+        - 84
+        - 84
+        - 0%
+        - all the same
+        - no
+      * - KLU and a 100 ns step ceiling in place of 50 ns, trip
+        - 163 (KLU alone)
+        - 175
+        - none
+        - trip_code8_mv -32.337 to -32.263, one step of the search
+        - no
+      * - KLU and Gear integration (``method=gear``), trip
+        - 175 (KLU, 100 ns)
+        - 233
+        - +33%
+        - tap_code0_mv -0.079378 to -0.079422
+        - no
+      * - KLU and a 50 ns step ceiling in place of 10 ns, model split core deck
+        - 395 (whole bench, default solver, 10 ns)
+        - 294
+        - -25%
+        - step_half_mv 0.465 to 0.445, one step of its search
+        - no
+      * - KLU and a 20 ns step ceiling, model split core deck, three corners
+        - 223, 185, 186 (KLU, 10 ns)
+        - 179, 186, 164
+        - -11%
+        - step figures moved by one step of their searches at every corner
+        - no
+      * - logic bench built with ``-O0`` in place of Verilator's ``-Os``
+        - 65
+        - 47
+        - -27%
+        - the same, but for Verilator's own speed line
+        - yes
+      * - ``make -j2 all`` in place of ``make all``, on two cores
+        - 52 (wall)
+        - 31 (wall)
+        - -40%
+        - the same files
+        - yes
+
+   Runs on this machine vary by about 10% between pairs started at different times, so a gain below that, seen in one direction in one pair and the other in the next, is not counted. The amplifier deck and the noise bench keep the default solver, because KLU breaks ``.noise``; a test holds the amplifier deck to that. The flow was not cut: its time is OpenROAD's pin access and detailed routing on one thread, and no stock setting was found that leaves them out.
+
+Time-outs
+   Each bench's ``minutes`` is now at least three times its longest run on the slowest machine measured (kit notes), rounded up. classify's is three times its run on two cores there, the longest figure. The benches with no ``minutes`` take signoff's 30 minutes, at least ten times their longest run here.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Longest run there (s)
+        - Three times (min)
+        - minutes, before
+        - minutes, now
+      * - classify
+        - 1,650 (two cores)
+        - 82.5
+        - 45
+        - 85
+      * - trip
+        - 295
+        - 14.8
+        - 45
+        - 15
+      * - drift
+        - 217
+        - 10.9
+        - 45
+        - 12
+      * - model (three ngspice runs at once)
+        - 417
+        - 20.9
+        - 20
+        - 30
+      * - trim
+        - 229
+        - 11.5
+        - 12
+        - 12
+      * - delay
+        - 144
+        - 7.2
+        - 12
+        - 12
+      * - logic
+        - 106
+        - 5.3
+        - 10
+        - 10
+      * - flow
+        - 745
+        - 37.3
+        - 30
+        - 40
+      * - input_settle (cal_switch)
+        - not run there; 86 here under load
+        - 4.3
+        - 5
+        - 8
+
+   The model bench's minutes are above three times its wall time because on two cores its three decks share the cores with another bench, and in the faults check a nested run holds it.
+
+The logic's cosim output at 30 bits
+   ngspice's Verilator shim reads bits above 30 of a d_cosim vector wrong, so cfg_rdata read trim[3:0] in every transistor run. ``rtl/empac_logic_cosim.v`` now drives cal, trim, done, code, sel, group, event_valid and event_channel (30 bits), and ``benches/logic.inc`` lists the same 30 nodes; decision and cfg_rdata are left unconnected in the wrapper, and the Verilator logic bench keeps the read-back cases. ``tests/test_cosim.py`` holds every d_cosim wrapper and deck at 31 bits or fewer, with as many nodes as bits. The classify bench at tt with the 30-bit wrapper and KLU gave the same 17 figures as with the 36-bit wrapper, with KLU and without it.
+
+Two-core run of the cuts
+   A fresh clone of commit a688dae (the cuts above, the 30-bit wrapper and the new time-outs) ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` on this machine, with the same PATH wrappers as above. Every configuration ended SIGNOFF PASS, in 90 minutes 57 seconds of wall time and 10,303 s of CPU (10,205 s user, 98 s system). Meanwhile the yardstick ran again and again on core 7, which CI did not use: 31 runs took 118 to 236 s, 175 s on average, so the machine's speed moved by a factor of two during the run. Scaled by that average, the run would take 86 minutes on the slowest machine (90.9 x 165 / 175), against more than 120 before, and 6 minutes above the aim of 80.
+
+   Of the wall time, the build and tests took 1 minute 21 seconds, the cal switch's configuration 1.5 minutes, the channel's rows 72.0 minutes (97% of both cores busy), its planted faults 12.2 minutes and the other five block configurations 3.8 minutes. The faults check runs each fault in a nested run with a quarter of the cores, one job here, so the ladder fault's model reruns went one corner at a time, and the split core deck, about 200 s, set each corner's time while the channel deck (about 110 s) left the other core idle for the rest: about 340 s of one core idle in 12 minutes.
+
+   Every figure that the channel's runs printed, 463 of them, was the same as in the CI run of commit bea74ce above, but one: classify's power_uw at ff_hot moved in its sixth digit (87.9618 to 87.9617 uW, 1e-6 of the figure, below the transient's reltol of 1e-4; the power row is judged at tt, where it did not move). The faults were caught as before (logic_bench with 2 and 168 failures, model_agreement at 0.777 to 0.798 mV), and each block configuration printed the same figures.
+
+Block configurations beside the channel's faults
+   ``.ci/run`` now starts the six block configurations once the channel's configuration has printed the verdict of its rows, so that they run while its planted faults leave a core idle, and prints their logs when all have ended. Each configuration still runs whole with ``signoff run``, and each verdict is read from the last line of its own log as before. The block configurations took 5.3 minutes of wall time and about 480 s of CPU in the run above, one after another.

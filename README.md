@@ -59,7 +59,7 @@ In this mode one Empac channel is the event front end for 32 switch-matrix recor
             ─► event_valid, event_channel[4:0], decision          empac_cal (unchanged)
 ```
 
-`spice/empac32.spice` holds the mux, the channel `empac` with its ports unchanged, and the kit buffers on code[3:0], sel[7:0] and group[3:0]. `spice/input_mux.spice` has one lvt transmission gate an input (nfet w=2 l=0.15, pfet w=4 l=0.35) on eight one-hot select lines shared by four groups of eight, then one gate a group on four one-hot group lines, and local inverters for the complements. `rtl/empac_logic.sv` joins the unchanged `empac_cal` and `empac_scan`, and the classify bench runs it through d_cosim with Verilator (`rtl/empac_logic_cosim.v`).
+`spice/empac32.spice` holds the mux, the channel `empac` with its ports unchanged, and the kit buffers on code[3:0], sel[7:0] and group[3:0]. `spice/input_mux.spice` has one lvt transmission gate an input (nfet w=2 l=0.15, pfet w=4 l=0.35) on eight one-hot select lines shared by four groups of eight, then one gate a group on four one-hot group lines, and local inverters for the complements. `rtl/empac_logic.sv` joins the unchanged `empac_cal` and `empac_scan`, and the classify bench runs it through d_cosim with Verilator (`rtl/empac_logic_cosim.v`). ngspice's Verilator shim reads bits above 30 of a d_cosim vector wrong, so the wrapper carries the 30 bits that the analog blocks and the benches use; decision and cfg_rdata are not carried into the transistor runs, and the Verilator logic bench checks the read-back.
 
 Ports of `empac32`, in the order of the subcircuit line:
 
@@ -132,7 +132,7 @@ Magic counts the MIM's met4 top plate over its met3 plate as 24 fF of wiring on 
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on commit 7d78cfc, run on 2026-12-21 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS, and a fresh clone of commit 0125cb6 (layout helpers shared, every GDS identical) gave the same figures. Every bench ran with every block it holds as extracted by Magic (capacitance only): the threshold ladder, cal switch, preamp, trim DAC, latch and, in classify, the input mux. The kit buffers come from the kit's netlist, and the wire loads between blocks are still estimates in `spice/comparator.spice`, `spice/empac.spice` and `spice/empac32.spice`. signoff's own table calls these runs "schematic" because the kit buffers have no layout. The model takes its parameters from runs of the same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 34c4a69, with the ladder, cal switch and mux as schematics with estimated wire loads. The tdm rows are our own, beyond the specification.
+Every figure below comes from `signoff run` of each configuration on commit 7d78cfc, run on 2026-12-21 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS, and a fresh clone of commit 0125cb6 (layout helpers shared, every GDS identical) gave the same figures. Every bench ran with every block it holds as extracted by Magic (capacitance only): the threshold ladder, cal switch, preamp, trim DAC, latch and, in classify, the input mux. The kit buffers come from the kit's netlist, and the wire loads between blocks are still estimates in `spice/comparator.spice`, `spice/empac.spice` and `spice/empac32.spice`. signoff's own table calls these runs "schematic" because the kit buffers have no layout. The model takes its parameters from runs of the same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 34c4a69, with the ladder, cal switch and mux as schematics with estimated wire loads. The tdm rows are our own, beyond the specification. A fresh clone of commit a688dae, with KLU in the whole-channel decks and the logic's cosim output at 30 bits, gave the same figures on two cores (design notes, CI on two cores), but for classify's power at ff_hot in its sixth digit.
 
 | row | limit | worst | where | before | bench | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -229,7 +229,7 @@ The logic's benches run one at a time at tt:
     make reset      # Icarus reset test of empac_cal for odd VOTES from 1 to 19, empac_scan and empac_logic
     make flow       # stock OpenROAD flow on sky130hd for empac_logic, slack at the slow and fast corners
 
-`.ci/run` installs the Python packages, builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. One bench at one corner runs with `signoff sim signoff/empac.toml BENCH --corner tt`.
+`.ci/run` installs the Python packages, builds everything, runs `make test`, runs `signoff run` on each configuration in `signoff/` (the block configurations once the channel's rows have their verdict, beside its planted faults) and prints `signoff/pending`. One bench at one corner runs with `signoff sim signoff/empac.toml BENCH --corner tt`.
 
 Generated files are committed with their generator: `benches/*_stimulus.inc` come from `python3 -m empac.stimulus` (`make stimuli`), and a test checks that they match it. The layout pictures come from `layout/plot.py`, and the datasheet's curves (`doc/datasheet_*.png`) from `empac/datasheet.py` (`make datasheet`).
 
