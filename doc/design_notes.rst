@@ -1332,10 +1332,10 @@ CI is cut at 120 minutes, and a later machine may have two cores and run ngspice
 Baseline
    On the slowest machine measured (kit notes, CPU on the slowest machine), ``.ci/run`` of commit bea74ce took 53 minutes and 15,541 s of user CPU on eight cores with every configuration at SIGNOFF PASS. With its cores shared, signoff stopped classify at its 45-minute limit and the model bench at its 20-minute limit, and CI failed with every circuit sound. Restricted to two of its cores, the same ``.ci/run`` had not finished after 120 minutes: it was still in the channel configuration's planted faults after all 20 rows had passed, with six block configurations still to run, and a classify run took about 1,650 s there.
 
-   The yardstick is the nominal trip run of commit bea74ce at tt, ``signoff sim signoff/empac.toml trip --corner tt --samples 0``, which took 162 to 165 s there. On this machine (8 cores) it took 196 s alone at 09:15, 178 and 168 s as two runs started together at 10:04, and 131 s alone at 11:08, all on the same day. The machine's speed therefore moves by half within a morning, and a wall time is scaled only by yardstick runs made around it: the 2-core run below was scaled by yardstick runs made during it on a core that CI did not use.
+   The yardstick is the nominal trip run of commit bea74ce at tt, ``signoff sim signoff/empac.toml trip --corner tt --samples 0``, which took 162 to 165 s there. On this machine (8 cores) it took 196 s alone at 09:15, 178 and 168 s as two runs started together at 10:04, and 131 s alone at 11:08, all on the same day. The machine's speed therefore moves by half within a morning, and a wall time is scaled only by yardstick runs made around it. The 2-core runs below were scaled by yardstick runs made during them on a core that CI did not use.
 
 Where the CPU goes
-   A fresh clone of commit bea74ce ran ``.ci/run`` on this machine's eight cores with HOME unset: every configuration at SIGNOFF PASS, 40 minutes 55 seconds of wall time and 12,824 s of CPU (12,715 s user, 108 s system). For that run alone, ``ngspice``, ``magic``, ``netgen``, ``klayout``, ``verilator``, ``yosys``, ``openroad``, ``iverilog`` and ``vvp`` were found on PATH through a folder of one-line wrappers, outside the repository, that ran each under ``/usr/bin/time`` and wrote its CPU with its working folder, which is the run folder. The table gives that CPU (user and system) by configuration and bench; "fault" lines are the reruns inside the faults check. The flow calls its own OpenROAD and Yosys by their paths, so it is timed alone below, and the unattributed remainder is the flow, the tests' Python, the post scripts, the layout scripts and signoff itself.
+   A fresh clone of commit bea74ce ran ``.ci/run`` on this machine's eight cores with HOME unset: every configuration at SIGNOFF PASS, 40 minutes 55 seconds of wall time and 12,824 s of CPU (12,715 s user, 108 s system). For that run alone, ``ngspice``, ``magic``, ``netgen``, ``klayout``, ``verilator``, ``yosys``, ``openroad``, ``iverilog`` and ``vvp`` were found on PATH through a folder of one-line wrappers, outside the repository, that ran each under ``/usr/bin/time`` and wrote its CPU with its working folder, which is the run folder. The table gives that CPU (user and system) by configuration and bench; "fault" lines are the reruns inside the faults check. The flow starts OpenROAD and Yosys by their full paths, which the wrappers did not catch, so it was timed alone below, and the unattributed remainder is the flow, the tests' Python, the post scripts, the layout scripts and signoff itself.
 
    .. list-table::
       :header-rows: 1
@@ -1421,7 +1421,7 @@ Where the CPU goes
    The whole-channel transients (trip, classify, drift, the model's decks and the fault's model reruns) are 80% of the whole.
 
 The model bench and the planted ladder fault
-   model_agreement compares draw 0 of the model, which has no mismatch and no noise, at code 8 with the calibrated channel's trip point at code 8. Draw 0 takes the offset, the six bit steps, the half unit and the common-mode shift at code 8 from the split core's searches, so the fault's row needs the split core deck and the channel deck. The amplifier deck (operating point, gain and noise, for the model's sigmas) is not needed by that row and costs 2 to 4 s. Of the split core's 69 clock edges only the seven of the code 15 search feed no figure of that row. A command bench is not told which row its run serves, so the fault reruns the whole bench at each corner; no ngspice run can be left out without a switch in the product, and none was added. The three decks repeat no work: they share only their 1 us supply ramp, the split core and the channel are different netlists (the split core has the trim DAC's cal line on a port of its own), and the channel deck's calibration is the thing compared. The cut is therefore KLU in the split core and channel decks (below), which applies to the fault's reruns too.
+   model_agreement compares draw 0 of the model, which has no mismatch and no noise, at code 8 with the calibrated channel's trip point at code 8. Draw 0 takes the offset, the six bit steps, the half unit and the common-mode shift at code 8 from the split core's searches, so the fault's row needs the split core deck and the channel deck. The amplifier deck (operating point, gain and noise, for the model's sigmas) is not needed by that row and costs 2 to 4 s. Of the split core's 67 clock edges only the seven of the code 15 search feed no figure of that row. A command bench is not told which row its run serves, so the fault reruns the whole bench at each corner. Leaving a deck out would need a switch in the product, and none was added. The three decks repeat no work. The split core and the channel are different netlists (the split core has the trim DAC's cal line on a port of its own), and the channel deck's calibration is the thing compared. The cut is therefore KLU in the split core and channel decks (below), which applies to the fault's reruns too.
 
 Measured cuts
    Each cut was run on one netlist before and after, side by side on this machine with ``signoff sim ... --corner tt`` (trip and drift with ``--samples 0``, the nominal channel), and every printed figure was compared.
@@ -1513,6 +1513,12 @@ Measured cuts
         - -27%
         - the same, but for Verilator's own speed line
         - yes
+      * - Detailed router taking the access points that global routing stored (``-no_pin_access``), flow's detailed routing step alone
+        - 393
+        - 294
+        - -25%
+        - routed DEF byte for byte the same; whole flow at tt: final DEF, SPEF (but its date line) and both slack reports the same, route_violations 0, slack_slow_ns 0.771, slack_fast_ns 0.2426
+        - yes
       * - ``make -j2 all`` in place of ``make all``, on two cores
         - 52 (wall)
         - 31 (wall)
@@ -1520,10 +1526,10 @@ Measured cuts
         - the same files
         - yes
 
-   Runs on this machine vary by about 10% between pairs started at different times, so a gain below that, seen in one direction in one pair and the other in the next, is not counted. The amplifier deck and the noise bench keep the default solver, because KLU breaks ``.noise``; a test holds the amplifier deck to that. The flow was not cut: its time is OpenROAD's pin access and detailed routing on one thread, and no stock setting was found that leaves them out.
+   Runs on this machine vary by about 10% between pairs started at different times, so a gain below that, seen in one direction in one pair and the other in the next, is not counted. The amplifier deck and the noise bench keep the default solver, because KLU breaks ``.noise``, and a test holds the amplifier deck to that. The flow's detailed router computed every pin's access points again after global routing had stored them in the database. ``flow/config.mk`` now gives the router the flow's own arguments for this platform and ``-no_pin_access``, so it takes the stored ones. The two routing steps were run side by side from the same global route, on two idle cores, and gave the same routed DEF. The whole flow then ran with the change (``signoff sim signoff/empac.toml flow --corner tt``, 478 s of user CPU) and gave the same final DEF, SPEF and slack reports as the flow in a two-core CI run of commit b6adecc. Global routing's own pin access (about 125 s) is the first and only computation of the access points, and stays.
 
 Time-outs
-   Each bench's ``minutes`` is now at least three times its longest run on the slowest machine measured (kit notes), rounded up. classify's is three times its run on two cores there, the longest figure. The benches with no ``minutes`` take signoff's 30 minutes, at least ten times their longest run here.
+   Each bench's ``minutes`` is now at least three times its longest run on the slowest machine measured (kit notes), rounded up. classify's is three times its run on two cores there, the longest figure. The benches with no ``minutes`` take signoff's default of 30 minutes, at least ten times their longest run here.
 
    .. list-table::
       :header-rows: 1
@@ -1582,14 +1588,14 @@ Time-outs
    The model bench's minutes are above three times its wall time because on two cores its three decks share the cores with another bench, and in the faults check a nested run holds it.
 
 The logic's cosim output at 30 bits
-   ngspice's Verilator shim reads bits above 30 of a d_cosim vector wrong, so cfg_rdata read trim[3:0] in every transistor run. ``rtl/empac_logic_cosim.v`` now drives cal, trim, done, code, sel, group, event_valid and event_channel (30 bits), and ``benches/logic.inc`` lists the same 30 nodes; decision and cfg_rdata are left unconnected in the wrapper, and the Verilator logic bench keeps the read-back cases. ``tests/test_cosim.py`` holds every d_cosim wrapper and deck at 31 bits or fewer, with as many nodes as bits. The classify bench at tt with the 30-bit wrapper and KLU gave the same 17 figures as with the 36-bit wrapper, with KLU and without it.
+   ngspice's Verilator shim reads bits above 30 of a d_cosim vector wrong, so cfg_rdata read trim[3:0] in every transistor run. ``rtl/empac_logic_cosim.v`` now drives cal, trim, done, code, sel, group, event_valid and event_channel (30 bits), and ``benches/logic.inc`` lists the same 30 nodes. decision and cfg_rdata are left unconnected in the wrapper, and the Verilator logic bench keeps the read-back cases. ``tests/test_cosim.py`` holds every d_cosim wrapper and deck at 31 bits or fewer, with as many nodes as bits. The classify bench at tt with the 30-bit wrapper and KLU gave the same 17 figures as with the 36-bit wrapper, with KLU and without it.
 
 Two-core run of the cuts
    A fresh clone of commit a688dae (the cuts above, the 30-bit wrapper and the new time-outs) ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` on this machine, with the same PATH wrappers as above. Every configuration ended SIGNOFF PASS, in 90 minutes 57 seconds of wall time and 10,303 s of CPU (10,205 s user, 98 s system). Meanwhile the yardstick ran again and again on core 7, which CI did not use: 31 runs took 118 to 236 s, 175 s on average, so the machine's speed moved by a factor of two during the run. Scaled by that average, the run would take 86 minutes on the slowest machine (90.9 x 165 / 175), against more than 120 before, and 6 minutes above the aim of 80.
 
-   Of the wall time, the build and tests took 1 minute 21 seconds, the cal switch's configuration 1.5 minutes, the channel's rows 72.0 minutes (97% of both cores busy), its planted faults 12.2 minutes and the other five block configurations 3.8 minutes. The faults check runs each fault in a nested run with a quarter of the cores, one job here, so the ladder fault's model reruns went one corner at a time, and the split core deck, about 200 s, set each corner's time while the channel deck (about 110 s) left the other core idle for the rest: about 340 s of one core idle in 12 minutes.
+   Of the wall time, the build and tests took 1 minute 21 seconds, the cal switch's configuration 1.5 minutes, the channel's rows 72.0 minutes (about 97% of both cores busy), its planted faults 12.2 minutes and the other five block configurations 3.8 minutes. The faults check runs each fault in a nested run with a quarter of the cores, one job here, so the ladder fault's model reruns went one corner at a time, and the split core deck, about 200 s, set each corner's time while the channel deck (about 110 s) left the other core idle for the rest: about 340 s of one core idle in 12 minutes.
 
-   Every figure that the channel's runs printed, 463 of them, was the same as in the CI run of commit bea74ce above, but one: classify's power_uw at ff_hot moved in its sixth digit (87.9618 to 87.9617 uW, 1e-6 of the figure, below the transient's reltol of 1e-4; the power row is judged at tt, where it did not move). The faults were caught as before (logic_bench with 2 and 168 failures, model_agreement at 0.777 to 0.798 mV), and each block configuration printed the same figures.
+   Every figure that the channel's runs printed, 463 of them, was the same as in the CI run of commit bea74ce above, but one: classify's power_uw at ff_hot moved in its sixth digit (87.9618 to 87.9617 uW, 1e-6 of the figure and below the transient's reltol of 1e-4). The power row is judged at tt, where it did not move. The faults were caught as before (logic_bench with 2 and 168 failures, model_agreement at 0.777 to 0.798 mV), and each block configuration printed the same figures.
 
 Block configurations beside the channel's faults
    ``.ci/run`` now starts the six block configurations once the channel's configuration has printed the verdict of its rows, so that they run while its planted faults leave a core idle, and prints their logs when all have ended. Each configuration still runs whole with ``signoff run``, and each verdict is read from the last line of its own log as before. The block configurations took 5.3 minutes of wall time and about 480 s of CPU in the run above, one after another.

@@ -28,3 +28,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(EMPAC_FLOW)/post_cts.tcl
+
+# ROUTING
+# The detailed router takes the access points that global routing stored in the database in place
+# of computing them again: the routed DEF is byte for byte the same, and the router's CPU is a
+# quarter less. The other arguments are the flow's defaults for this platform.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
