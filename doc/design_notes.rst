@@ -1599,3 +1599,18 @@ Two-core run of the cuts
 
 Block configurations beside the channel's faults
    ``.ci/run`` now starts the six block configurations once the channel's configuration has printed the verdict of its rows, so that they run while its planted faults leave a core idle, and prints their logs when all have ended. Each configuration still runs whole with ``signoff run``, and each verdict is read from the last line of its own log as before. The block configurations took 5.3 minutes of wall time and about 480 s of CPU in the run above, one after another.
+
+A two-core run of commit b6adecc cut short
+   A fresh clone of commit b6adecc (the block configurations beside the channel's faults) ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` with no PATH wrappers. The channel's 20 rows passed in 4,785 s by signoff's count, and the machine was then restarted, before the faults and the block configurations ran, so this run has no verdict and no wall time. The yardstick ran 26 times on core 7 meanwhile, 147 to 226 s, 185 s on average, which scales the rows to 71.2 minutes on the slowest machine.
+
+Final two-core run (commit c59ad70)
+   A fresh clone of commit c59ad70 (the cuts above, the flow's router cut and the block configurations beside the channel's faults) ran the same command on this machine from 15:30 to 16:47. Every configuration ended SIGNOFF PASS, in 76 minutes 37 seconds of wall time and 8,931 s of CPU (8,840 s user, 90 s system), 97% of both cores. The yardstick ran 32 times on core 7 meanwhile, 111 to 196 s, 145 s on average. Scaled by that average, the run would take 87 minutes on the slowest machine (76.6 x 165 / 145).
+
+   The build and tests took 1 minute 23 seconds, the channel's rows 62.7 minutes (3,761 s by signoff's count) and its planted faults 12.6 minutes (757 s). The six block configurations ran in 10.7 minutes beside those faults, so CI ended 2 minutes after the last of them, and the time after the rows fell from 17.5 minutes in the run of commit a688dae (16.5 scaled) to 12.6 (14.4 scaled).
+
+   Every figure that the channel's runs printed, 463 of them, was the same as in the CI run of commit bea74ce, but for classify's power_uw at ff_hot (87.9618 to 87.9617 uW, as in the run of commit a688dae). The flow's figures were among them. Each block configuration printed the same figures as in that run, and the faults were caught with the same figures as before (logic_bench with 2 and 168 failures, model_agreement at 0.777, 0.788 and 0.798 mV).
+
+Where the two-core budget stands
+   The aim of 80 minutes was not reached. The runs of the same rows, scaled by the yardstick beside them, gave 67.8 minutes (commit a688dae), 71.2 (commit b6adecc) and 71.5 (commit c59ad70), though the work differs only by the flow's router cut, about 100 s of CPU. The scaling is therefore good to about 5% from one run to the next, which is as much as the cuts made after commit a688dae. The two whole runs scale to 85.6 minutes (commit a688dae) and 87.4 (commit c59ad70), and the budget stands at the final tree's figure: 87 minutes on two cores of the slowest machine, which leaves the macros 13 minutes within the 100, not 20.
+
+   The cuts tried, in the order they were made: KLU in the whole-channel decks, the logic bench built without optimisation and a parallel build (commit a688dae, 85.6 minutes scaled, from over 120); the block configurations beside the channel's faults (commit b6adecc, the rows alone measured); the flow's router without its second pin access (commit c59ad70, 87.4 minutes scaled). The cuts measured and not kept are in the table above: KLU in the block and core benches, step ceilings of 100 ns in trip and of 20 and 50 ns in the model's split core, and Gear integration. What is left is not a cut of this kind. The trip search starts at the edge after calibration ends, and classify decides at every clock edge after calibration, in its two 32-channel frames and channel 1's searches too, so neither bench has idle cycles to take out. The ladder fault reruns the whole model bench one corner at a time in a nested run, and the split core deck, 191 to 256 s a corner in the run of commit a688dae, sets each corner's time there. Splitting that deck into two runs would let both cores share it, but the searches after the split would start from another state of the circuit, and was not tried. The tests (47 s on one core) and the fault's ``make layout`` (a few seconds) would gain under half a minute on two cores.

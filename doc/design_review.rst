@@ -233,12 +233,12 @@ The tree of commit bea74ce was reviewed as a design review would: netlists read,
      - On a machine of the slowest kind seen, with its cores shared, signoff stopped classify at its 45-minute limit with 200.6 of 223 us simulated and the model bench at its 20-minute limit, so eleven rows had no value and CI failed with every circuit sound. The limits had been set at four times a run's CPU on an idle, faster machine.
      - high
      - Each bench's ``minutes`` is at least three times its longest run on the slowest machine measured, and the design notes list each bench's CPU.
-     - The minutes in ``signoff/empac.toml`` and ``signoff/cal_switch.toml`` with the table they come from, the CPU of every bench in one ``.ci/run`` (design notes, CI on two cores), and the two-core CI run of commit CICOMMIT, which no time-out stopped. CI on a machine of the slowest kind is not run here.
+     - The minutes in ``signoff/empac.toml`` and ``signoff/cal_switch.toml`` with the table they come from, the CPU of every bench in one ``.ci/run`` (design notes, CI on two cores), and the two-core CI runs of commits a688dae and c59ad70, which no time-out stopped. CI on a machine of the slowest kind is not run here.
    * - R17
      - In every ngspice run of ``empac_logic``, cfg_rdata read trim[3:0] and an OR of bits, because the cosim output vector was 36 bits wide and the shim tests each bit with a 32-bit mask.
      - medium
      - Every d_cosim vector at 31 bits or fewer; cfg_rdata and decision leave the transistor runs (B6), and the read-back stays in the Verilator logic bench.
-     - ``tests/test_cosim.py`` on every wrapper and deck, and the logic bench's read-back cases (logic_bench, 0 failures, in the two-core CI run of commit CICOMMIT).
+     - ``tests/test_cosim.py`` on every wrapper and deck, and the logic bench's read-back cases (logic_bench, 0 failures, in the two-core CI runs of commits a688dae and c59ad70).
 
 Review of the plan for the macros
 ---------------------------------
@@ -258,9 +258,9 @@ The parts of the plan on the macros, the residual offset, the mode's host interf
      - ``empac_logic`` drives 36 bits, and bits above 30 of a d_cosim vector read wrong in ngspice's Verilator shim, so a misread sel or group bit would select the wrong channel.
      - high
      - The cosim output carries cal, trim, done, code, sel, group, event_valid and event_channel (30 bits); decision and cfg_rdata stay out of the transistor runs, and the Verilator logic bench keeps the read-back.
-     - ``rtl/empac_logic_cosim.v`` and ``benches/logic.inc`` at 30 bits, held there by ``tests/test_cosim.py``; tdm_classify and tdm_events at every corner in the two-core CI run of commit CICOMMIT (0 errors), and the classify bench at tt giving the same 17 figures with the 30-bit and the 36-bit wrapper (design notes, CI on two cores).
+     - ``rtl/empac_logic_cosim.v`` and ``benches/logic.inc`` at 30 bits, held there by ``tests/test_cosim.py``; tdm_classify and tdm_events at every corner in the two-core CI runs of commits a688dae and c59ad70 (0 errors), and the classify bench at tt giving the same 17 figures with the 30-bit and the 36-bit wrapper (design notes, CI on two cores).
    * - B7
      - The landed tree's CI failed on the slowest machine seen through time-outs, and a budget relative to it keeps every later tree at the 120-minute cut on two cores.
      - high
      - The budget is absolute as well: the final ``.ci/run`` runs in a fresh clone on two cores (``taskset -c 0,1``), and its wall time scaled to the slowest machine by the yardstick trip run stays under 100 minutes. KLU is a first measured cut, never set for ``.noise``.
-     - The two-core ``.ci/run`` of commit CICOMMIT in a fresh clone, with yardstick runs beside it, and the measured cuts with their figures before and after (design notes, CI on two cores). CI on two cores of the slowest machine is not run here.
+     - The two-core ``.ci/run`` of commit c59ad70 in a fresh clone, with yardstick runs beside it (87 minutes scaled to the slowest machine, above the 80 aimed at and within the 100), and the measured cuts with their figures before and after (design notes, CI on two cores). CI on two cores of the slowest machine is not run here.

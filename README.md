@@ -132,7 +132,7 @@ Magic counts the MIM's met4 top plate over its met3 plate as 24 fF of wiring on 
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on commit 7d78cfc, run on 2026-12-21 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS, and a fresh clone of commit 0125cb6 (layout helpers shared, every GDS identical) gave the same figures. Every bench ran with every block it holds as extracted by Magic (capacitance only): the threshold ladder, cal switch, preamp, trim DAC, latch and, in classify, the input mux. The kit buffers come from the kit's netlist, and the wire loads between blocks are still estimates in `spice/comparator.spice`, `spice/empac.spice` and `spice/empac32.spice`. signoff's own table calls these runs "schematic" because the kit buffers have no layout. The model takes its parameters from runs of the same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 34c4a69, with the ladder, cal switch and mux as schematics with estimated wire loads. The tdm rows are our own, beyond the specification. A fresh clone of commit a688dae, with KLU in the whole-channel decks and the logic's cosim output at 30 bits, gave the same figures on two cores (design notes, CI on two cores), but for classify's power at ff_hot in its sixth digit.
+Every figure below comes from `signoff run` of each configuration on commit 7d78cfc, run on 2026-12-21 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS, and a fresh clone of commit 0125cb6 (layout helpers shared, every GDS identical) gave the same figures. Every bench ran with every block it holds as extracted by Magic (capacitance only): the threshold ladder, cal switch, preamp, trim DAC, latch and, in classify, the input mux. The kit buffers come from the kit's netlist, and the wire loads between blocks are still estimates in `spice/comparator.spice`, `spice/empac.spice` and `spice/empac32.spice`. signoff's own table calls these runs "schematic" because the kit buffers have no layout. The model takes its parameters from runs of the same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 34c4a69, with the ladder, cal switch and mux as schematics with estimated wire loads. The tdm rows are our own, beyond the specification. Fresh clones of commit a688dae, with KLU in the whole-channel decks and the logic's cosim output at 30 bits, and of commit c59ad70, which adds the flow's router cut, gave the same figures on two cores (design notes, CI on two cores), but for classify's power at ff_hot in its sixth digit.
 
 | row | limit | worst | where | before | bench | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
