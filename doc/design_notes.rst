@@ -1604,7 +1604,7 @@ A two-core run of commit b6adecc cut short
    A fresh clone of commit b6adecc (the block configurations beside the channel's faults) ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` with no PATH wrappers. The channel's 20 rows passed in 4,785 s by signoff's count, and the machine was then restarted, before the faults and the block configurations ran, so this run has no verdict and no wall time. The yardstick ran 26 times on core 7 meanwhile, 147 to 226 s, 185 s on average, which scales the rows to 71.2 minutes on the slowest machine.
 
 Final two-core run (commit c59ad70)
-   A fresh clone of commit c59ad70 (the cuts above, the flow's router cut and the block configurations beside the channel's faults) ran the same command on this machine from 15:30 to 16:47. Every configuration ended SIGNOFF PASS, in 76 minutes 37 seconds of wall time and 8,931 s of CPU (8,840 s user, 90 s system), 97% of both cores. The yardstick ran 32 times on core 7 meanwhile, 111 to 196 s, 145 s on average. Scaled by that average, the run would take 87 minutes on the slowest machine (76.6 x 165 / 145).
+   A fresh clone of commit c59ad70 (the cuts above, the flow's router cut and the block configurations beside the channel's faults) ran the same command on this machine from 15:30 to 16:47. Every configuration ended SIGNOFF PASS, in 76 minutes 37 seconds of wall time and 8,931 s of CPU (8,840 s user, 90 s system), 97% of both cores. The yardstick ran 32 times on core 7 meanwhile, 111 to 196 s, 145 s on average. Scaled by that average, the run would take 87 minutes on the slowest machine (76.6 x 165 / 145), under the 100 of the budget and the 120 at which CI is cut. The landed tree, commit bea74ce, had not finished after 120 minutes on two cores of the slowest machine (Baseline above), and the run of commit a688dae scaled to 86 minutes.
 
    The build and tests took 1 minute 23 seconds, the channel's rows 62.7 minutes (3,761 s by signoff's count) and its planted faults 12.6 minutes (757 s). The six block configurations ran in 10.7 minutes beside those faults, so CI ended 2 minutes after the last of them, and the time after the rows fell from 17.5 minutes in the run of commit a688dae (16.5 scaled) to 12.6 (14.4 scaled).
 
