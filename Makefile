@@ -18,11 +18,12 @@ endif
 .PHONY: datasheet datasheet-plots datasheet-trip datasheet-trim datasheet-delay datasheet-noise datasheet-model
 
 BLOCKS := preamp latch trim_dac threshold_ladder cal_switch input_mux
+LEVELS := comparator empac
 LAYOUT_DIR := $(ROOT)/build/layout
 
 all: cosim model layout
 
-layout: $(foreach block,$(BLOCKS),$(LAYOUT_DIR)/$(block).gds)
+layout: $(foreach cell,$(BLOCKS) $(LEVELS),$(LAYOUT_DIR)/$(cell).gds) $(LAYOUT_DIR)/empac.lef
 
 cosim: $(COSIM_DIR)/empac_cal_cosim.so $(COSIM_DIR)/empac_logic_cosim.so
 
@@ -155,14 +156,21 @@ $(MODEL_DIR)/empac_model_bench: $(MODEL_SOURCES)
 	verilator --binary --timing --top-module empac_model_bench --Mdir $(MODEL_DIR)/obj -o ../empac_model_bench $(MODEL_SOURCES) >$(MODEL_DIR)/verilator.log 2>&1 || { cat $(MODEL_DIR)/verilator.log; exit 1; }
 
 # LAYOUT
-# Each block's script writes its GDS; nothing under build/ is committed.
+# Each block's script writes its GDS; nothing under build/ is committed. An assembled level reads
+# the GDS of the levels below it, and the macro's LEF is written from its GDS.
 $(LAYOUT_DIR)/%.gds: layout/%.py layout/mosfet.py
 	mkdir -p $(LAYOUT_DIR)
 	python3 layout/$*.py $@
 
+$(LAYOUT_DIR)/comparator.gds: $(foreach block,cal_switch preamp trim_dac latch,$(LAYOUT_DIR)/$(block).gds)
+$(LAYOUT_DIR)/empac.gds: $(LAYOUT_DIR)/comparator.gds $(LAYOUT_DIR)/threshold_ladder.gds layout/comparator.py
+
+$(LAYOUT_DIR)/empac.lef: $(LAYOUT_DIR)/empac.gds layout/lef.py
+	python3 layout/lef.py $< $@
+
 # Pictures of the drawn blocks for the documents, committed beside their generator.
 pictures: layout
-	for block in $(BLOCKS); do python3 layout/plot.py $(LAYOUT_DIR)/$$block.gds doc/$${block}_layout.png; done
+	for cell in $(BLOCKS) $(LEVELS); do python3 layout/plot.py $(LAYOUT_DIR)/$$cell.gds doc/$${cell}_layout.png; done
 
 clean:
 	rm -rf $(COSIM_DIR) $(MODEL_DIR) $(LAYOUT_DIR)

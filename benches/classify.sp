@@ -20,7 +20,7 @@ Vsearch sig1_src sig1_base dc 0
 + v(code0_d) v(code1_d) v(code2_d) v(code3_d) v(sel0_d) v(sel1_d) v(sel2_d) v(sel3_d) v(sel4_d) v(sel5_d)
 + v(sel6_d) v(sel7_d) v(group0_d) v(group1_d) v(group2_d) v(group3_d) v(event_valid_d) v(event_channel0_d)
 + v(event_channel1_d) v(event_channel2_d) v(event_channel3_d) v(event_channel4_d)
-+ v(xdut.xchannel.xcore.inp) v(xdut.xchannel.xcore.inm)
++ v(xdut.xchannel.xcore_inp) v(xdut.xchannel.xcore_inm)
 * Clock edges and input steps are breakpoints, so the 50 ns ceiling sets only the quiet steps.
 .tran 50n {tstop}
 
@@ -74,6 +74,10 @@ while segment < search_segments
   let segment = segment + 1
 end
 
+* signoff renames a probe only into an extracted cell that the deck instantiates itself, so the
+* comparator's inputs inside the extracted channel take the names that the extraction gives them.
+let core_inp = v(xdut.xchannel.xcore_inp)
+let core_inm = v(xdut.xchannel.xcore_inm)
 wrdata classify.dat v(vdd) i(vdd) v(spike) v(vcm_src) v(sig1_src) v(done_d) v(cal_d)
 + v(trim0_d) v(trim1_d) v(trim2_d) v(trim3_d) v(trim4_d) v(trim5_d)
 + v(sig0) v(sig1) v(sig2) v(sig3) v(sig4) v(sig5) v(sig6) v(sig7) v(sig8) v(sig9) v(sig10) v(sig11) v(sig12)
@@ -82,6 +86,6 @@ wrdata classify.dat v(vdd) i(vdd) v(spike) v(vcm_src) v(sig1_src) v(done_d) v(ca
 + v(code0_d) v(code1_d) v(code2_d) v(code3_d) v(sel0_d) v(sel1_d) v(sel2_d) v(sel3_d) v(sel4_d) v(sel5_d)
 + v(sel6_d) v(sel7_d) v(group0_d) v(group1_d) v(group2_d) v(group3_d) v(event_valid_d) v(event_channel0_d)
 + v(event_channel1_d) v(event_channel2_d) v(event_channel3_d) v(event_channel4_d)
-+ v(xdut.xchannel.xcore.inp) v(xdut.xchannel.xcore.inm)
++ core_inp core_inm
 .endc
 .end

@@ -61,6 +61,8 @@ while segment < search_segments
   let segment = segment + 1
 end
 
-wrdata trip.dat v(spike) v(sig_src) v(xdut.xcore.inp) v(vcm_src) v(done_d) v(trim0_d) v(trim1_d) v(trim2_d) v(trim3_d) v(trim4_d) v(trim5_d)
+* signoff renames the probe into an extracted macro, so the column gets a name of its own.
+let core_inp = v(xdut.xcore.inp)
+wrdata trip.dat v(spike) v(sig_src) core_inp v(vcm_src) v(done_d) v(trim0_d) v(trim1_d) v(trim2_d) v(trim3_d) v(trim4_d) v(trim5_d)
 .endc
 .end

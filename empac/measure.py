@@ -215,7 +215,7 @@ def tdm(table, vdd):
     # The kick is that of each selection in the frames at the recording channel's own node; the
     # input and the tap are read just ahead of each decision.
     peaks, settles, inputs, taps = [], [], [], []
-    inp, inm = column(table, "v(xdut.xchannel.xcore.inp)"), column(table, "v(xdut.xchannel.xcore.inm)")
+    inp, inm = column(table, "core_inp"), column(table, "core_inm")
     for index, channel, code, _ in frames:
         selected = stimulus.edge(index - 1) + 0.5 * stimulus.PERIOD
         points = np.array(stimulus.tdm_source_points(channel))
@@ -253,7 +253,7 @@ def classify(folder, vdd):
 def trip(folder, vdd):
     table = read_table(Path(folder) / "trip.dat")
     time = column(table, "time")
-    spike, inp, vcm = column(table, "v(spike)"), column(table, "v(xdut.xcore.inp)"), column(table, "v(vcm_src)")
+    spike, inp, vcm = column(table, "v(spike)"), column(table, "core_inp"), column(table, "v(vcm_src)")
     figures, errors, offsets = {}, [], []
     for code, edges in stimulus.search_pattern():
         decided = stimulus.edge(edges)

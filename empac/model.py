@@ -238,7 +238,7 @@ def simulate(folder, header, netlist, vdd, pdk_root, root, channel_codes=(decks.
     for name, split in (("core", True), ("channel", False), ("amplifier", False)):
         (folder / name).mkdir(exist_ok=True)
         subckts = folder / name / "channel.spice"
-        subckts.write_text(spice.channel_subckts(root, split=split))
+        subckts.write_text(spice.channel_subckts(root, split=split, drawn=spice.subckt_names(netlist_text)))
         if name == "core":
             text = decks.core_deck("Empac model bench: trip-point searches of the split core", header, netlist, kit_cells, subckts, vdd)
         elif name == "channel":

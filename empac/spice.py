@@ -55,13 +55,12 @@ def split_core(comparator_text):
     core = replace_once(core, r"^(\.subckt\s+)comparator(\s.*)$", r"\1comparator_split\2 cal_dac")
     core = replace_once(core, r"^(Xamp\s.*?\sclk\s+)cal_b(\s)", r"\1cal_dac_b\2")
     core = replace_once(core, r"^(\.ends)\s+comparator\s*$",
-                        "Xbcal_dac cal_dac vss vss vdd vdd cal_dac_b sky130_fd_sc_hd__buf_2\n"
-                        "Cwcal_dac cal_dac_b vss 10f\n\\1 comparator_split")
+                        "Xbcal_dac cal_dac vss vss vdd vdd cal_dac_b sky130_fd_sc_hd__buf_2\n\\1 comparator_split")
     return core
 
 
 def split_top(empac_text):
-    """The top with the split core, so the ladder and its wire load stay as in spice/empac.spice."""
+    """The top with the split core, so the ladder stays as in spice/empac.spice."""
     top = subckt(empac_text, "empac")
     top = replace_once(top, r"^(\.subckt\s+)empac(\s.*)$", r"\1empac_split\2 cal_dac")
     top = replace_once(top, r"^(Xcore\s.*\s)comparator(\s*)$", r"\1cal_dac comparator_split\2")
@@ -69,16 +68,28 @@ def split_top(empac_text):
     return top
 
 
-def channel_subckts(root=ROOT, split=False):
-    """The non-cell subcircuits of the channel: top, comparator and amplifier."""
+def channel_subckts(root=ROOT, split=False, drawn=()):
+    """The channel's subcircuits that the netlist lacks: top, comparator and amplifier.
+
+    drawn names the subcircuits that the netlist already holds as extractions. A drawn level is
+    one flat extraction, so the schematic levels below it are left out too. The amplifier deck and
+    the split core are always built here, around the extracted blocks.
+    """
     comparator = (Path(root) / "spice/comparator.spice").read_text()
     empac = (Path(root) / "spice/empac.spice").read_text()
     pieces = [subckt(comparator, "amplifier")]
     if split:
-        pieces += [split_core(comparator), split_top(empac)]
-    else:
-        pieces += [subckt(comparator, "comparator"), subckt(empac, "empac")]
+        return "\n".join(pieces + [split_core(comparator), split_top(empac)])
+    for name, text in (("empac", empac), ("comparator", comparator)):
+        if name in drawn:
+            break
+        pieces.append(subckt(text, name))
     return "\n".join(pieces)
+
+
+def subckt_names(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
 
 
 def netlist_devices(text, cell):

@@ -4,7 +4,7 @@
 .include latch.spice
 
 * The comparator core is the part of the channel below the threshold ladder. The top and the
-* core benches include this file, so the buffers and wire loads between blocks exist once.
+* core benches include this file, so the buffers between blocks exist once.
 
 .subckt comparator vdd vss vcm vth sig ibias clk cal trim0 trim1 trim2 trim3 trim4 trim5 spike spike_b
 
@@ -20,18 +20,6 @@ Xbt5 trim5 vss vss vdd vdd trim5_b sky130_fd_sc_hd__buf_2 $ kit buffer, one gate
 * BLOCKS
 Xswitch vdd vss vcm vth sig cal_b inp inm cal_switch
 Xamp vdd vss ibias inp inm clk cal_b trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b spike spike_b amplifier
-
-* WIRE LOADS
-* estimated wire loads between blocks
-Cwinp inp vss 5f
-Cwinm inm vss 5f
-Cwcal cal_b vss 10f
-Cwt0 trim0_b vss 10f
-Cwt1 trim1_b vss 10f
-Cwt2 trim2_b vss 10f
-Cwt3 trim3_b vss 10f
-Cwt4 trim4_b vss 10f
-Cwt5 trim5_b vss 10f
 .ends comparator
 
 * The amplifier is the comparator without its input switch, so that the noise bench can
@@ -42,10 +30,4 @@ Cwt5 trim5_b vss 10f
 Xpreamp vdd vss nbias inp inm outp outm preamp
 Xdac vdd vss nbias cal trim0 trim1 trim2 trim3 trim4 trim5 outp outm trim_dac
 Xlatch vdd vss clk outp outm spike spike_b latch
-
-* WIRE LOADS
-* estimated wire loads between blocks
-Cwoutp outp vss 5f
-Cwoutm outm vss 5f
-Cwnbias nbias vss 10f
 .ends amplifier

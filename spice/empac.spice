@@ -6,8 +6,4 @@
 * CHANNEL
 Xladder vdd vss vcm vrefn code0 code1 code2 code3 vth threshold_ladder
 Xcore vdd vss vcm vth sig ibias clk cal trim0 trim1 trim2 trim3 trim4 trim5 spike spike_b comparator
-
-* WIRE LOADS
-* estimated wire load between the ladder and the core
-Cwvth vth vss 5f
 .ends empac

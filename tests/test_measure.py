@@ -145,7 +145,7 @@ def trip_table(path, trips_mv, tap_error_mv=0.0):
     for code, edges in segments:
         window = (time >= stimulus.edge(edges[0]) - stimulus.PERIOD) & (time <= stimulus.edge(edges[-1]) + 0.5e-6)
         inp[window] = VCM + (stimulus.tap_mv(code) + tap_error_mv) * 1e-3
-    columns["v(xdut.xcore.inp)"] = inp
+    columns["core_inp"] = inp
     columns |= {f"v(trim{bit}_d)": np.full_like(time, VDD * (bit == 5)) for bit in range(6)}
     write_table(path / "trip.dat", columns)
 

@@ -141,6 +141,17 @@ def test_split_core_moves_only_the_dac_cal_line():
         spice.split_core(comparator.replace("Xamp", "Xother"))
 
 
+def test_channel_subcircuits_leave_out_drawn_levels():
+    def names(text):
+        return sorted(spice.subckt_names(text))
+
+    assert names(spice.channel_subckts()) == ["amplifier", "comparator", "empac"]
+    assert names(spice.channel_subckts(drawn={"comparator", "preamp"})) == ["amplifier", "empac"]
+    assert names(spice.channel_subckts(drawn={"empac", "comparator"})) == ["amplifier"]
+    assert names(spice.channel_subckts(split=True, drawn={"empac"})) == ["amplifier", "comparator_split", "empac_split"]
+    assert spice.subckt_names(".SUBCKT Empac a b\n.ends\n* .subckt latch\n") == {"empac"}
+
+
 def test_printed_values_must_appear_once():
     text = "trip31 = -2.7e-04\nconst.tap0 = -7.9e-05\nfailures = 0\nfailures = 0\n"
     assert spice.printed(text, ["trip31", "tap0"]) == {"trip31": -2.7e-4, "tap0": -7.9e-5}

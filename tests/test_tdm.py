@@ -88,13 +88,13 @@ def classify_table(path, trips_mv=(-32.2, -32.1), flip=None, drop_event=None, sw
         columns[f"v(sig{channel})"] = node
     columns["v(sig1_src)"] = sources[1] + steps(time, sig1_offset)
     columns["v(sig1)"] = columns["v(sig1_src)"] + (columns["v(sig1)"] - sources[1])
-    columns["v(xdut.xchannel.xcore.inp)"] = VCM + steps(time, [(falling(index - 1), (stimulus.tap_mv(code) + tap_error_mv) * 1e-3)
+    columns["core_inp"] = VCM + steps(time, [(falling(index - 1), (stimulus.tap_mv(code) + tap_error_mv) * 1e-3)
                                                   for index, (_, code) in schedule.items()])
     inm = np.full_like(time, VCM)
     for index, (channel, _) in schedule.items():
         window = (time > falling(index - 1)) & (time <= falling(index))
         inm[window] = columns["v(sig1_src)" if channel == 1 else f"v(sig{channel})"][window]
-    columns["v(xdut.xchannel.xcore.inm)"] = inm
+    columns["core_inm"] = inm
     write_table(path / "classify.dat", columns)
 
 

@@ -14,9 +14,9 @@ Empac is a spike-trigger comparator channel for a SKY130 microelectrode-array ch
  empac_cal (SystemVerilog): clk, rst_n, spike -> cal, trim[5:0], done
 ```
 
-The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file under `spice/`. The comparator core `spice/comparator.spice` holds the cal switch, preamp, trim DAC and latch with the kit buffers (`sky130_fd_sc_hd__buf_2`) that carry the logic's outputs and the wire loads between blocks, and the top `spice/empac.spice` adds the ladder. The core benches include the same file. The calibration logic `rtl/empac_cal.sv` runs inside ngspice through d_cosim and Verilator. The classify bench runs the 32-channel top `spice/empac32.spice` with the whole logic `rtl/empac_logic.sv` (below); the trip, drift and model benches run `empac` with `empac_cal` alone.
+The channel is hand-written SPICE on the kit's 1.8 V devices, one block a file under `spice/`. The comparator core `spice/comparator.spice` holds the cal switch, preamp, trim DAC and latch with the kit buffers (`sky130_fd_sc_hd__buf_2`) that carry the logic's outputs, and the top `spice/empac.spice` adds the ladder. The core benches include the same file. The calibration logic `rtl/empac_cal.sv` runs inside ngspice through d_cosim and Verilator. The classify bench runs the 32-channel top `spice/empac32.spice` with the whole logic `rtl/empac_logic.sv` (below); the trip, drift and model benches run `empac` with `empac_cal` alone.
 
-Every block is drawn by a short `klayout.db` script under `layout/`, and every bench simulates the blocks as Magic extracts them (capacitance only). The wire loads between blocks in `spice/comparator.spice`, `spice/empac.spice` and `spice/empac32.spice` stay estimates until the blocks are assembled into one macro.
+Every block is drawn by a short `klayout.db` script under `layout/`, and the blocks are assembled into the comparator and the single-channel macro `empac`, which a chip team places as it is. Every bench simulates what it holds as Magic extracts it (capacitance only), with the real wiring between blocks up to `empac`. The wire loads in `spice/empac32.spice` stay estimates until the 32-channel front end is drawn.
 
 | block | file | contents |
 | --- | --- | --- |
@@ -123,11 +123,37 @@ The block rows are these:
 
 Magic counts the MIM's met4 top plate over its met3 plate as 24 fF of wiring on each of inp and inm besides the 0.5 pF device, so the extracted inputs are a little slower than the drawn ones. The extracted wiring is 367 fF in the ladder, 75 fF in the cal switch and 473 fF in the mux, against 72, 6 and 241 fF of estimated wire loads in their schematics before.
 
-`make pictures` redraws these pictures from the GDS. The planted faults of the blocks are these:
+### The single-channel macro
+
+`layout/comparator.py` assembles the cal switch, preamp, trim DAC, latch and the seven kit buffers on cal and trim[5:0], each with an abutted `sky130_fd_sc_hd__tapvpwrvgnd_1`, and `layout/empac.py` adds the ladder. Each places the GDS of the levels below with `Cell.copy_tree` and draws every net between them by hand. `make layout` builds both and writes the LEF of `empac` (`layout/lef.py`: size, each pin on its own net's metal, all other metal as obstruction); neither the GDS nor the LEF is committed. Each level has a configuration of kind analog with KLayout and Magic DRC, LVS, extraction and one row on the level alone (`signoff/comparator.toml`, `signoff/empac_macro.toml`, which also checks the LEF). The figures are from `signoff run` of each configuration in the CI run named under Results.
+
+| level | area | floor plan | extracted wiring | row of its configuration, extracted, tt / ss_cold / ff_hot |
+| --- | --- | --- | --- | --- |
+| comparator | 24,759 um2 (140.7 by 176.0 um) | trim DAC along the bottom with the buffers under its pads; latch and preamp (upside down) over its left end on one axis, so outp and outm rise from the DAC through the latch to the preamp as mirror images of equal length (86.9 um each, met3); cal switch on its side beside the preamp, inp and inm straight from its top plates to the gate lines on met4 (11.7 um each); vdd and vss as met3 straps up the right edge | 1,183 fF | comparator_decision 0 / 0 / 0 wrong or late decisions at its own trip point +-2 mV, slower delay 1.31 / 2.45 / 0.99 ns (at most 0) |
+| empac | 24,759 um2, the comparator's outline | ladder mirrored about the 135 degree axis in the comparator's empty upper right, vth on met3 straight from its tap column to the cal switch's riser, the codes on met3 out of the ladder and on met2 under the straps to the right edge | 1,576 fF | empac_tap 0.079 / 0.072 / 0.091 mV from vcm - 4k mV at codes 0, 8 and 15 (at most 0.15 mV) |
+
+Pins of `empac`, as its LEF gives them:
+
+| edge | layer | pins |
+| --- | --- | --- |
+| top | met3 | ibias, sig, vcm, vdd, vss |
+| top | met2 | vrefn |
+| bottom | met2 | cal, trim0 to trim5 |
+| bottom | met3 | vdd, vss |
+| left | met2 | spike, spike_b |
+| right | met2 | clk, code0 to code3 |
+
+![comparator](doc/comparator_layout.png) ![empac](doc/empac_layout.png)
+
+- comparator_decision finds the comparator's own trip point at trim code 32 with cal low by a seven-step bisection over +-16 mV, then decides at that point -2 mV and +2 mV, each after a decision 20 mV on the other side, and counts the decisions that are wrong or come later than 10 ns after the rising clock edge (`benches/comparator_decision.sp`). Its trip point is -0.625 mV at every corner.
+- empac_tap is the tap at the comparator's inp against vcm - 4k mV at codes 0, 8 and 15 with cal low, from operating points of the whole macro with vcm and vrefn each through 100 Ohm (`benches/empac_tap.sp`).
+
+`make pictures` redraws these pictures from the GDS. The planted faults of the blocks and levels are these:
 
 - `tests/faults/pair_finger_on_wrong_output.patch`, one preamp pair unit's drain on the wrong output, is caught by the preamp's LVS.
 - `tests/faults/msb_steering_swapped.patch`, a schematic slip in the trim DAC, is caught by its LVS.
 - `tests/faults/mux_select_swapped.patch`, channels 16 and 17 drawn on each other's select lines, is caught by the mux's LVS.
+- `tests/faults/comparator_inputs_crossed.patch`, inp and inm crossed between the cal switch and the preamp in the comparator's assembly, is caught by the comparator's LVS.
 - `tests/faults/ladder_segment_narrow.patch` narrows one segment to w=1 in the schematic and in the drawing script alike, and its fault entries rebuild the layout. It moves the channel's trip point at code 8 by about 0.8 mV and not the model's, so it fails model_agreement, and it fails the ladder's own ladder_tap_error.
 
 ## Results
@@ -162,23 +188,23 @@ Every figure below comes from `signoff run` of each configuration on commit 7d78
 
 The extracted ladder holds 18 resistors (the two dummies too) as the kit's res_high_po_1p41, where the schematic has 16 res_high_po, so the kit's mismatch draws fall differently on the devices after it in the netlist, and every trip and drift sample is a new draw. The trip bench at ff_hot on the same commit (`signoff sim signoff/empac.toml trip --corner ff_hot`, in copies with `[[cell]]` entries taken out) shows it. With the ladder and cal switch as schematics (without their former wire loads) the worst offset after calibration was that of the CI run of commit 34c4a69 (0.47 mV at sample 5) and sample 8 gave 0.20 mV. With the cal switch alone extracted every sample gave the same offset to 0.0001 mV. With the ladder alone extracted every sample ended calibration at the code of the CI run above, with an offset within one step of the trip search (0.075 mV) of its offset there. The new worst sample, ff_hot sample 8, ends calibration at code 31 with 0.70 mV left, within the stretch limit of 0.75 mV but above the half step (about 0.52 mV at ff_hot) that a calibration ending at the right code leaves. Its seven votes at code 32 and at code 31 were each unanimous. The design notes say what this points to.
 
-Each bench's run folder names what it simulates (`cells.spice`, read in the CI run of commit 7d78cfc):
+Each bench's run folder names what it simulates (`cells.spice`, read in the CI run named above):
 
 | bench | extracted by Magic | from the kit's netlist |
 | --- | --- | --- |
-| classify | input mux, threshold ladder, cal switch, preamp, trim DAC, latch | buf_2 |
-| trip, drift | threshold ladder, cal switch, preamp, trim DAC, latch | buf_2 |
-| trim, delay | cal switch, preamp, trim DAC, latch | buf_2 |
+| classify | input mux, the macro `empac` | buf_2 (the 16 buffers of `empac32`) |
+| trip, drift | the macro `empac`, with its kit buffers | |
+| trim, delay | the comparator, with its kit buffers | |
 | noise | preamp, trim DAC, latch | buf_2 |
-| model | threshold ladder, cal switch, preamp, latch, trim DAC | buf_2 |
+| model | threshold ladder, cal switch, preamp, latch, trim DAC for the split core and the amplifier deck; the macro `empac` for the channel deck | buf_2 (the split core's buffers) |
 
-No bench simulates a schematic block. The block rows' own benches (`ladder_tap`, `input_settle`, `mux_settle`) simulate their block extracted, and input_settle loads it with the schematic preamp, trim DAC and latch and drives it from the schematic ladder.
+No bench simulates a schematic block. A drawn level is one flat extraction, kit buffers included, and a block that a bench instantiates on its own keeps its own extraction (design notes, The single-channel macro). The noise bench drives the preamp's gates through 100 Ohm, so it instantiates the amplifier without the cal switch. The block and level rows' own benches simulate their cell extracted, and input_settle loads the cal switch with the schematic preamp, trim DAC and latch and drives it from the schematic ladder.
 
-The seven planted faults were each caught in the same run: the preamp's layout slip, the trim DAC's schematic slip and the mux's select swap by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, the scan's late wrap (`tests/faults/scan_wraps_one_late.patch`) by logic_bench with 168 failures, and the narrow ladder segment by model_agreement at 0.78 to 0.80 mV and by ladder_tap_error at 1.11 to 1.14 mV.
+The eight planted faults were each caught in the same run: the preamp's layout slip, the trim DAC's schematic slip, the mux's select swap and the comparator's crossed inputs by LVS, the logic's majority slip (`tests/faults/majority_threshold_off_by_one.patch`) by logic_bench with 2 failures, the scan's late wrap (`tests/faults/scan_wraps_one_late.patch`) by logic_bench with 168 failures, and the narrow ladder segment by model_agreement at 0.70 to 0.76 mV and by ladder_tap_error at 1.11 to 1.14 mV.
 
 Other figures from the same runs:
 
-- Offset before calibration, nominal extracted core: 0.05 to 0.20 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.98 to 2.00 mV (at tt: pair 1.04, loads 0.98, latch input pair 1.22 and its cross-coupled nfets 0.63, both over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 28 to 34.
+- Offset before calibration, nominal extracted core: 0.05 to 0.20 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.98 to 2.00 mV (at tt: pair 1.04, loads 0.98, latch input pair 1.22 and its cross-coupled nfets 0.63, both over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 25 to 34.
 - Trim steps, before calibration: 0.82, 0.92 and 1.04 mV for bit 0 and 0.81, 0.91 and 1.03 mV for the 31 to 32 step at ss_cold, tt and ff_hot (model bench). The trim bench gives a 31 to 32 step of 0.95 to 0.97 mean steps at every locked corner and, outside CI on commit 6b49e51, at every crossed corner.
 - Model, after calibration: residual sigma 0.30 to 0.38 mV over all draws and codes; the common-mode shift from calibration to codes 8 and 15 is within 0.01 mV.
 - Trim DAC with its outputs held (its own configuration): major_carry_error of 0.00039, 0.00046 and 0.00037 of a step at tt, ss_cold and ff_hot.
