@@ -1614,3 +1614,91 @@ Where the two-core budget stands
    The aim of 80 minutes was not reached. The runs of the same rows, scaled by the yardstick beside them, gave 67.8 minutes (commit a688dae), 71.2 (commit b6adecc) and 71.5 (commit c59ad70), though the work differs only by the flow's router cut, about 100 s of CPU. The scaling is therefore good to about 5% from one run to the next, which is as much as the cuts made after commit a688dae. The two whole runs scale to 85.6 minutes (commit a688dae) and 87.4 (commit c59ad70), and the budget stands at the final tree's figure: 87 minutes on two cores of the slowest machine, which leaves the macros 13 minutes within the 100, not 20.
 
    The cuts tried, in the order they were made: KLU in the whole-channel decks, the logic bench built without optimisation and a parallel build (commit a688dae, 85.6 minutes scaled, from over 120); the block configurations beside the channel's faults (commit b6adecc, the rows alone measured); the flow's router without its second pin access (commit c59ad70, 87.4 minutes scaled). The cuts measured and not kept are in the table above: KLU in the block and core benches, step ceilings of 100 ns in trip and of 20 and 50 ns in the model's split core, and Gear integration. What is left is not a cut of this kind. The trip search starts at the edge after calibration ends, and classify decides at every clock edge after calibration, in its two 32-channel frames and channel 1's searches too, so neither bench has idle cycles to take out. The ladder fault reruns the whole model bench one corner at a time in a nested run, and the split core deck, 191 to 256 s a corner in the run of commit a688dae, sets each corner's time there. Splitting that deck into two runs would let both cores share it, but the searches after the split would start from another state of the circuit, and was not tried. The tests (47 s on one core) and the fault's ``make layout`` (a few seconds) would gain under half a minute on two cores.
+
+The single-channel macro
+------------------------
+
+The comparator and the single-channel macro ``empac`` are drawn by ``layout/comparator.py`` and ``layout/empac.py``, and every channel bench now simulates them as Magic extracts them, with the wiring between blocks in place of the estimated wire loads, which are gone from ``spice/comparator.spice`` and ``spice/empac.spice``. No device size changed.
+
+Floor plan
+   The comparator is as wide as the trim DAC (140.7 um). The DAC lies along the bottom with the seven kit buffers and their tap cells under its pads, and the latch and the upside-down preamp stand over its left end on the output axis, so outp and outm run up from the DAC through the latch to the preamp as mirror images of equal length (86.9 um each). The cal switch lies on its side beside the preamp, centred on its input axis, so inp and inm go straight from the top plates to the gate lines on met4 (11.7 um each). The script asserts both pairs' symmetry and length. This leaves about 80 by 100 um empty in the upper right, and ``empac`` places the ladder there, mirrored about the 135 degree axis, so that its tap column faces the cal switch's vth riser and its code columns face the right edge. The macro therefore has the comparator's outline, 140.66 by 176.02 um (24,759 um2).
+
+A drawn parent and its leaves
+   Before the levels were drawn we checked on a scratch assembly what a bench simulates once a parent is listed with its layout beside its leaves. The parent held the drawn latch placed with ``Cell.copy_tree`` and its labels, and its schematic held one ``latch`` instance. Both cells were listed with their layouts in a configuration of kind models, and three decks were run with ``signoff sim`` at tt: one instantiated the latch alone, one the parent alone and one both. The deck of the latch alone got the latch's own extraction, that of the parent got the parent's flat extraction (inner nets as ``xlatch_tail``), and the deck with both got both, each once, in one ``cells.spice``. A leaf that a bench instantiates on its own therefore keeps its extraction once its parent is listed, so the model's split core and the noise bench stay on the extracted blocks, and the trim DAC's half unit needs no port of its own on ``empac``.
+
+   signoff renames a probe into an extracted parent as it does the net (``v(xb.xlatch.tail)`` became ``v(xb.xlatch_tail)`` in the deck), and ``wrdata`` heads the column with the new name. The trip and classify benches therefore write the comparator's inputs as vectors of their own (``core_inp``, ``core_inm``), which the measurement script reads whatever the netlist. signoff renames a probe only into an extracted cell that the deck instantiates itself, though. In classify the channel sits inside the schematic ``empac32``, so ``v(xdut.xchannel.xcore.inp)`` was left as written, and in the first whole run of the channel's configuration classify failed at every corner with "no such vector core_inp". The classify deck now names the comparator's inputs as the extraction does (``xdut.xchannel.xcore_inp``), which needs ``empac`` listed with its layout, as it is in every configuration that runs classify.
+
+Clock coupling onto outp in the first assembly
+   With the latch 1.6 um below the preamp, the assembled comparator's trip points at trim codes 0, 31, 32 and 63 were 0.26 to 0.32 mV lower than with the blocks joined in the schematic (trim bench at tt, ``signoff sim signoff/empac.toml trim --corner tt --samples 0``: 0.066 against 0.330 mV at code 31), and model_agreement rose from 0.009 to 0.270 mV at tt, because the model takes its parameters from the blocks joined in the schematic. The extraction coupled the latch's buffered clock to outp by 0.793 fF and to outm by 0.686 fF, where the latch alone couples 0.142 fF to each. Setting the outp coupling to the outm value in the extracted netlist and rerunning the trim deck gave 0.330 mV at code 31 again, so the 0.107 fF difference was the whole shift. Cutting the routes into pieces in the flat GDS and extracting each with Magic put the difference on outp's net above the latch (0.126 against 0.035 fF): the preamp's outp drains and met2 loop sit over the latch's clock buffer, which is on one side of the latch only, and outm's over its output stage.
+
+   - A dummy clock riser in the latch at the mirrored place of the real one changed the difference to 0.096 fF. Not kept.
+   - Moving the outputs' upper jog from midway between the latch and the preamp to 1 um below the preamp's riser taps, with the dummy riser, gave 0.090 fF. Not kept.
+   - 3.6 um between the latch and the preamp in place of 1.6 um gave 0.665 and 0.654 fF, a difference of 0.012 fF. The trip points at codes 0, 31, 32 and 63 are then within 0.03 to 0.09 mV of the schematic join's, and model_agreement is 0.050 mV at tt. Kept; the comparator grew by 2 um in height, and the macro with it.
+
+Configurations of the levels
+   ``signoff/comparator.toml`` and ``signoff/empac_macro.toml`` each run DRC, LVS and extraction on their level, and the macro's also checks the LEF that ``layout/lef.py`` writes from the GDS at build time. Their rows and figures are in the README (Layout). comparator_decision found the comparator's own trip point at -0.625 mV at every corner and decided right within 2.45 ns at worst (ss_cold); its deck took 22 s of analysis at tt alone and 57 to 63 s a corner with the machine loaded. empac_tap ran in about 1 s a corner. ``tests/faults/comparator_inputs_crossed.patch`` crosses inp and inm between the cal switch and the preamp; with it DRC stays clean and the comparator's LVS fails, and the faults check of the comparator's configuration passed.
+
+The channel rows on the macro
+   Each channel row's worst figure in the two-core CI run of commit 0c28e93 below, against the CI run of commit c59ad70, the landed tree, with the blocks extracted and joined by estimated wire loads (the fresh-clone run of commit 5f12971 gave the same figures), all after calibration where the row's name does not say otherwise:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Estimated wires (c59ad70)
+        - Extracted macro (0c28e93)
+      * - trip_error
+        - 0.79 mV (ff_hot sample 8)
+        - 0.56 mV (ff_hot sample 4)
+      * - offset_after_cal (stretch)
+        - 0.70 mV (ff_hot sample 8)
+        - 0.53 mV (ff_hot sample 6)
+      * - trip_error_model
+        - 1.16 mV (ff_hot)
+        - 1.18 mV (tt)
+      * - model_agreement
+        - 0.009 mV (tt)
+        - 0.099 mV (ff_hot)
+      * - trim_range, before calibration
+        - 26.37 mV
+        - 26.39 mV
+      * - cal_cycles, classify_typical, classify
+        - 43 cycles, 0, 0
+        - 43 cycles, 0, 0
+      * - delay
+        - 2.53 ns
+        - 2.56 ns
+      * - noise_estimate
+        - 443.4 uVrms
+        - 443.3 uVrms
+      * - power
+        - 78.14 uW
+        - 78.15 uW
+      * - drift (stretch)
+        - 0.19 mV (tt sample 2)
+        - 0.25 mV (tt sample 3)
+      * - tdm_classify, tdm_events
+        - 0, 0
+        - 0, 0
+      * - tdm_crosstalk
+        - 0.019 mV (ff_hot)
+        - 0 at every corner
+      * - tdm_trip_error
+        - 0.48 mV (ff_hot)
+        - 0.37 mV (ff_hot)
+      * - tdm_power
+        - 79.68 uW
+        - 79.71 uW
+
+   The logic, reset and flow rows did not change. The rows that moved by more than their bench's resolution:
+
+   - trip_error, offset_after_cal and drift: every sample is a new mismatch draw. The macro is one flat extraction, whose devices come in Magic's order rather than block by block, so the kit's mismatch draws fall on other devices, and calibration now ends at codes 25 to 34 over the 24 trip samples, where it ended at 28 to 34. The nominal trip run at tt gives trip_error 0.34 mV on the macro and 0.41 mV on the landed tree, side by side.
+   - model_agreement: 0.050, 0.021 and 0.099 mV at tt, ss_cold and ff_hot, against 0.009, 0.001 and 0.001 mV. The model still takes its parameters from the blocks' own extractions joined in the split core's schematic, and the macro's wiring moves the comparator's trip point by the 0.03 to 0.09 mV left after the clock coupling above was mended. The model's own trip points did not move.
+   - trip_error_model: 1.156 to 1.180 mV at tt. The split core lost its estimated wire loads, and its half-unit search, which resolves 0.02 mV, now ends one step lower (0.445 against 0.465 mV at tt); the worst of the 1000 draws follows it.
+   - delay: 2.53 to 2.56 ns at ss_cold and 0 C, with the routed outp and outm loading the preamp (48.5 fF of wiring each in the comparator's extraction, against 41.7 fF from the blocks' own extractions and the 5 fF estimate).
+   - tdm_trip_error and tdm_crosstalk: channel 1's trip point at ff_hot moved by 0.11 mV with the macro's offset, and the two crosstalk searches now end on the same step of 0.019 mV at every corner.
+
+Two-core run of the macro (commit 0c28e93)
+   A fresh clone of commit 0c28e93 ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` on this machine from 19:54 to 21:28. All nine configurations ended SIGNOFF PASS, the comparator's and the macro's among them, in 93 minutes 37 seconds of wall time and 10,883 s of CPU (10,778 s user, 105 s system). The yardstick ran 31 times on core 7 meanwhile, 116 to 276 s, 181 s on average, so the machine was slower than in the run of commit c59ad70 (145 s) and moved by more than a factor of two during the run. Scaled by that average, the run would take 86 minutes on the slowest machine (93.6 x 165 / 181), under the 100 of the budget, against 87 minutes for the landed tree's run of commit c59ad70 (76.6 minutes there, scaled the same way).
+
+   The build and tests took 2.1 minutes, the channel's rows 76.2 minutes (4,572 s by signoff's count) and its planted faults 15.3 minutes (917 s). The block and level configurations ran beside those faults: the comparator's in 2.0 minutes and the macro's in 1.0, with its LEF. No measured cut pays for the two new configurations: their DRC, LVS, extraction and rows cost about 3 minutes of one core here, and the run scaled to 86 minutes stays below the landed tree's 87 only because the whole-channel benches ran no slower on the macro's flat extraction than on the blocks (the nominal trip run at tt took 167 s on the macro and 173 s on the landed tree, side by side on one core each) and the yardstick scaling scatters by about 5%. Every figure that the channel's runs printed was the same as in the 8-core runs of the same tree in the working copy (the channel's configuration, and classify again after its probe names were mended), and the faults were caught (logic_bench with 2 and 168 failures, model_agreement at 0.698 to 0.758 mV, the comparator's crossed inputs by its LVS, the ladder's narrow segment by ladder_tap_error at 1.106 to 1.136 mV).

@@ -198,7 +198,7 @@ The plan for the drawn channel, the 32-channel time-multiplexed mode and the CPU
      - With only the top drawn level listed, the model bench loses its blocks and the trim and delay benches fall back to the schematic, so delay would pass on the wrong netlist.
      - high
      - Every drawn level is listed with its layout, and each bench instantiates the highest drawn level that holds what it drives.
-     - Each run folder's ``cells.spice`` in the final CI run of the macros (README, what each bench simulates): trip, drift and the model's channel deck simulate the extracted ``empac``, trim and delay the extracted ``comparator``, and the model's split core and the noise bench the extracted blocks, with the scratch check of B9 showing that a listed parent leaves a leaf's extraction in place.
+     - Each run folder's ``cells.spice`` in the two-core CI run of commit 0c28e93 (README, what each bench simulates): trip, drift and the model's channel deck simulate the extracted ``empac``, trim and delay the extracted ``comparator``, and the model's split core and the noise bench the extracted blocks, with the scratch check of B9 showing that a listed parent leaves a leaf's extraction in place.
    * - B3
      - Once the ladder is drawn, ``ladder_segment_narrow.patch`` changes only the schematic, LVS does not compare resistor bodies, and the fault escapes.
      - medium
@@ -263,9 +263,9 @@ The parts of the plan on the macros, the residual offset, the mode's host interf
      - The landed tree's CI failed on the slowest machine seen through time-outs, and a budget relative to it keeps every later tree at the 120-minute cut on two cores.
      - high
      - The budget is absolute as well: the final ``.ci/run`` runs in a fresh clone on two cores (``taskset -c 0,1``), and its wall time scaled to the slowest machine by the yardstick trip run stays under 100 minutes. KLU is a first measured cut, never set for ``.noise``.
-     - The two-core ``.ci/run`` of commit c59ad70 in a fresh clone, with yardstick runs beside it (87 minutes scaled to the slowest machine, above the 80 aimed at and within the 100), and the measured cuts with their figures before and after (design notes, CI on two cores). CI on two cores of the slowest machine is not run here.
+     - The two-core ``.ci/run`` of commit c59ad70 in a fresh clone, with yardstick runs beside it (87 minutes scaled to the slowest machine, above the 80 aimed at and within the 100), and the measured cuts with their figures before and after (design notes, CI on two cores). With the single-channel macro, the two-core run of commit 0c28e93 scaled to 86 minutes (design notes, The single-channel macro). CI on two cores of the slowest machine is not run here.
    * - B9
      - The model's split core and the noise bench instantiate preamp, trim DAC and latch on their own; if a listed parent took their extraction away, the model's bit steps, half unit and common-mode slope would come from schematics and no row would fail.
      - medium
      - Checked first on a scratch assembly (the drawn latch inside a parent, both listed): a bench that instantiates the leaf alone gets the leaf's extraction, one that instantiates the parent gets the parent's flat extraction, and one with both gets both. The split core therefore stays on the extracted blocks, with no port of its own for the half unit.
-     - The scratch check (design notes, The single-channel macro) and the ``cells.spice`` of the model and noise benches in the final CI run.
+     - The scratch check (design notes, The single-channel macro) and the ``cells.spice`` of the model and noise benches in the two-core CI run of commit 0c28e93, which name the five blocks (and, for the model's channel deck, the macro) as extracted by Magic.

@@ -29,7 +29,7 @@ Every block is drawn by a short `klayout.db` script under `layout/`, and the blo
 | input_mux | `spice/input_mux.spice` | 32 lvt transmission gates in four groups of eight, one gate a group, local inverters |
 | empac_scan | `rtl/empac_scan.sv` | channel scan of the time-multiplexed mode: code file, last_channel, previous decisions, events |
 
-The real-number model `model/empac_model.sv` holds the decision equation of the plan in `empac_comparator_model`, with public per-channel parameters, and `empac_model` wraps the unchanged `empac_cal` around it. The model bench (`python3 -m empac.model`) measures those parameters on the extracted core at its corner, calibrates 1000 mismatched model channels in Verilator (`model/empac_model_bench.sv`) and compares the nominal model's trip point at code 8 with the calibrated channel's. It writes `model_errors.csv` (`draw,code,final_trim,trip_error_mv`) and `model_codes.csv` (`code,trip_error_mv`, the nominal case) in its run folder, every error taken after calibration.
+The real-number model `model/empac_model.sv` holds the decision equation of the plan in `empac_comparator_model`, with public per-channel parameters, and `empac_model` wraps the unchanged `empac_cal` around it. The model bench (`python3 -m empac.model`) measures those parameters on the extracted blocks at its corner, calibrates 1000 mismatched model channels in Verilator (`model/empac_model_bench.sv`) and compares the nominal model's trip point at code 8 with that of the calibrated macro. It writes `model_errors.csv` (`draw,code,final_trim,trip_error_mv`) and `model_codes.csv` (`code,trip_error_mv`, the nominal case) in its run folder, every error taken after calibration.
 
 ## Ports
 
@@ -158,35 +158,35 @@ Pins of `empac`, as its LEF gives them:
 
 ## Results
 
-Every figure below comes from `signoff run` of each configuration on commit 7d78cfc, run on 2026-12-21 through `.ci/run` in a fresh clone with HOME unset; every configuration ended SIGNOFF PASS, and a fresh clone of commit 0125cb6 (layout helpers shared, every GDS identical) gave the same figures. Every bench ran with every block it holds as extracted by Magic (capacitance only): the threshold ladder, cal switch, preamp, trim DAC, latch and, in classify, the input mux. The kit buffers come from the kit's netlist, and the wire loads between blocks are still estimates in `spice/comparator.spice`, `spice/empac.spice` and `spice/empac32.spice`. signoff's own table calls these runs "schematic" because the kit buffers have no layout. The model takes its parameters from runs of the same netlist at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the CI run of commit 34c4a69, with the ladder, cal switch and mux as schematics with estimated wire loads. The tdm rows are our own, beyond the specification. Fresh clones of commit a688dae, with KLU in the whole-channel decks and the logic's cosim output at 30 bits, and of commit c59ad70, which adds the flow's router cut, gave the same figures on two cores (design notes, CI on two cores), but for classify's power at ff_hot in its sixth digit.
+Every figure below comes from `signoff run` of each configuration on commit 0c28e93, run on 2026-12-21 through `.ci/run` in a fresh clone on two cores with HOME unset; every configuration ended SIGNOFF PASS, in 94 minutes, which scale to 86 minutes on the slowest machine measured (design notes, The single-channel macro). Every channel bench ran on the drawn levels as Magic extracts them (capacitance only): trip, drift and the model's channel deck on the macro `empac`, trim and delay on the comparator, classify on `empac` inside the schematic `empac32` with the extracted input mux, and the model's split core and the noise bench on the extracted blocks. The kit buffers inside the levels are extracted from the kit's layout; those of `empac32` and of the model's split core come from the kit's netlist, and the wire loads of `spice/empac32.spice` are still estimates. signoff's own table calls the classify and noise runs "schematic" because those kit buffers have no layout. The model takes its parameters from runs of the blocks at each corner. The limits are the specification's. A row's worst figure is over its corners, temperatures and mismatch samples. The column "before" gives the worst figure of the landed tree's CI run (commit c59ad70), with the blocks extracted and joined by estimated wire loads. The tdm rows are our own, beyond the specification.
 
 | row | limit | worst | where | before | bench | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.79 mV | ff_hot sample 8 (24 samples over three corners) | 0.56 mV | trip | extracted channel |
-| offset_after_cal (stretch), after calibration | 0.75 mV | 0.70 mV | ff_hot, sample 8 of 8 | 0.47 mV | trip | extracted channel |
-| trip_error_model, after calibration, 16 codes | 2 mV | 1.16 mV | ff_hot, worst of 1000 draws (100% within 2 mV at every corner) | 1.18 mV | model | model, parameters from the extracted channel |
-| model_agreement, after calibration, code 8 | 0.5 mV | 0.009 mV | tt (final code 31 in model and channel at every corner) | 0.009 mV | model | model against the extracted channel and logic |
-| trim_range, before calibration | at least 20 mV | 26.37 mV | ss_cold | 26.37 mV | trim | extracted core |
-| cal_cycles | 120 cycles | 43 cycles | every corner | 43 cycles | classify | empac32: extracted blocks, logic |
-| classify_typical | 0 errors | 0 | tt | 0 | classify | empac32: extracted blocks, logic |
-| classify | 0 errors | 0 | every corner | 0 | classify | empac32: extracted blocks, logic |
-| delay, 1 mV overdrive | 10 ns | 2.53 ns | ss_cold at 0 C | 2.53 ns | delay | extracted core |
+| trip_error, after calibration, codes 0, 8 and 15 | 2 mV | 0.56 mV | ff_hot samples 4 and 6 (24 samples over three corners) | 0.79 mV | trip | extracted macro |
+| offset_after_cal (stretch), after calibration | 0.75 mV | 0.53 mV | ff_hot, sample 6 of 8 | 0.70 mV | trip | extracted macro |
+| trip_error_model, after calibration, 16 codes | 2 mV | 1.18 mV | tt, worst of 1000 draws (100% within 2 mV at every corner) | 1.16 mV | model | model, parameters from the extracted blocks |
+| model_agreement, after calibration, code 8 | 0.5 mV | 0.099 mV | ff_hot (final code 31 in model and channel at every corner) | 0.009 mV | model | model against the extracted macro and logic |
+| trim_range, before calibration | at least 20 mV | 26.39 mV | ss_cold | 26.37 mV | trim | extracted comparator |
+| cal_cycles | 120 cycles | 43 cycles | every corner | 43 cycles | classify | empac32: extracted macro and mux, logic |
+| classify_typical | 0 errors | 0 | tt | 0 | classify | empac32: extracted macro and mux, logic |
+| classify | 0 errors | 0 | every corner | 0 | classify | empac32: extracted macro and mux, logic |
+| delay, 1 mV overdrive | 10 ns | 2.56 ns | ss_cold at 0 C | 2.53 ns | delay | extracted comparator |
 | noise_estimate, an estimate from .noise | 500 uVrms | 443 uVrms | ff_hot | 443 uVrms | noise | extracted preamp, trim DAC and latch |
-| power, single-channel samples | 90 uW | 78.1 uW | tt | 78.1 uW | classify | empac32: extracted blocks, logic |
-| drift (stretch), after calibration at 37 C | 1 mV | 0.19 mV | tt, sample 2 of 4 (signoff runs the samples at tt) | 0.25 mV | drift | extracted channel |
-| tdm_classify, after calibration, two frames and the wrap | 0 errors | 0 | every corner | 0 | classify | empac32: extracted blocks, logic |
-| tdm_events, events against the crossings | 0 errors | 0 of 23 expected events | every corner | 0 | classify | empac32: extracted blocks, logic |
-| tdm_crosstalk, after calibration | 0.1 mV | 0.019 mV (one step of the search) | ff_hot; 0 at tt and ss_cold | 0.019 mV | classify | empac32: extracted blocks, logic |
-| tdm_trip_error, after calibration, channel 1 at code 8 | 2 mV | 0.48 mV | ff_hot | 0.48 mV | classify | empac32: extracted blocks, logic |
-| tdm_power, during the two frames | 90 uW | 79.7 uW (2.49 uW a recording channel) | tt | 79.3 uW | classify | empac32: extracted blocks, logic |
+| power, single-channel samples | 90 uW | 78.1 uW | tt | 78.1 uW | classify | empac32: extracted macro and mux, logic |
+| drift (stretch), after calibration at 37 C | 1 mV | 0.25 mV | tt, sample 3 of 4 (signoff runs the samples at tt) | 0.19 mV | drift | extracted macro |
+| tdm_classify, after calibration, two frames and the wrap | 0 errors | 0 | every corner | 0 | classify | empac32: extracted macro and mux, logic |
+| tdm_events, events against the crossings | 0 errors | 0 of 23 expected events | every corner | 0 | classify | empac32: extracted macro and mux, logic |
+| tdm_crosstalk, after calibration | 0.1 mV | 0 | every corner (steps of 0.019 mV) | 0.019 mV | classify | empac32: extracted macro and mux, logic |
+| tdm_trip_error, after calibration, channel 1 at code 8 | 2 mV | 0.37 mV | ff_hot | 0.48 mV | classify | empac32: extracted macro and mux, logic |
+| tdm_power, during the two frames | 90 uW | 79.7 uW (2.49 uW a recording channel) | tt | 79.7 uW | classify | empac32: extracted macro and mux, logic |
 | logic_bench | 0 failures | 0 | one run, 24 cases (15 of calibration, 9 of the scan) | 0 | logic | model and logic, Verilator |
 | logic_reset | 0 unknown outputs | 0 | one run, empac_cal at VOTES 1 to 19 (odd), empac_scan and empac_logic | 0 | reset | logic in Icarus |
 | flow_route | 0 violations | 0 | one run | 0 | flow | empac_logic routed by the stock flow |
 | flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | 0.77 ns (slow), 0.24 ns (fast), both hold | one run | 0.77 and 0.24 ns | flow | empac_logic routed by the stock flow |
 
-"Extracted channel" is `empac` with every block extracted, and "extracted core" is `comparator` (cal switch, preamp, trim DAC and latch, all extracted).
+"Extracted macro" is `empac` as one flat extraction with its wiring, and "extracted comparator" is the comparator level likewise.
 
-The extracted ladder holds 18 resistors (the two dummies too) as the kit's res_high_po_1p41, where the schematic has 16 res_high_po, so the kit's mismatch draws fall differently on the devices after it in the netlist, and every trip and drift sample is a new draw. The trip bench at ff_hot on the same commit (`signoff sim signoff/empac.toml trip --corner ff_hot`, in copies with `[[cell]]` entries taken out) shows it. With the ladder and cal switch as schematics (without their former wire loads) the worst offset after calibration was that of the CI run of commit 34c4a69 (0.47 mV at sample 5) and sample 8 gave 0.20 mV. With the cal switch alone extracted every sample gave the same offset to 0.0001 mV. With the ladder alone extracted every sample ended calibration at the code of the CI run above, with an offset within one step of the trip search (0.075 mV) of its offset there. The new worst sample, ff_hot sample 8, ends calibration at code 31 with 0.70 mV left, within the stretch limit of 0.75 mV but above the half step (about 0.52 mV at ff_hot) that a calibration ending at the right code leaves. Its seven votes at code 32 and at code 31 were each unanimous. The design notes say what this points to.
+The macro is one flat extraction, whose devices come in Magic's order rather than block by block, so the kit's mismatch draws fall on other devices, and every trip and drift sample is a new draw: calibration now ends at codes 25 to 34 over the 24 trip samples. The other rows that moved are explained in the design notes (The single-channel macro). The first assembly left the latch's clock buffer 1.6 um under the preamp's outp drains, which moved the comparator's trip point by 0.27 mV; with 3.6 um between them what is left is 0.03 to 0.09 mV, and model_agreement carries it.
 
 Each bench's run folder names what it simulates (`cells.spice`, read in the CI run named above):
 
@@ -204,13 +204,13 @@ The eight planted faults were each caught in the same run: the preamp's layout s
 
 Other figures from the same runs:
 
-- Offset before calibration, nominal extracted core: 0.05 to 0.20 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.98 to 2.00 mV (at tt: pair 1.04, loads 0.98, latch input pair 1.22 and its cross-coupled nfets 0.63, both over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 25 to 34.
+- Offset before calibration, nominal split core of extracted blocks: 0.05 to 0.20 mV (model bench). The model's offset sigma before calibration, from the kit's matching constants and the gm ratios that the model bench measures, is 1.98 to 2.00 mV (at tt: pair 1.04, loads 0.98, latch input pair 1.22 and its cross-coupled nfets 0.63, both over the gain of 2.57). Over the 24 mismatch samples of the trip bench calibration ended at codes 25 to 34.
 - Trim steps, before calibration: 0.82, 0.92 and 1.04 mV for bit 0 and 0.81, 0.91 and 1.03 mV for the 31 to 32 step at ss_cold, tt and ff_hot (model bench). The trim bench gives a 31 to 32 step of 0.95 to 0.97 mean steps at every locked corner and, outside CI on commit 6b49e51, at every crossed corner.
 - Model, after calibration: residual sigma 0.30 to 0.38 mV over all draws and codes; the common-mode shift from calibration to codes 8 and 15 is within 0.01 mV.
 - Trim DAC with its outputs held (its own configuration): major_carry_error of 0.00039, 0.00046 and 0.00037 of a step at tt, ss_cold and ff_hot.
 - Preamplifier output common mode 0.733 V and tail VDS 0.241 V at ss_cold, with the input common mode at 0.9 V (trim bench).
 - Trip shift between sig sources of 2 kOhm and 100 Ohm: 0.008 to 0.023 mV (delay bench, every corner and temperature).
-- Time-multiplexed mode (classify bench): the worst kick into a recording channel's node when it is selected is 161, 215 and 254 mV at ss_cold, tt and ff_hot (166, 219 and 270 mV with the schematic mux). The printed settling time to 1 mV is 101 ns at every corner, where the schematic mux gave 58, 28 and 20 ns. Every selected node is within 1 mV of its source well before that, but 100 ns after the falling edge the bench moves the source of the channel decided just before by 0.45 V in 1 ns, and that step reaches the selected node through the off gate's 1.8 fF of extracted coupling as a 1 mV blip of about 1 ns. A recording channel's own signal moves far slower. At every decision of the frames the input is within 0.002 mV of its source and the tap within 0.073 to 0.091 mV of vcm - 4k mV, most of it the drop of the string current in the 100 Ohm sources.
+- Time-multiplexed mode (classify bench): the worst kick into a recording channel's node when it is selected is 162, 216 and 256 mV at ss_cold, tt and ff_hot (166, 219 and 270 mV with the schematic mux). The printed settling time to 1 mV is 101 ns at every corner, where the schematic mux gave 58, 28 and 20 ns. Every selected node is within 1 mV of its source well before that, but 100 ns after the falling edge the bench moves the source of the channel decided just before by 0.45 V in 1 ns, and that step reaches the selected node through the off gate's 1.8 fF of extracted coupling as a 1 mV blip of about 1 ns. A recording channel's own signal moves far slower. At every decision of the frames the input is within 0.002 mV of its source and the tap within 0.073 to 0.091 mV of vcm - 4k mV, most of it the drop of the string current in the 100 Ohm sources.
 
 Outside CI (design notes):
 
