@@ -1628,6 +1628,9 @@ A drawn parent and its leaves
 
    signoff renames a probe into an extracted parent as it does the net (``v(xb.xlatch.tail)`` became ``v(xb.xlatch_tail)`` in the deck), and ``wrdata`` heads the column with the new name. The trip and classify benches therefore write the comparator's inputs as vectors of their own (``core_inp``, ``core_inm``), which the measurement script reads whatever the netlist. signoff renames a probe only into an extracted cell that the deck instantiates itself, though. In classify the channel sits inside the schematic ``empac32``, so ``v(xdut.xchannel.xcore.inp)`` was left as written, and in the first whole run of the channel's configuration classify failed at every corner with "no such vector core_inp". The classify deck now names the comparator's inputs as the extraction does (``xdut.xchannel.xcore_inp``), which needs ``empac`` listed with its layout, as it is in every configuration that runs classify.
 
+The model bench's amplifier deck without its subcircuit
+   The model bench builds its decks' subcircuits from ``spice/comparator.spice`` and ``spice/empac.spice``, and leaves out those that the netlist already holds as extractions. Its first version left out the amplifier too once ``empac`` was listed, and the amplifier deck, which instantiates the amplifier around the extracted blocks, stopped at tt with an ngspice error before any figure. The amplifier is no drawn level, so it is now always written, and ``tests/test_model_bench.py`` holds which subcircuits are written for each set of drawn levels.
+
 Clock coupling onto outp in the first assembly
    With the latch 1.6 um below the preamp, the assembled comparator's trip points at trim codes 0, 31, 32 and 63 were 0.26 to 0.32 mV lower than with the blocks joined in the schematic (trim bench at tt, ``signoff sim signoff/empac.toml trim --corner tt --samples 0``: 0.066 against 0.330 mV at code 31), and model_agreement rose from 0.009 to 0.270 mV at tt, because the model takes its parameters from the blocks joined in the schematic. The extraction coupled the latch's buffered clock to outp by 0.793 fF and to outm by 0.686 fF, where the latch alone couples 0.142 fF to each. Setting the outp coupling to the outm value in the extracted netlist and rerunning the trim deck gave 0.330 mV at code 31 again, so the 0.107 fF difference was the whole shift. Cutting the routes into pieces in the flat GDS and extracting each with Magic put the difference on outp's net above the latch (0.126 against 0.035 fF): the preamp's outp drains and met2 loop sit over the latch's clock buffer, which is on one side of the latch only, and outm's over its output stage.
 
@@ -1636,7 +1639,7 @@ Clock coupling onto outp in the first assembly
    - 3.6 um between the latch and the preamp in place of 1.6 um gave 0.665 and 0.654 fF, a difference of 0.012 fF. The trip points at codes 0, 31, 32 and 63 are then within 0.03 to 0.09 mV of the schematic join's, and model_agreement is 0.050 mV at tt. Kept; the comparator grew by 2 um in height, and the macro with it.
 
 Configurations of the levels
-   ``signoff/comparator.toml`` and ``signoff/empac_macro.toml`` each run DRC, LVS and extraction on their level, and the macro's also checks the LEF that ``layout/lef.py`` writes from the GDS at build time. Their rows and figures are in the README (Layout). comparator_decision found the comparator's own trip point at -0.625 mV at every corner and decided right within 2.45 ns at worst (ss_cold); its deck took 22 s of analysis at tt alone and 57 to 63 s a corner with the machine loaded. empac_tap ran in about 1 s a corner. ``tests/faults/comparator_inputs_crossed.patch`` crosses inp and inm between the cal switch and the preamp; with it DRC stays clean and the comparator's LVS fails, and the faults check of the comparator's configuration passed.
+   ``signoff/comparator.toml`` and ``signoff/empac_macro.toml`` each run DRC, LVS and extraction on their level, and the macro's also checks the LEF that ``layout/lef.py`` writes from the GDS at build time. Their rows and figures are in the README (Layout). comparator_decision found the comparator's own trip point at -0.625 mV at every corner and decided right within 2.45 ns at worst (ss_cold); its deck took 22 s of analysis at tt alone and 57 to 63 s a corner with the machine loaded. empac_tap ran in about 1 s a corner. In the two-core CI run of commit 0c28e93, where the yardstick averaged 181 s against the slowest machine's 165 s, comparator_decision's longest run took 57.6 s of analysis (ss_cold) and empac_tap's 1.4 s, so their ``minutes`` of 8 and 5 are more than three times their longest runs on the slowest machine. ``tests/faults/comparator_inputs_crossed.patch`` crosses inp and inm between the cal switch and the preamp; with it DRC stays clean and the comparator's LVS fails, and the faults check of the comparator's configuration passed.
 
 The channel rows on the macro
    Each channel row's worst figure in the two-core CI run of commit 0c28e93 below, against the CI run of commit c59ad70, the landed tree, with the blocks extracted and joined by estimated wire loads (the fresh-clone run of commit 5f12971 gave the same figures), all after calibration where the row's name does not say otherwise:
@@ -1699,6 +1702,6 @@ The channel rows on the macro
    - tdm_trip_error and tdm_crosstalk: channel 1's trip point at ff_hot moved by 0.11 mV with the macro's offset, and the two crosstalk searches now end on the same step of 0.019 mV at every corner.
 
 Two-core run of the macro (commit 0c28e93)
-   A fresh clone of commit 0c28e93 ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` on this machine from 19:54 to 21:28. All nine configurations ended SIGNOFF PASS, the comparator's and the macro's among them, in 93 minutes 37 seconds of wall time and 10,883 s of CPU (10,778 s user, 105 s system). The yardstick ran 31 times on core 7 meanwhile, 116 to 276 s, 181 s on average, so the machine was slower than in the run of commit c59ad70 (145 s) and moved by more than a factor of two during the run. Scaled by that average, the run would take 86 minutes on the slowest machine (93.6 x 165 / 181), under the 100 of the budget, against 87 minutes for the landed tree's run of commit c59ad70 (76.6 minutes there, scaled the same way).
+   A fresh clone of commit 0c28e93 ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` on this machine from 19:54 to 21:28. All nine configurations ended SIGNOFF PASS, the comparator's and the macro's among them, in 93 minutes 37 seconds of wall time and 10,883 s of CPU (10,778 s user, 105 s system). The yardstick ran 31 times on core 7 meanwhile, 116 to 276 s, 181 s on average, so the machine was slower than in the run of commit c59ad70 (145 s) and moved by more than a factor of two during the run. Scaled by that average, the run would take 86 minutes on the slowest machine (93.6 x 165 / 181), under the 100 of the budget and the 120 at which CI is cut, against 87 minutes for the landed tree's run of commit c59ad70 (76.6 minutes and 8,840 s of user CPU there, scaled the same way).
 
    The build and tests took 2.1 minutes, the channel's rows 76.2 minutes (4,572 s by signoff's count) and its planted faults 15.3 minutes (917 s). The block and level configurations ran beside those faults: the comparator's in 2.0 minutes and the macro's in 1.0, with its LEF. No measured cut pays for the two new configurations: their DRC, LVS, extraction and rows cost about 3 minutes of one core here, and the run scaled to 86 minutes stays below the landed tree's 87 only because the whole-channel benches ran no slower on the macro's flat extraction than on the blocks (the nominal trip run at tt took 167 s on the macro and 173 s on the landed tree, side by side on one core each) and the yardstick scaling scatters by about 5%. Every figure that the channel's runs printed was the same as in the 8-core runs of the same tree in the working copy (the channel's configuration, and classify again after its probe names were mended), and the faults were caught (logic_bench with 2 and 168 failures, model_agreement at 0.698 to 0.758 mV, the comparator's crossed inputs by its LVS, the ladder's narrow segment by ladder_tap_error at 1.106 to 1.136 mV).
