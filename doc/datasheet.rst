@@ -100,6 +100,13 @@ Operating conditions
      -
      - 60 mV
      - 4 mV steps
+   * - Release of rst_n after vdd, vcm, vrefn and the ibias current are up
+     - 5 us
+     -
+     -
+     - with clk running; done rises 43 cycles after the release
+
+The calibration runs once, at the release of rst_n. Without the bias current it ends at a wrong trim code, and only a new reset repeats it. The channel benches bring vdd, vcm, vrefn and ibias up together over 5 us and release rst_n 5.25 us after they are up.
 
 Every row is held at three corners: tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The delay row also runs each corner at 0 and 70 C.
 
@@ -256,7 +263,7 @@ The ports of ``empac_logic``:
      - comparator clock; every register acts on its falling edge
    * - rst_n
      - in
-     - asynchronous reset, active low; starts a calibration and resets the scan
+     - asynchronous reset, active low; starts a calibration and resets the scan; release it at least 5 us after vdd, vcm, vrefn and ibias are up
    * - spike
      - in
      - decision of the comparator

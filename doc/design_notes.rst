@@ -268,7 +268,7 @@ Simulator tolerance
    The first trim bench found the trip point at code 31 below the one at code 32, the wrong way round, and the delay bench found the comparator still deciding spike 1 mV below its own trip point. At the default ``reltol`` of 1e-3 the latch decisions near a few millivolts were set by the simulator's error on nodes near 1 V, and moved with the time step; at ff and 0 C they were wrong within +-2.25 mV. With ``reltol=1e-4`` (and 1e-5, which gave the same) the trip points are clean and the 31 to 32 step has the right sign. The option is set for every run in ``signoff/empac.toml``.
 
 Bias start-up
-   The nbias node carries the gates of the bias diode, the tail and the DAC sources (about 2,500 um2), charged from the 2 uA bench current. The first core benches clocked 0.5 us after a 1 us supply ramp, before nbias had settled. The core benches now wait 5 us after the ramp before the first edge, and the channel benches release reset at 10.25 us, 5 us after the supply is up. With the final sizes nbias settles to 1 mV 1.2 us after the ramp.
+   The nbias node carries the gates of the bias diode, the tail and the DAC sources (about 2,500 um2), charged from the 2 uA bench current. The first core benches clocked 0.5 us after a 1 us supply ramp, before nbias had settled. The core benches now wait 5 us after the ramp before the first edge, and the channel benches release reset at 10.25 us, 5.25 us after the supply is up. With the final sizes nbias settles to 1 mV 1.2 us after the ramp.
 
 Relational operators in ngspice control scripts
    The drift bench held the wrong trim code at 0 and 70 C. In a ``let`` line ngspice reads ``>`` as output redirection, so ``let f0 = x > level`` wrote a file and left ``f0`` at the level. The benches use ``gt`` and ``lt``.

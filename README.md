@@ -25,7 +25,7 @@ Every block is drawn by a short `klayout.db` script under `layout/`, and the blo
 | preamp | `spice/preamp.spice` | nfet_01v8 pair (32 um2 a side), 30 uA tail mirrored from a bias diode of twelve DAC units, pfet_01v8_lvt diode loads |
 | latch | `spice/latch.spice` | clock buffer, StrongARM with an nfet_01v8_lvt pair, decision buffers, NAND SR latch, output inverters |
 | trim_dac | `spice/trim_dac.spice` | 63 unit sources (w=2 l=16, one instance each, 10.5 uA in all) in six binary bits and a half unit steered by cal, steering switches below one shared lvt cascode on each output |
-| empac_cal | `rtl/empac_cal.sv` | SAR search over trim, 7 votes a bit, done and cal released after bit 0 (43 cycles) |
+| empac_cal | `rtl/empac_cal.sv` | SAR search over trim, 7 votes a bit, done and cal released after bit 0 (43 cycles); it starts at the release of rst_n, at least 5 us after vdd, vcm, vrefn and ibias are up |
 | input_mux | `spice/input_mux.spice` | 32 lvt transmission gates in four groups of eight, one gate a group, local inverters |
 | empac_scan | `rtl/empac_scan.sv` | channel scan of the time-multiplexed mode: code file, last_channel, previous decisions, events |
 
@@ -81,7 +81,7 @@ Ports of `empac_logic`:
 | port | direction | meaning |
 | --- | --- | --- |
 | clk | in | comparator clock; every register acts on its falling edge |
-| rst_n | in | asynchronous reset, low; starts a new calibration and resets the scan |
+| rst_n | in | asynchronous reset, low; starts a new calibration and resets the scan; release it at least 5 us after vdd, vcm, vrefn and ibias are up |
 | spike | in | decision of the latch |
 | cfg_we, cfg_addr[5:0], cfg_data[4:0] | in | host write port, sampled at the falling edge |
 | cal, trim[5:0], done | out | calibration, as from `empac_cal` |
