@@ -1707,4 +1707,4 @@ Two-core run of the macro (commit 0c28e93)
    The build and tests took 2.1 minutes, the channel's rows 76.2 minutes (4,572 s by signoff's count) and its planted faults 15.3 minutes (917 s). The block and level configurations ran beside those faults: the comparator's in 2.0 minutes and the macro's in 1.0, with its LEF. No measured cut pays for the two new configurations: their DRC, LVS, extraction and rows cost about 3 minutes of one core here, and the run scaled to 86 minutes stays below the landed tree's 87 only because the whole-channel benches ran no slower on the macro's flat extraction than on the blocks (the nominal trip run at tt took 167 s on the macro and 173 s on the landed tree, side by side on one core each) and the yardstick scaling scatters by about 5%. Every figure that the channel's runs printed was the same as in the 8-core runs of the same tree in the working copy (the channel's configuration, and classify again after its probe names were mended), and the faults were caught (logic_bench with 2 and 168 failures, model_agreement at 0.698 to 0.758 mV, the comparator's crossed inputs by its LVS, the ladder's narrow segment by ladder_tap_error at 1.106 to 1.136 mV).
 
 Two-core run of commit 5a6887e
-   Commit 5a6887e changes documents only. A fresh clone of it under ``/work`` ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` from 05:06 to 05:39 on 2026-12-22. All nine configurations ended SIGNOFF PASS in 33 minutes 11 seconds of wall time and 3,894 s of CPU (3,825 s user, 70 s system), and every figure of the channel's table was the same as in the run of commit 0c28e93. The yardstick (the nominal trip run of commit bea74ce at tt, from its own clone) ran 33 times on core 7 meanwhile, 50 to 70 s, 59.8 s on average, so this host was about three times as fast as the one of commit 0c28e93. Scaled by that average, the run would take 92 minutes on the slowest machine (33.2 x 165 / 59.8), against 86 for commit 0c28e93 with the same circuits and benches. Both are under the 100 of the budget and the 120 at which CI is cut, and the two differ by more than the 5% seen before between runs of one tree. On this host the CI's CPU fell by a factor of 2.8 against the run of commit 0c28e93 and the yardstick's time by 3.0, so the scaling also depends on the host, and the margin to 100 minutes is taken as 8 minutes, not 14.
+   Commit 5a6887e changes documents only. A fresh clone of it under ``/work`` ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` from 05:06 to 05:39 on 2026-12-22. All nine configurations ended SIGNOFF PASS in 33 minutes 11 seconds of wall time and 3,894 s of CPU (3,825 s user, 70 s system), and every figure of the channel's table was the same as in the run of commit 0c28e93, to the digits that the README's table of results gives. The yardstick (the nominal trip run of commit bea74ce at tt, from its own clone) ran 33 times on core 7 meanwhile, 50 to 70 s, 59.8 s on average, so this host was about three times as fast as the one of commit 0c28e93. Scaled by that average, the run would take 92 minutes on the slowest machine (33.2 x 165 / 59.8), against 86 for commit 0c28e93 with the same circuits and benches. Both are under the 100 of the budget and the 120 at which CI is cut, and the two differ by more than the 5% seen before between runs of one tree. On this host the CI's CPU fell by a factor of 2.8 against the run of commit 0c28e93 and the yardstick's time by 3.0, so the scaling also depends on the host, and the margin to 100 minutes is taken as 8 minutes, not 14.
