@@ -1708,3 +1708,5 @@ Two-core run of the macro (commit 0c28e93)
 
 Two-core run of commit 5a6887e
    Commit 5a6887e changes documents only. A fresh clone of it under ``/work`` ran ``env -u HOME CI=true taskset -c 0,1 /usr/bin/time bash .ci/run`` from 05:06 to 05:39 on 2026-12-22. All nine configurations ended SIGNOFF PASS in 33 minutes 11 seconds of wall time and 3,894 s of CPU (3,825 s user, 70 s system), and every figure of the channel's table was the same as in the run of commit 0c28e93, to the digits that the README's table of results gives. The yardstick (the nominal trip run of commit bea74ce at tt, from its own clone) ran 33 times on core 7 meanwhile, 50 to 70 s, 59.8 s on average, so this host was about three times as fast as the one of commit 0c28e93. Scaled by that average, the run would take 92 minutes on the slowest machine (33.2 x 165 / 59.8), against 86 for commit 0c28e93 with the same circuits and benches. Both are under the 100 of the budget and the 120 at which CI is cut, and the two differ by more than the 5% seen before between runs of one tree. On this host the CI's CPU fell by a factor of 2.8 against the run of commit 0c28e93 and the yardstick's time by 3.0, so the scaling also depends on the host, and the margin to 100 minutes is taken as 8 minutes, not 14.
+
+   A fresh clone of commit f9ec997, which changes only the design notes after commit 5a6887e, ran the same command in a folder made by ``mktemp -d`` under ``/tmp`` from 05:40 to 06:16. All nine configurations ended SIGNOFF PASS in 35 minutes 48 seconds of wall time and 4,210 s of CPU (4,141 s user, 69 s system), with the same figures. With no ``shared/`` beside that folder, signoff's lock check had nothing to compare and was not applicable there. It passed in the run under ``/work``. The yardstick ran 34 times on core 7 meanwhile, 53 to 86 s, 64.1 s on average, which scales this run to 92 minutes on the slowest machine (35.8 x 165 / 64.1), as for commit 5a6887e.
